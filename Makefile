@@ -20,6 +20,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 
 .PHONY: all cdl gds lef extract lib verilog views test clean
 .SECONDARY:
+.SECONDEXPANSION:
 .DELETE_ON_ERROR:
 
 all: cdl gds lef extract lib verilog
@@ -33,7 +34,7 @@ verilog: $(VERILOG)
 
 # NETLISTS
 # xschem refuses batch runs when HOME has no .xschem folder
-build/cdl/%.cdl: cells/%/%.sch cells/%/%.sym
+build/cdl/%.cdl: cells/$$*/$$*.sch cells/$$*/$$*.sym
 	@mkdir -p $(@D) build/home/.xschem
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
@@ -43,7 +44,7 @@ build/cdl/%.cdl: cells/%/%.sch cells/%/%.sym
 	rm -f build/cdl/$*.cdl.raw
 
 # LAYOUT
-build/gds/%.gds: cells/%/layout.rb build/cdl/%.cdl template/template.rb layout/cdl.rb layout/draw.rb
+build/gds/%.gds: cells/$$*/layout.rb build/cdl/%.cdl template/template.rb layout/cdl.rb layout/draw.rb
 	@mkdir -p $(@D)
 	klayout -zz -rd cell=$* -rd cdl=build/cdl/$*.cdl -rd out=$@ -r cells/$*/layout.rb
 
