@@ -5,6 +5,7 @@ export PDK_ROOT PDK
 CELLS := mfab_inv_1 mfab_tap mfab_fill_1
 CORNERS := tt ss
 CONFIG := signoff/mfab.toml
+CHAR_JOBS ?= $(shell nproc)
 
 KIT := $(PDK_ROOT)/$(PDK)
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
@@ -49,7 +50,7 @@ build/gds/%.gds: cells/$$*/layout.rb build/cdl/%.cdl template/template.rb layout
 	klayout -zz -rd cell=$* -rd cdl=build/cdl/$*.cdl -rd out=$@ -r cells/$*/layout.rb
 
 # LEF
-build/lef/%.lef: build/gds/%.gds magic/lef.tcl template/template.tcl
+build/lef/%.lef: build/gds/%.gds build/cdl/%.cdl magic/lef.tcl
 	@mkdir -p $(@D) build/magic/$*
 	cd build/magic/$* && CELL=$* GDS=$(CURDIR)/$< LEF=$(CURDIR)/$@ \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/magic/lef.tcl < /dev/null
@@ -61,7 +62,7 @@ build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl $(CONFIG)
 # CHARACTERISATION
 build/char/%.lib: $(EXTRACTED) char/*.tcl
 	@mkdir -p $(@D)
-	tclsh char/char.tcl -corner $(word 1,$(subst /, ,$*)) -cell $(word 2,$(subst /, ,$*)) \
+	tclsh char/char.tcl -jobs $(CHAR_JOBS) -corner $(word 1,$(subst /, ,$*)) -cell $(word 2,$(subst /, ,$*)) \
 	  -netlist build/extracted/$(word 2,$(subst /, ,$*)).spice -out $@
 
 build/lib/mfab_%.lib: $(foreach cell,$(CELLS),build/char/%/$(cell).lib) char/library.tcl

@@ -156,18 +156,16 @@ proc main {} {
     }
 
     # Indices are moved clear of the old ones first, so the LEF lists pins in netlist order.
-    set offset [expr {[port last] + 1}]
-    set order 0
+    set offset [port last]
+    set index 0
     foreach {name code} $pins {
-        port [dict get $ports $name] index [expr {$offset + $order}]
-        incr order
+        incr index
+        port [dict get $ports $name] index [expr {$offset + $index}]
     }
-    set order 0
+    set index 0
     foreach {name code} $pins {
-        set index [expr {$offset + $order}]
-        port $index index [expr {$order + 1}]
-        set index [expr {$order + 1}]
-        incr order
+        incr index
+        port [expr {$offset + $index}] index $index
 
         switch -- $name {
             VDD     { set use power }
@@ -185,14 +183,31 @@ proc main {} {
     }
 
     # WRITE
+    # Pins take their whole net, so an input also lists its GatPoly. With -pinonly,
+    # Magic keeps only the pin rectangle under the label and writes the rest of a
+    # pin drawn in several rectangles as OBS.
     property LEFclass CORE
     property LEFsite $template(site)
     property LEFsymmetry "X Y"
     file delete -force $lef
-    lef write $lef -pinonly
+    lef write $lef
     if {![file exists $lef] || [file size $lef] == 0} {
         fail "$cell: Magic wrote no LEF to $lef"
     }
+
+    # GENERATOR LINE
+    set source [file normalize $gds]
+    if {[string first $root/ $source] == 0} {
+        set source [string range $source [string length $root/] end]
+    } else {
+        set source [file tail $source]
+    }
+    set channel [open $lef]
+    set text [read $channel]
+    close $channel
+    set channel [open $lef w]
+    puts -nonewline $channel "# $cell written by Magic from $source with magic/lef.tcl (make lef)\n$text"
+    close $channel
 }
 
 if {[catch main message]} {

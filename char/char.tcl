@@ -1,0 +1,561 @@
+set char_folder [file dirname [file normalize [info script]]]
+source [file join $char_folder cells.tcl]
+source [file join $char_folder corners.tcl]
+source [file join $char_folder measure.tcl]
+source [file join $char_folder liberty.tcl]
+source [file join $char_folder logic.tcl]
+source [file join [file dirname $char_folder] template template.tcl]
+
+# GRID
+# Input slews in ns as full-swing ramps, loads in pF at drive 1. Loads scale
+# with the cell's drive.
+set slew_index {0.01 0.04 0.15 0.5 1.5}
+set load_index {0.001 0.005 0.02 0.06 0.15}
+
+# Pin capacitance is read at the second slew and the lightest load, where the
+# output moves within the input ramp as it does behind a real driver.
+set capacitance_point {1 0}
+
+# WINDOW
+# Each edge gets ten time constants of a drive resistance above the slow
+# corner's, so the output settles before the next edge. The measurement
+# refuses an edge that does not.
+set drive_resistance 10e3
+set self_capacitance 5e-15
+set lead_time 100e-12
+
+# OPTIONS
+proc usage {} {
+    return "usage: tclsh char/char.tcl -corner CORNER -cell CELL -netlist FILE -out FILE ?-jobs N?"
+}
+
+proc read_options {arguments} {
+    if {[llength $arguments] % 2} {
+        error [usage]
+    }
+    set options [dict create]
+    foreach {flag value} $arguments {
+        if {$flag ni {-corner -cell -netlist -out -jobs}} {
+            error "unknown option $flag; [usage]"
+        }
+        dict set options $flag $value
+    }
+    foreach flag {-corner -cell -netlist -out} {
+        if {![dict exists $options $flag]} {
+            error "missing $flag; [usage]"
+        }
+    }
+    if {![dict exists $options -jobs]} {
+        if {[catch {exec nproc} count]} {
+            set count 1
+        }
+        dict set options -jobs $count
+    }
+    if {![string is integer -strict [dict get $options -jobs]] || [dict get $options -jobs] < 1} {
+        error "-jobs takes a count of at least 1"
+    }
+    return $options
+}
+
+# NETLIST
+proc subcircuit_ports {netlist cell} {
+    if {![file exists $netlist]} {
+        error "there is no netlist $netlist"
+    }
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    regsub -all {\n\+} $text " " text
+    foreach line [split $text \n] {
+        if {[string equal -nocase [lindex $line 0] .subckt] && [lindex $line 1] eq $cell} {
+            set ports {}
+            foreach word [lrange $line 2 end] {
+                if {[string first = $word] >= 0} {
+                    break
+                }
+                lappend ports $word
+            }
+            return $ports
+        }
+    }
+    error "$netlist holds no subcircuit $cell"
+}
+
+proc check_ports {ports cell_row} {
+    global supply_pins
+    set pins [concat [dict get $cell_row inputs] [dict keys [dict get $cell_row outputs]] $supply_pins]
+    foreach port $ports {
+        if {$port ni $pins} {
+            error "port $port of the netlist is not a pin of the cell table"
+        }
+    }
+    foreach pin $pins {
+        if {$pin ni $ports} {
+            error "pin $pin of the cell table is not a port of the netlist"
+        }
+    }
+}
+
+# DECKS
+proc deck_header {title corner netlist} {
+    global corner_table model_includes model_seed env
+    set row [dict get $corner_table $corner]
+    set models [file join $env(PDK_ROOT) $env(PDK) libs.tech ngspice models]
+    set lines [list "* $title"]
+    foreach {file section} [dict get $row sections] {
+        lappend lines ".lib [file join $models $file] $section"
+    }
+    foreach file $model_includes {
+        lappend lines ".include [file join $models $file]"
+    }
+    lappend lines ".option seed=$model_seed" \
+        ".temp [dict get $row temp]" \
+        ".param vdd=[dict get $row vdd]" \
+        ".include \"[file normalize $netlist]\""
+    return $lines
+}
+
+proc write_deck {folder lines} {
+    global env
+    file mkdir $folder
+    file copy -force [file join $env(PDK_ROOT) $env(PDK) libs.tech ngspice .spiceinit] $folder
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Every input state is an instance of its own, so one operating point gives
+# the leakage of all of them.
+proc leakage_deck {folder title corner netlist cell ports cell_row states} {
+    global corner_table
+    set vdd [dict get $corner_table $corner vdd]
+    set lines [deck_header $title $corner $netlist]
+    lappend lines ".option klu gmin=1e-15 itl1=1000"
+    set prints {}
+    set k 0
+    foreach state $states {
+        lappend lines ".subckt state$k" "xdut [join $ports] $cell" "vvdd VDD 0 $vdd" "vvss VSS 0 0"
+        set power "- $vdd * i(v.x$k.vvdd)"
+        foreach {pin level} $state {
+            set volts [expr {$level ? $vdd : 0}]
+            lappend lines "v$pin $pin 0 $volts"
+            append power " - $volts * i(v.x$k.v$pin)"
+        }
+        lappend lines ".ends" "x$k state$k"
+        foreach {output function} [dict get $cell_row outputs] {
+            lappend lines ".nodeset v(x$k.$output)=[expr {[logic::evaluate $function $state] ? $vdd : 0}]"
+        }
+        lappend prints "let leak$k = $power" "print leak$k"
+        incr k
+    }
+    lappend lines ".control" "set num_threads=1" "op" {*}$prints "quit" ".endc" ".end"
+    write_deck $folder $lines
+}
+
+# One input rises and then falls at one slew and load, the other inputs held.
+# Each load hangs on a zero-volt source that senses its current.
+proc point_deck {folder title corner netlist cell ports cell_row input state ramp load times} {
+    global corner_table transient_options abstol_per_volt
+    set vdd [dict get $corner_table $corner vdd]
+    lassign $times rise fall stop step
+    set lines [deck_header $title $corner $netlist]
+    lappend lines "xdut [join $ports] $cell" "vvdd VDD 0 $vdd" "vvss VSS 0 0"
+    foreach {pin level} $state {
+        lappend lines "v$pin $pin 0 [expr {$level ? $vdd : 0}]"
+    }
+    lappend lines [format "v%s %s 0 pwl(0 0 %.6g 0 %.6g %s %.6g %s %.6g 0)" $input $input \
+        $rise [expr {$rise + $ramp}] $vdd $fall $vdd [expr {$fall + $ramp}]]
+    set vectors [list v($input)]
+    foreach output [dict keys [dict get $cell_row outputs]] {
+        lappend lines "vsense_$output $output load_$output 0" "cload_$output load_$output 0 $load"
+        lappend vectors v($output) i(vsense_$output)
+    }
+    lappend vectors i(vvdd) i(v$input)
+    lappend lines ".option $transient_options abstol=[expr {$abstol_per_volt * $vdd}]" \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        [format "tran %.6g %.6g 0 %.6g" [expr {$step / 10}] $stop $step] \
+        "wrdata wave.txt [join $vectors]" "quit" ".endc" ".end"
+    write_deck $folder $lines
+}
+
+# Times of the rising edge, the falling edge and the end, and the largest
+# step, rounded as the deck writes them.
+proc edge_times {ramp load drive} {
+    global drive_resistance self_capacitance lead_time
+    set constant [expr {$drive_resistance / $drive * ($load + $self_capacitance * $drive)}]
+    set span [expr {$ramp + 10 * $constant + $lead_time}]
+    set rise $lead_time
+    set fall [expr {$rise + $span}]
+    set stop [expr {$fall + $span}]
+    set step [expr {max($ramp, $constant) / 50}]
+    return [lmap time [list $rise $fall $stop $step] {expr {double([format %.6g $time])}}]
+}
+
+# RUNNER
+# At most workers ngspice runs at a time, each in its own folder. No new run
+# starts after the first failure.
+proc run_folders {folders workers} {
+    global runner
+    array unset runner
+    set runner(finished) 0
+    set runner(failures) {}
+    set started 0
+    set total [llength $folders]
+    while {$runner(finished) < $started || ($started < $total && ![llength $runner(failures)])} {
+        while {$started - $runner(finished) < $workers && $started < $total && ![llength $runner(failures)]} {
+            start_run [lindex $folders $started]
+            incr started
+        }
+        vwait runner(finished)
+    }
+    if {[llength $runner(failures)]} {
+        error [lindex $runner(failures) 0]
+    }
+}
+
+proc start_run {folder} {
+    set here [pwd]
+    cd $folder
+    set log [open deck.log w]
+    set channel [open |[list ngspice -b deck.sp 2>@1] r]
+    cd $here
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list collect_run $channel $log $folder]
+}
+
+proc collect_run {channel log folder} {
+    global runner
+    puts -nonewline $log [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set failed [catch {close $channel} message]
+    close $log
+    if {$failed} {
+        lappend runner(failures) "ngspice failed in $folder: $message"
+    } else {
+        set channel [open [file join $folder deck.log]]
+        set text [read $channel]
+        close $channel
+        if {[catch {measure::check_log $text} message]} {
+            lappend runner(failures) "$message (in $folder)"
+        }
+    }
+    incr runner(finished)
+}
+
+# MEASUREMENT
+proc read_leakage {log_path count} {
+    set channel [open $log_path]
+    set log [read $channel]
+    close $channel
+    set names {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend names leak$k
+    }
+    set printed [measure::read_prints $log $names]
+    set leakages {}
+    foreach name $names {
+        set watts [dict get $printed $name]
+        if {$watts < -1e-15} {
+            error "$name is negative ($watts W)"
+        }
+        lappend leakages $watts
+    }
+    return $leakages
+}
+
+# Delay, slew and energy of the output that the input's rise or fall
+# switches, and the input's charge over each edge.
+proc measure_point {wave_path cell_row input state vdd times} {
+    lassign $times rise fall stop
+    set wave [measure::read_wave $wave_path]
+    set result [dict create outputs {} capacitance {}]
+    foreach {input_edge from to level_before level_after} [list rise $rise $fall 0 1 fall $fall $stop 1 0] {
+        set before [dict merge $state [list $input $level_before]]
+        set after [dict merge $state [list $input $level_after]]
+        set switched {}
+        foreach {output function} [dict get $cell_row outputs] {
+            set new [logic::evaluate $function $after]
+            if {[logic::evaluate $function $before] == $new} {
+                continue
+            }
+            lappend switched $output
+            if {[llength $switched] > 1} {
+                error "$input moves [join $switched " and "] at once, and one edge's supply energy goes to one output only"
+            }
+            set edge [measure::edge $wave $input $output $vdd $from $to]
+            set direction [dict get $edge direction]
+            if {$direction ne [expr {$new ? "rise" : "fall"}]} {
+                error "$output moves against its function when $input goes $input_edge"
+            }
+            set middle [dict get $edge input_time]
+            set supply [measure::charge $wave vvdd $from $to $middle]
+            if {$direction eq "rise"} {
+                set supply [expr {$supply - [measure::load_charge $wave vsense_$output $from $to]}]
+            }
+            dict set result outputs $output $direction [dict create \
+                delay [dict get $edge delay] slew [dict get $edge slew] energy [expr {$supply * $vdd}]]
+        }
+        if {![llength $switched]} {
+            error "no output switches when $input goes $input_edge"
+        }
+        set charge [measure::charge $wave v$input $from $to $middle]
+        if {$input_edge eq "fall"} {
+            set charge [expr {-$charge}]
+        }
+        if {$charge <= 0} {
+            error "$input takes no charge on its $input_edge"
+        }
+        dict set result capacitance $input_edge [expr {$charge / $vdd}]
+    }
+    return $result
+}
+
+# Rise and fall capacitance of an input at one grid point, each the greatest
+# over the side states. Results are keyed by {side slew load}.
+proc pin_capacitance {results point} {
+    set rise {}
+    set fall {}
+    dict for {key result} $results {
+        if {[lrange $key 1 2] eq $point} {
+            lappend rise [dict get $result capacitance rise]
+            lappend fall [dict get $result capacitance fall]
+        }
+    }
+    return [dict create rise [measure::greatest $rise] fall [measure::greatest $fall]]
+}
+
+# Tables of one arc over the grid, each entry the greatest over side states.
+proc arc_tables {results output slews loads} {
+    set tables [dict create]
+    foreach key {delay slew energy} {
+        foreach direction {rise fall} {
+            set per_side [dict create]
+            dict for {point result} $results {
+                lassign $point side s l
+                if {[dict exists $result outputs $output]} {
+                    dict set per_side $side $s $l [dict get $result outputs $output $direction $key]
+                }
+            }
+            set candidates {}
+            dict for {side grid} $per_side {
+                set table {}
+                for {set s 0} {$s < $slews} {incr s} {
+                    set row {}
+                    for {set l 0} {$l < $loads} {incr l} {
+                        if {![dict exists $grid $s $l]} {
+                            error "no $key of $output at slew $s and load $l"
+                        }
+                        lappend row [dict get $grid $s $l]
+                    }
+                    lappend table $row
+                }
+                lappend candidates $table
+            }
+            dict set tables $key $direction [measure::greatest_table $candidates]
+        }
+    }
+    return $tables
+}
+
+# LIBERTY GROUPS
+proc table_group {name template slews loads table scale} {
+    set rows [lmap row $table {liberty::number_list [lmap value $row {expr {$value * $scale}}]}]
+    return [liberty::group $name [list $template] [list \
+        [liberty::complex index_1 [list [liberty::number_list $slews]]] \
+        [liberty::complex index_2 [list [liberty::number_list $loads]]] \
+        [liberty::complex values $rows]]]
+}
+
+proc input_pin_group {input capacitance max_slew} {
+    set rise [expr {[dict get $capacitance rise] * 1e12}]
+    set fall [expr {[dict get $capacitance fall] * 1e12}]
+    return [liberty::group pin [list $input] [list \
+        [liberty::attribute direction input] \
+        [liberty::attribute related_power_pin VDD] \
+        [liberty::attribute related_ground_pin VSS] \
+        [liberty::attribute capacitance [liberty::number [measure::greatest [list $rise $fall]]]] \
+        [liberty::attribute rise_capacitance [liberty::number $rise]] \
+        [liberty::attribute fall_capacitance [liberty::number $fall]] \
+        [liberty::attribute max_transition [liberty::number $max_slew]]]]
+}
+
+proc output_pin_group {output cell_row measured drive slews loads} {
+    set outputs [dict get $cell_row outputs]
+    set inputs [dict get $cell_row inputs]
+    set timings {}
+    set powers {}
+    foreach input $inputs {
+        set sense [logic::sense $outputs $inputs $input $output]
+        if {$sense eq "none"} {
+            continue
+        }
+        set tables [arc_tables [dict get $measured $input] $output [llength $slews] [llength $loads]]
+        set timing [list \
+            [liberty::attribute related_pin [liberty::quote $input]] \
+            [liberty::attribute timing_sense $sense] \
+            [liberty::attribute timing_type combinational]]
+        foreach {name key direction} {
+            cell_rise delay rise rise_transition slew rise cell_fall delay fall fall_transition slew fall
+        } {
+            lappend timing [table_group $name delay_x$drive $slews $loads [dict get $tables $key $direction] 1e9]
+        }
+        lappend timings [liberty::group timing {} $timing]
+        lappend powers [liberty::group internal_power {} [list \
+            [liberty::attribute related_pin [liberty::quote $input]] \
+            [table_group rise_power energy_x$drive $slews $loads [dict get $tables energy rise] 1e12] \
+            [table_group fall_power energy_x$drive $slews $loads [dict get $tables energy fall] 1e12]]]
+    }
+    return [liberty::group pin [list $output] [concat [list \
+        [liberty::attribute direction output] \
+        [liberty::attribute function [liberty::quote [dict get $outputs $output]]] \
+        [liberty::attribute related_power_pin VDD] \
+        [liberty::attribute related_ground_pin VSS] \
+        [liberty::attribute max_capacitance [liberty::number [lindex $loads end]]]] \
+        $timings $powers]]
+}
+
+proc cell_group {cell cell_row states leakages pins} {
+    global template
+    set picowatts [lmap watts $leakages {expr {$watts * 1e12}}]
+    set children [list \
+        [liberty::attribute area [liberty::number [expr {[dict get $cell_row sites] * $template(site_width) * $template(height)}]]] \
+        [liberty::attribute cell_leakage_power [liberty::number [expr {[tcl::mathop::+ {*}$picowatts] / [llength $picowatts]}]]]]
+    if {[llength [dict get $cell_row inputs]]} {
+        foreach state $states value $picowatts {
+            lappend children [liberty::group leakage_power {} [list \
+                [liberty::attribute value [liberty::number $value]] \
+                [liberty::attribute when [liberty::quote [logic::condition $state]]]]]
+        }
+    }
+    lappend children \
+        [liberty::group pg_pin VDD [list [liberty::attribute voltage_name VDD] [liberty::attribute pg_type primary_power]]] \
+        [liberty::group pg_pin VSS [list [liberty::attribute voltage_name VSS] [liberty::attribute pg_type primary_ground]]] \
+        {*}$pins
+    return [liberty::group cell [list $cell] $children]
+}
+
+# CELL
+proc characterise {options} {
+    global cell_table corner_table slew_index load_index capacitance_point
+
+    set corner [dict get $options -corner]
+    set cell [dict get $options -cell]
+    set netlist [dict get $options -netlist]
+    if {![dict exists $corner_table $corner]} {
+        error "no corner $corner in the corner table"
+    }
+    if {![dict exists $cell_table $cell]} {
+        error "no cell $cell in the cell table"
+    }
+    set cell_row [dict get $cell_table $cell]
+    set vdd [dict get $corner_table $corner vdd]
+    set ports [subcircuit_ports $netlist $cell]
+    check_ports $ports $cell_row
+
+    set run [file join [file dirname [file dirname [dict get $options -out]]] run $corner $cell]
+    file delete -force $run
+    file mkdir $run
+
+    set inputs [dict get $cell_row inputs]
+    set outputs [dict get $cell_row outputs]
+    set drive [dict get $cell_row drive]
+    set loads [lmap load $load_index {expr {$load * $drive}}]
+
+    # DECKS
+    set states [logic::states $inputs]
+    set leakage_folder [file join $run leakage]
+    leakage_deck $leakage_folder "$cell leakage at $corner" $corner $netlist $cell $ports $cell_row $states
+    set folders [list $leakage_folder]
+
+    set points {}
+    foreach input $inputs {
+        foreach side [logic::sensitising_states $outputs $inputs $input] {
+            set side_name [join [list $input {*}[lmap {pin level} $side {string cat $pin $level}]] _]
+            for {set s 0} {$s < [llength $slew_index]} {incr s} {
+                for {set l 0} {$l < [llength $loads]} {incr l} {
+                    set slew [lindex $slew_index $s]
+                    set load [lindex $loads $l]
+                    set ramp [expr {$slew * 1e-9}]
+                    set farads [expr {$load * 1e-12}]
+                    set times [edge_times $ramp $farads $drive]
+                    set folder [file join $run ${side_name}_s${s}_l$l]
+                    point_deck $folder "$cell $input edges, slew $slew ns, load $load pF at $corner" \
+                        $corner $netlist $cell $ports $cell_row $input $side $ramp $farads $times
+                    lappend folders $folder
+                    lappend points [list $input $side $s $l $times $folder]
+                }
+            }
+        }
+    }
+
+    run_folders $folders [dict get $options -jobs]
+
+    # RESULTS
+    set leakages [read_leakage [file join $leakage_folder deck.log] [llength $states]]
+
+    set measured [dict create]
+    foreach point $points {
+        lassign $point input side s l times folder
+        if {[catch {measure_point [file join $folder wave.txt] $cell_row $input $side $vdd $times} result]} {
+            error "$result (in $folder)"
+        }
+        dict set measured $input [list $side $s $l] $result
+    }
+
+    set pins {}
+    foreach input $inputs {
+        lappend pins [input_pin_group $input \
+            [pin_capacitance [dict get $measured $input] $capacitance_point] [lindex $slew_index end]]
+    }
+    foreach output [dict keys $outputs] {
+        lappend pins [output_pin_group $output $cell_row $measured $drive $slew_index $loads]
+    }
+
+    set templates {}
+    if {[llength $outputs]} {
+        set templates [liberty::templates $drive $slew_index $loads]
+    }
+    set library [liberty::library ${cell}_$corner $corner $vdd [dict get $corner_table $corner temp] \
+        $templates [list [cell_group $cell $cell_row $states $leakages $pins]]]
+    liberty::write [dict get $options -out] $library \
+        "$cell at $corner, written by char/char.tcl from $netlist"
+    return [llength $folders]
+}
+
+# MAIN
+proc main {arguments} {
+    global env
+    set options [read_options $arguments]
+    if {![info exists env(PDK_ROOT)]} {
+        set env(PDK_ROOT) /opt/pdk
+    }
+    set env(PDK) ihp-sg13g2
+    set env(OMP_NUM_THREADS) 1
+    file delete -force [dict get $options -out]
+    file mkdir [file dirname [dict get $options -out]]
+
+    set start [clock milliseconds]
+    set runs [characterise $options]
+    puts [format "char: %s at %s in %.1f s, %d ngspice runs on %d workers" \
+        [dict get $options -cell] [dict get $options -corner] \
+        [expr {([clock milliseconds] - $start) / 1000.0}] $runs [dict get $options -jobs]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {main $argv} message]} {
+        foreach {flag name} {-cell cell -corner corner -out out} {
+            set $name ?
+            if {[set i [lsearch -exact $argv $flag]] >= 0} {
+                set $name [lindex $argv $i+1]
+            }
+        }
+        if {$out ne "?"} {
+            file delete -force $out $out.partial
+        }
+        puts stderr "char: $cell at $corner: $message"
+        exit 1
+    }
+}

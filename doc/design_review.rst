@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan (*mfab cell library and sizing loop*) was reviewed before any design work, against the requirements (*Requirements of the FPGA platform group*) and the plan alone. Each finding below came with a failing case, and its fix was taken into the plan. Where the test or run that covers a row is not built yet, the row names the planned step from the plan's build order (section 10) and says so.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 33 24
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - Constraint tables on 5 by 5 grids, each point bisected from a 250 ps bracket, take about 2,000 transients a corner for mfab_mmff_1 and 4,000 to 8,800 for the library. At the 0.5 to 1.2 s measured for a kit flip-flop transient that is 37 to 81 minutes on two cores, against 15 minutes for the step.
+     - blocking
+     - Constraints on 3 by 3 grids. Each bisection starts from its neighbouring point with a 20 ps bracket and runs inside one ngspice process. The ff corner stays outside CI until the budget has room for it (plan, sections 5 and 9).
+     - CI's time for each cell and corner, within 12 minutes on two cores. .ci/run prints the times. The characteriser writes no constraint tables yet, so the budget is not tested until mfab_mmff_1 (build order step 4).
+   * - The loop check re-ran every point of the loop's report. An evaluation costs about 100 CPU seconds, a pattern search polls 12 to 14 points an iteration, and signoff runs a fault's command twice, so the check alone runs past 60 minutes.
+     - blocking
+     - The report holds the best point and at most two frontier points, the full trace stays in build/, and the fault runs the patched loop for two evaluations (plan, section 6).
+     - CI's time for the loop check, and the loop fault inside ``signoff run``. Planned with the sizing loop (build order step 7), not built yet.
+   * - ``tapcell -distance 36`` puts the first tap 36 or 72 um into a row. A block 20 to 37 um wide gets no tap, and active in the first 16 um of a row lies more than 20 um from a tie (LU.a, LU.b).
+     - blocking
+     - mfab_tap is both tap and end cap with ``-distance 18``, so every row starts and ends with a tap (plan, section 7).
+     - Signoff's routed check, with the kit's latch-up rules, on the first block and every later one. Planned with the block flow (build order step 2), not built yet.
+   * - A Via1 pad on Metal1 track 1 reaches y = 0.315, 0.165 from the 0.30 rail where M1.b asks for 0.18, and track 7 mirrors it. A pin that lands only there cannot be routed.
+     - serious
+     - Pins land on tracks 2 to 6 only, and our own LEF check fails a pin with no such landing (plan, section 1).
+     - The pin landing test (tests/pin_landing.test), with pins that land only on track 1 or only on track 7, run on every built LEF in CI. The routed block's DRC is planned with the block flow (build order step 2), not built yet.
+   * - PMOS active 0.105 from a side edge with pSD extended 0.07 past it is enclosed by 0.175, where pSD.c asks for 0.18. It fails beside a tap, at a row end and in signoff's DRC of each cell between taps.
+     - blocking
+     - pSD extends 0.08 past the side edges (plan, section 1).
+     - Signoff's drc of every cell between taps and its abutment check, both passing in ``signoff run`` for mfab_inv_1, mfab_tap and mfab_fill_1. The routed check is planned with the block flow (build order step 2), not built yet.
+   * - An NWell tie under the VDD rail falls under the flipped row's pSD band, so it is P+ in the NWell and the well is left untied. A substrate tie centred on VSS brings its pSD 0.12 from the flipped row's NMOS, where pSD.d asks for 0.18.
+     - serious
+     - The NWell tie sits inside the tap's own NWell region (y = 1.80 to 2.60 as drawn), strapped to VDD, with the tap's pSD band cut 0.03 around it. The substrate tie's pSD first stayed above y = -0.12 and 0.075 inside the side edges (plan, section 1), which the row below moves.
+     - Signoff's abutment check in ``signoff run``, which places mfab_tap beside itself and mirrored, passes. The routed check with taps in flipped rows is planned with the block flow (build order step 2), not built yet.
+   * - N2 and N4 discharge ``pulse_n`` into MA and MB. Driven by a latch-sized source instead of an ideal one, the falling-edge pulse depth at ss rose from 0.34 to 0.58 of VDD, so the falling edge stops capturing in a block while every bench passes.
+     - serious
+     - Every mfab_mmff_1 bench and the loop drive MA and MB from the extracted mfab_cfglat_1 output through 10 fF (mfab_inv_1 until the latch exists), the generator is sized against that drive, and the mode pins are buffered inside the cell if the margin is not there (plan, section 3).
+     - Spec rows ``mmff_capture_*`` and ``mmff_pulse_*`` at ss with that drive. Planned with mfab_mmff_1 (build order step 3), not built yet.
+   * - A routing mux that makes its select complements inside needs 10 NMOS in at least 5 diffusion strips, 7.65 um or 16 sites, over the 14 sites first planned. The flip-flop needs 22 sites, over its first aim of 20.
+     - serious
+     - The locked limits are 28 sites for mfab_mmff_1, 14 for mfab_cfglat_1 and 18 for mfab_rmux4_1, each below its kit counterpart, with aims of 22, 8 and 16 (plan, section 2).
+     - Signoff's area figure of each cell against the locked goals. Planned with mfab_mmff_1, mfab_cfglat_1 and mfab_rmux4_1 (build order steps 3 and 5), not built yet.
+   * - OpenSTA's ``report_clock_min_period`` skips paths between opposite clock edges (0.06 ns on a two-flop statetable case whose slack reaches zero only at 0.12 ns) and times a latch behind a pulse generator as open for half the period.
+     - serious
+     - The block period is found by bisection on ``report_worst_slack -max``, once per mode with ``set_case_analysis``, and each pulse generator output is a generated clock with the simulated pulse width (plan, section 7).
+     - Our own test on the two-flop netlist, with 0.12 ns worked out by hand. Planned with the block flow (build order step 2), not built yet.
+   * - If the loop check shares the loop's evaluation code, a patch that scores the pre-layout netlist moves both sides together and is not caught.
+     - serious
+     - The check rebuilds each point through xschem, the layout script, ``signoff extract`` and the benches, with no evaluation code in common with the loop (plan, section 6).
+     - The loop fault. Planned with the sizing loop (build order step 7), not built yet.
+   * - A wire-AND cut patched into the schematic alone is caught by LVS and not by the named spec rows, because the layout still holds the node.
+     - minor
+     - The patch cuts the node in both the schematic and the layout script, as two named fault entries (plan, section 8).
+     - The two wire-AND fault entries. Planned with mfab_mmff_1 (build order step 3), not built yet.
+
+Found while drawing the first cells
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 33 24
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - The substrate tie's pSD as first planned, 0.075 inside the side edges, lies 0.15 from the same pSD of a tap placed beside it, and 0.30 from a tap mirrored about VSS, where pSD.b asks for 0.31. Signoff's abutment check failed on mfab_tap beside itself (28 pSD.b markers).
+     - serious
+     - The substrate tie's pSD keeps 0.16 from both side edges and from the VSS edge (y = 0.16 to 1.04), so two taps are 0.32 apart either way and a neighbour's NMOS is 0.265 away (pSD.d 0.18). The row template note gives the final numbers.
+     - Signoff's abutment check in ``signoff run``, passing since the change.
+
+Second review
+-------------
+
+A second review found three more cases. They are entered here with their suggested fixes, none of which is built yet. The severities are our own rating.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 33 24
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - MA and MB carry the pulse discharge current. One configuration latch that drives MA of four flip-flops can stop them capturing, while every row that simulates a single cell passes.
+     - serious
+     - Buffer MA and MB inside mfab_mmff_1 and mfab_pgen_x4 from the start, not only when the margin runs out. The buffers go into both schematics. Not built yet.
+     - The mode and pulse benches of mfab_mmff_1 (build order step 3) and the block of central cells (build order step 6), not built yet.
+   * - Setup found by pass or fail bisection, with CLK-to-Q measured for early data, gives a toggle rate that the flip-flop cannot reach, because CLK-to-Q grows as data arrives near the bisected limit.
+     - serious
+     - Setup of mfab_mmff_1 is the latest data change that keeps CLK-to-Q within 5% of its Liberty value, with the simulated sign. The rule goes into the characteriser's constraint measurement and into our own constraint test. Not built yet.
+     - Our own constraint test, planned with the sequential characterisation of mfab_mmff_1 (build order step 4), not built yet.
+   * - mfab_pgen_x4 is never simulated driving its four mfab_plat_1 latches over routed P and PB wires.
+     - serious
+     - A bench with the extracted mfab_pgen_x4 driving four extracted mfab_plat_1 through the block's P and PB parasitics, in all four modes, measuring pulse depth at tt and ss. The pulse width in the block's STA is taken from this bench. Not built yet.
+     - That bench, planned with the rest of the core and mfab_creg4 (build order step 8), not built yet.

@@ -1,0 +1,369 @@
+package require tcltest 2.5
+namespace import tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases char]
+set scratch [file join $root build tests char]
+file delete -force $scratch
+file mkdir $scratch
+
+source [file join $root char char.tcl]
+
+# HELPERS
+proc case {name} {
+    global cases
+    return [file join $cases $name]
+}
+
+proc wave {name} {
+    return [measure::read_wave [case $name]]
+}
+
+proc near {value expected} {
+    expr {abs($value - $expected) <= 1e-6 * abs($expected)}
+}
+
+# Runs a script of char/ and returns its exit status and its first line of output.
+proc run_script {script args} {
+    global root
+    set status [catch {exec [info nameofexecutable] [file join $root char $script] {*}$args 2>@1} output options]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "error $code"}]
+    }
+    return [list $status [lindex [split $output \n] 0]]
+}
+
+# A per-cell library as char.tcl writes it, with given delay tables.
+proc cell_file {path corner cell rise_table fall_table {slews {0.01 0.04 0.15 0.5 1.5}} {loads {0.001 0.005 0.02 0.06 0.15}}} {
+    global corner_table
+    set timing [liberty::group timing {} [list \
+        [liberty::attribute related_pin [liberty::quote A]] \
+        [liberty::attribute timing_sense negative_unate] \
+        [liberty::attribute timing_type combinational] \
+        [table_group cell_rise delay_x1 $slews $loads $rise_table 1] \
+        [table_group cell_fall delay_x1 $slews $loads $fall_table 1]]]
+    set pins [list \
+        [liberty::group pin A [list [liberty::attribute direction input] [liberty::attribute capacitance 0.003]]] \
+        [liberty::group pin Y [list [liberty::attribute direction output] \
+            [liberty::attribute function [liberty::quote !A]] $timing]]]
+    set group [liberty::group cell [list $cell] [list [liberty::attribute area 4.8384] {*}$pins]]
+    liberty::write $path [liberty::library ${cell}_$corner $corner \
+        [dict get $corner_table $corner vdd] [dict get $corner_table $corner temp] \
+        [liberty::templates 1 $slews $loads] [list $group]]
+    return $path
+}
+
+proc grid {base rows columns} {
+    set table {}
+    for {set i 0} {$i < $rows} {incr i} {
+        set row {}
+        for {set j 0} {$j < $columns} {incr j} {
+            lappend row [expr {$base + 10 * $i + $j}]
+        }
+        lappend table $row
+    }
+    return $table
+}
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# WAVEFORM FILES
+test wave-columns {a wrdata file reads into columns named in lower case} -body {
+    set data [wave inverter_point.txt]
+    list [llength [dict get $data time]] [lindex [measure::column $data v(A)] 2]
+} -result {13 0.6}
+
+test wave-missing {a missing waveform file fails} -body {
+    measure::read_wave [case no_such_wave.txt]
+} -returnCodes error -match glob -result {no waveform file*}
+
+test wave-garbled {a garbled number fails} -body {
+    wave garbled_wave.txt
+} -returnCodes error -match glob -result {line 3 of garbled_wave.txt holds '1.2000000Oe+00', which is not a number}
+
+test wave-short-row {a row cut short fails} -body {
+    wave short_row_wave.txt
+} -returnCodes error -result {line 4 of short_row_wave.txt does not hold 3 numbers}
+
+test wave-no-header {a file with no header fails} -body {
+    wave no_header_wave.txt
+} -returnCodes error -match glob -result {*does not begin with a header naming time}
+
+test wave-nan {a nan sample fails} -body {
+    wave nan_wave.txt
+} -returnCodes error -match glob -result {*holds 'nan', which is not a number}
+
+# CROSSINGS
+test crossing-at-end {a crossing exactly at the end of the window is found} -body {
+    set data [wave crossing_window.txt]
+    measure::crossing [dict get $data time] [dict get $data v(y)] 0.6 rise 0 1e-9
+} -result 1e-9
+
+test crossing-past-end {a crossing just after the end of the window fails} -body {
+    set data [wave crossing_window.txt]
+    measure::crossing [dict get $data time] [dict get $data v(y)] 0.6 rise 0 0.999e-9
+} -returnCodes error -match glob -result {no rise through 0.6 V between*}
+
+test crossing-past-simulation {a window that ends after the simulation fails} -body {
+    set data [wave crossing_window.txt]
+    measure::crossing [dict get $data time] [dict get $data v(y)] 0.6 rise 0 1.2e-9
+} -returnCodes error -match glob -result {the window ends at 1.2e-9, after the simulation*}
+
+test crossing-direction {a rising wave has no falling crossing} -body {
+    set data [wave crossing_window.txt]
+    measure::crossing [dict get $data time] [dict get $data v(y)] 0.6 fall 0 1.1e-9
+} -returnCodes error -match glob -result {no fall through 0.6 V*}
+
+# EDGE LIMITS
+test edge-settled {an output 1.96% from its rail at the window's end is settled} -body {
+    dict get [measure::edge [wave settle_inside.txt] a y 1.2 0 1e-9] direction
+} -result fall
+
+test edge-unsettled {an output 2.04% from its rail at the window's end fails} -body {
+    measure::edge [wave settle_outside.txt] a y 1.2 0 1e-9
+} -returnCodes error -match glob -result {y ends its fall at 0.0245 V, not settled at the rail}
+
+test edge-start-inside {an output 9.9% from its rail at the window's start is measured} -body {
+    dict get [measure::edge [wave start_inside.txt] a y 1.2 0 1e-9] direction
+} -result fall
+
+test edge-start-outside {an output 10.1% from its rail at the window's start fails} -body {
+    measure::edge [wave start_outside.txt] a y 1.2 0 1e-9
+} -returnCodes error -match glob -result {y starts its fall at 1.079 V, away from the rail}
+
+test edge-no-80 {an output that stops 1 mV short of 80% has no slew} -body {
+    measure::edge [wave slew_short_of_80.txt] a y 1.2 0 1e-9
+} -returnCodes error -match glob -result {no rise through 0.96 V*}
+
+# ONE POINT
+set inverter {sites 3 drive 1 inputs {A} outputs {Y "!A"}}
+set point_times {1e-10 1.1e-9 2.1e-9}
+
+test point-figures {delay, slew, energy and charge of a hand-drawn point} -body {
+    set result [measure_point [case inverter_point.txt] $inverter A {} 1.2 $point_times]
+    set fall [dict get $result outputs Y fall]
+    set rise [dict get $result outputs Y rise]
+    # fall: 50% at 0.15 and 0.25 ns, 80% to 20% in 0.12 ns, 0.55 fC beyond leakage
+    # rise: 50% at 1.15 and 1.30 ns, 20% to 80% in 0.18 ns, 9 fC less 7.5 fC into the load
+    # input: 1 fC on the rise and 1.5 fC on the fall, over 1.2 V
+    list [near [dict get $fall delay] 1e-10] [near [dict get $fall slew] 2e-10] \
+        [near [dict get $fall energy] 6.6e-16] \
+        [near [dict get $rise delay] 1.5e-10] [near [dict get $rise slew] 3e-10] \
+        [near [dict get $rise energy] 1.8e-15] \
+        [near [dict get $result capacitance rise] [expr {1e-15 / 1.2}]] \
+        [near [dict get $result capacitance fall] [expr {1.5e-15 / 1.2}]]
+} -result {1 1 1 1 1 1 1 1}
+
+test point-cut {a simulation that stopped before the window's end fails} -body {
+    measure_point [case inverter_point_cut.txt] $inverter A {} 1.2 $point_times
+} -returnCodes error -match glob -result {the window ends at 2.1e-9, after the simulation at 2e-9*}
+
+test point-swapped {an output that moves against the function fails} -body {
+    measure_point [case inverter_point_swapped.txt] $inverter A {} 1.2 $point_times
+} -returnCodes error -result {Y moves against its function when A goes rise}
+
+# GREATEST
+test greatest-ascending {the greatest of two values, smaller first} -body {
+    measure::greatest {1.5 3.25}
+} -result 3.25
+
+test greatest-descending {the greatest of two values, greater first} -body {
+    measure::greatest {3.25 1.5}
+} -result 3.25
+
+test greatest-empty {no values fail} -body {
+    measure::greatest {}
+} -returnCodes error -result {no values to choose the greatest from}
+
+test greatest-table-orders {entry by entry, in both orders} -body {
+    set first {{1 5} {7 2}}
+    set second {{4 3} {6 8}}
+    list [measure::greatest_table [list $first $second]] [measure::greatest_table [list $second $first]]
+} -result {{{4 5} {7 8}} {{4 5} {7 8}}}
+
+test greatest-table-shape {tables of unequal shape fail} -body {
+    measure::greatest_table {{{1 2} {3 4}} {{1 2 3} {4 5 6}}}
+} -returnCodes error -result {tables of unequal shape}
+
+test capacitance-sides {pin capacitance takes the greatest side state for each edge, in both orders} -body {
+    set first [dict create {{B 0} 1 0} {capacitance {rise 2e-15 fall 1e-15}} {{B 0} 0 0} {capacitance {rise 9e-15 fall 9e-15}}]
+    set second [dict create {{B 1} 1 0} {capacitance {rise 1e-15 fall 3e-15}}]
+    list [pin_capacitance [dict merge $first $second] {1 0}] [pin_capacitance [dict merge $second $first] {1 0}]
+} -result {{rise 2e-15 fall 3e-15} {rise 2e-15 fall 3e-15}}
+
+test capacitance-pin {the pin's capacitance is the greater of rise and fall, in both orders} -body {
+    list [liberty::value [input_pin_group A {rise 3e-15 fall 2e-15} 1.5] capacitance] \
+        [liberty::value [input_pin_group A {rise 2e-15 fall 3e-15} 1.5] capacitance]
+} -result {0.003 0.003}
+
+test arc-sides {arc tables take the slowest side state entry by entry, in both orders} -body {
+    set slow_first [dict create \
+        {{B 0} 0 0} {outputs {Y {rise {delay 5 slew 1 energy 1} fall {delay 2 slew 1 energy 1}}}} \
+        {{B 1} 0 0} {outputs {Y {rise {delay 3 slew 4 energy 1} fall {delay 6 slew 1 energy 1}}}}]
+    set slow_second [dict create \
+        {{B 1} 0 0} {outputs {Y {rise {delay 3 slew 4 energy 1} fall {delay 6 slew 1 energy 1}}}} \
+        {{B 0} 0 0} {outputs {Y {rise {delay 5 slew 1 energy 1} fall {delay 2 slew 1 energy 1}}}}]
+    lmap results [list $slow_first $slow_second] {
+        set tables [arc_tables $results Y 1 1]
+        list [dict get $tables delay rise] [dict get $tables delay fall] [dict get $tables slew rise]
+    }
+} -result {{5 6 4} {5 6 4}}
+
+test arc-hole {a grid point missing from one side state fails} -body {
+    arc_tables [dict create {{B 0} 0 0} {outputs {Y {rise {delay 5 slew 1 energy 1} fall {delay 2 slew 1 energy 1}}}}] Y 1 2
+} -returnCodes error -result {no delay of Y at slew 0 and load 1}
+
+# LEAKAGE
+test leakage-read {leakage of each state from an ngspice log} -body {
+    read_leakage [case leakage_good.log] 2
+} -result {3.508036e-11 7.450391e-11}
+
+test leakage-missing {a log that stops before the last state fails} -body {
+    read_leakage [case leakage_missing.log] 2
+} -returnCodes error -result {ngspice printed no value for leak1}
+
+test leakage-garbled {a garbled value fails} -body {
+    read_leakage [case leakage_garbled.log] 2
+} -returnCodes error -result {ngspice printed '-nan' for leak1, which is not a number}
+
+test leakage-negative {-0.9 fW passes as noise and -1.1 fW fails} -body {
+    read_leakage [case leakage_negative.log] 2
+} -returnCodes error -result {leak1 is negative (-1.100000e-15 W)}
+
+# NGSPICE LOGS
+test log-clean {a clean transient log passes} -body {
+    measure::check_log [read_text [case clean_transient.log]]
+} -result {}
+
+test log-error {an unknown subcircuit fails} -body {
+    measure::check_log [read_text [case unknown_subckt.log]]
+} -returnCodes error -match glob -result {ngspice: Error: unknown subckt*}
+
+test log-timestep {a transient that gives up fails} -body {
+    measure::check_log [read_text [case timestep.log]]
+} -returnCodes error -match glob -result {ngspice:*Timestep too small*}
+
+# LOGIC
+test logic-senses {senses and side states of an inverter and an AND} -body {
+    list [logic::sense {Y !A} A A Y] [logic::sense {X A&B} {A B} A X] \
+        [logic::sensitising_states {X A&B} {A B} A] [logic::condition {A 0 B 1}]
+} -result {negative_unate positive_unate {{B 1}} !A&B}
+
+test logic-not-unate {an arc that is not unate fails} -body {
+    logic::sense {X A^B} {A B} A X
+} -returnCodes error -result {A to X is not unate, and only unate arcs are characterised}
+
+# LIBERTY READER
+test liberty-round-trip {a written library reads back as the same tree} -body {
+    set path [cell_file [file join $scratch round.lib] tt mfab_inv_1 [grid 100 5 5] [grid 200 5 5]]
+    expr {[liberty::read $path] eq [liberty::parse [liberty::format_node [liberty::read $path]]]}
+} -result 1
+
+test liberty-garbled {an attribute with no semicolon fails} -body {
+    liberty::read [case garbled.lib]
+} -returnCodes error -match glob -result {*expected ';' after attribute area, found 'pin'}
+
+test liberty-open-string {a string that is never closed fails} -body {
+    liberty::parse "library (x) \{ time_unit : \"1ns; \}"
+} -returnCodes error -match glob -result {a string opened at character*}
+
+# LIBRARY
+test library-join {two cell files of one corner join into one library} -body {
+    set first [cell_file [file join $scratch join_a.lib] tt cell_a [grid 100 5 5] [grid 200 5 5]]
+    set second [cell_file [file join $scratch join_b.lib] tt cell_b [grid 100 5 5] [grid 200 5 5]]
+    set out [file join $scratch joined.lib]
+    set status [run_script library.tcl -corner tt -out $out $first $second]
+    set library [liberty::read $out]
+    list $status [lmap cell [liberty::groups $library cell] {lindex $cell 2}] \
+        [liberty::value $library nom_voltage] [llength [liberty::groups $library lu_table_template]]
+} -result {{0 {}} {cell_a cell_b} 1.2 1}
+
+test library-corner {a cell file of ss given to the tt library fails and leaves nothing} -body {
+    set first [cell_file [file join $scratch corner_a.lib] tt cell_a [grid 100 5 5] [grid 200 5 5]]
+    set second [cell_file [file join $scratch corner_b.lib] ss cell_b [grid 100 5 5] [grid 200 5 5]]
+    set out [file join $scratch corner.lib]
+    list [run_script library.tcl -corner tt -out $out $first $second] [file exists $out]
+} -match glob -result {{1 {library: *corner_b.lib has a header unlike the tt library's*}} 0}
+
+test library-twice {a cell given twice fails} -body {
+    set first [cell_file [file join $scratch twice.lib] tt cell_a [grid 100 5 5] [grid 200 5 5]]
+    run_script library.tcl -corner tt -out [file join $scratch twice_out.lib] $first $first
+} -match glob -result {1 {library: cell cell_a of * was given before}}
+
+test library-template {templates of one name with other indices fail} -body {
+    set first [cell_file [file join $scratch template_a.lib] tt cell_a [grid 100 5 5] [grid 200 5 5]]
+    set second [cell_file [file join $scratch template_b.lib] tt cell_b [grid 100 5 5] [grid 200 5 5] \
+        {0.01 0.04 0.15 0.5 1.5} {0.001 0.005 0.02 0.06 0.3}]
+    run_script library.tcl -corner tt -out [file join $scratch template_out.lib] $first $second
+} -match glob -result {1 {library: lu_table_template (delay_x1) of * differs from that of an earlier file}}
+
+test library-missing {a missing cell file fails} -body {
+    run_script library.tcl -corner tt -out [file join $scratch missing_out.lib] [file join $scratch none.lib]
+} -match glob -result {1 {library: there is no Liberty file *none.lib}}
+
+# VERILOG
+test verilog-middle {the specify delays are the middle entries of 5 by 5 tables} -body {
+    set library [cell_file [file join $scratch middle.lib] tt mfab_inv_1 [grid 100 5 5] [grid 200 5 5]]
+    set out [file join $scratch middle.v]
+    list [run_script verilog.tcl -liberty $library -cell mfab_inv_1 -out $out] \
+        [lsearch -inline -all -regexp [split [read_text $out] \n] {=>|^  // middle}]
+} -result {{0 {}} {{  // middle entries of cell_rise and cell_fall, at slew 0.15 ns and load 0.02 pF} {    (A => Y) = (122, 222);}}}
+
+test verilog-even {a 4 by 4 table gives its lower middle entry} -body {
+    set library [cell_file [file join $scratch even.lib] tt mfab_inv_1 [grid 100 4 4] [grid 200 4 4] \
+        {0.01 0.04 0.15 0.5} {0.001 0.005 0.02 0.06}]
+    set out [file join $scratch even.v]
+    run_script verilog.tcl -liberty $library -cell mfab_inv_1 -out $out
+    lsearch -inline -regexp [split [read_text $out] \n] {=>}
+} -result {    (A => Y) = (111, 211);}
+
+test verilog-missing-cell {a cell that the library lacks fails and leaves nothing} -body {
+    set library [cell_file [file join $scratch lacking.lib] tt mfab_inv_1 [grid 100 5 5] [grid 200 5 5]]
+    set out [file join $scratch lacking.v]
+    list [run_script verilog.tcl -liberty $library -cell mfab_nand2_1 -out $out] [file exists $out]
+} -result {{1 {verilog: no cell (mfab_nand2_1) in library (mfab_inv_1_tt)}} 0}
+
+test verilog-no-logic {a cell with no signal pins gets its supply ports only} -body {
+    set cell [liberty::group cell mfab_tap [list [liberty::attribute area 3.2256] \
+        [liberty::group pg_pin VDD [list [liberty::attribute pg_type primary_power]]] \
+        [liberty::group pg_pin VSS [list [liberty::attribute pg_type primary_ground]]]]]
+    set library [file join $scratch tap.lib]
+    liberty::write $library [liberty::library mfab_tap_tt tt 1.2 25 {} [list $cell]]
+    set out [file join $scratch tap.v]
+    run_script verilog.tcl -liberty $library -cell mfab_tap -out $out
+    lsearch -inline -all -regexp [split [read_text $out] \n] {^(module|  inout)}
+} -result {{module mfab_tap (VDD, VSS);} {  inout VDD;} {  inout VSS;}}
+
+# CHARACTERISER
+test char-no-netlist {a missing netlist fails, names the cell and corner, and removes an old Liberty} -body {
+    set out [file join $scratch char tt mfab_inv_1.lib]
+    file mkdir [file dirname $out]
+    close [open $out w]
+    list [run_script char.tcl -corner tt -cell mfab_inv_1 -netlist [file join $scratch none.spice] -out $out] \
+        [file exists $out]
+} -match glob -result {{1 {char: mfab_inv_1 at tt: there is no netlist *none.spice}} 0}
+
+test char-ngspice-fails {a netlist whose models no kit holds fails in ngspice and leaves no Liberty} -body {
+    set out [file join $scratch char tt mfab_inv_1.lib]
+    list [run_script char.tcl -corner tt -cell mfab_inv_1 -netlist [case nokit_inverter.spice] -out $out -jobs 2] \
+        [file exists $out]
+} -match glob -result {{1 {char: mfab_inv_1 at tt: ngspice*}} 0}
+
+test char-port {a netlist port that the cell table lacks fails} -body {
+    run_script char.tcl -corner tt -cell mfab_inv_1 -netlist [case extra_port.spice] \
+        -out [file join $scratch char tt mfab_inv_1.lib]
+} -result {1 {char: mfab_inv_1 at tt: port VNW of the netlist is not a pin of the cell table}}
+
+test char-corner {a corner that the table lacks fails} -body {
+    run_script char.tcl -corner ff -cell mfab_inv_1 -netlist [case nokit_inverter.spice] \
+        -out [file join $scratch char ff mfab_inv_1.lib]
+} -result {1 {char: mfab_inv_1 at ff: no corner ff in the corner table}}
+
+cleanupTests

@@ -1,0 +1,69 @@
+# mfab
+
+mfab is a cell library for the fabric tile of an embedded FPGA on IHP SG13G2, together with the Tcl loop that sizes its storage element. The tile is limited by its flip-flops and routing muxes, so the library puts them on a row denser than the kit's sg13g2_stdcell. The row is 3.36 um high (eight Metal1 tracks of 0.42 um) and has its own site and tracks. The loop tunes the device widths of the multi-mode pulse-triggered flip-flop mfab_mmff_1 for the highest toggle rate after extraction, with energy per cycle and cell area as constraints. Xschem schematics are the source of every cell and layouts are drawn by scripts. The flow's scripts are Tcl, except the layout scripts, which are KLayout Ruby.
+
+The first cells are mfab_inv_1, mfab_tap and mfab_fill_1. Everything that is not built or not met yet is a row of signoff/pending.
+
+## Running
+
+On a machine with the tools below and the kit in /opt/pdk, two commands build and check everything.
+
+```
+make          # every cell view from source into build/
+make test     # the same build, then our tests and signoff run signoff/mfab.toml
+```
+
+`signoff` is a tool that the project needs. It is installed on the machine (`signoff help` describes it) and is configured by signoff/mfab.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is a row of signoff/pending.
+
+CI runs `bash .ci/run` as root in a fresh clone. It installs the Debian packages the flow uses (make, tcl, tcllib, patch) when they are missing, stops with a message when a tool or the kit is absent, and then calls `make test` with PDK_ROOT=/opt/pdk and PDK=ihp-sg13g2. It prints the time of every step, the pending list and a last line `N passed, N failed`, which counts our tests plus one for the verdict of `signoff run` (passed on SIGNOFF PASS or SIGNOFF OPEN). CI must end within 60 minutes, so `make test` is stopped if it reaches that limit, which counts as a failure.
+
+## Tools
+
+The EDA tools and `signoff` are installed in /usr/local/bin, and tclsh and tcllib come from Debian packages. The versions below were read on this machine.
+
+| tool | version | asked for by the specification |
+|---|---|---|
+| Xschem | 3.4.7 | 3.4 |
+| Magic | 8.3.629 | 8.3 |
+| netgen | 1.5.321 | |
+| ngspice | 45 | 45 |
+| KLayout | 0.30.8 | |
+| OpenROAD | 26Q2 | |
+| OpenSTA | 3.1.0 | |
+| Yosys | 0.69+post | |
+| tclsh | 8.6.16 | |
+| tcllib | 2.0 | |
+| signoff | 1.6c | |
+
+Xschem 3.4.7, the 3.4 release installed here, stands for the requested 3.4. The kit is the IHP SG13G2 open PDK in /opt/pdk/ihp-sg13g2.
+
+## Tree
+
+| folder | contents |
+|---|---|
+| cells/NAME/ | NAME.sch and NAME.sym (xschem), NAME.cdl, layout.rb (layout script), NAME.lef, NAME.v |
+| template/ | the row template numbers for the layout scripts and the flow, the site LEF and the track script |
+| layout/ | code common to the layout scripts (CDL reader, drawing) |
+| magic/ | Magic Tcl that writes LEF from the layout |
+| char/ | the characteriser, which writes Liberty and Verilog |
+| check/ | our own checks, such as the pin landing check |
+| benches/ | ngspice benches that `signoff run` simulates |
+| lib/ | Liberty, one library per corner |
+| signoff/ | mfab.toml, the locked limits mfab.limits.toml and the pending list |
+| tests/ | tcltest files, the runner all.tcl and the list of known misses |
+| tests/cases/ | test inputs that we write |
+| tests/fixtures/ | test inputs taken from elsewhere |
+| doc/ | engineering notes (row template, design review) |
+| build/ | everything `make` builds, not committed |
+
+## Views
+
+Every view is rebuilt from source by `make`. The CDL comes from the schematic by xschem batch, the GDS from the layout script in KLayout, the LEF from the GDS by Magic, the extracted netlist from `signoff extract`, Liberty from our own ngspice runs on that netlist, and Verilog from the Liberty. GDS and extraction results stay in build/.
+
+The CDL, LEF and Verilog of each cell and the Liberty of each corner are committed. They are generated files, committed together with the generator that makes them. `make views` copies the rebuilt files into cells/NAME/ and lib/, and `signoff run` fails when a committed view differs from the one just built. Each CDL names xschem and the schematic in its first line.
+
+## Tests
+
+`tclsh tests/all.tcl`, run from the top of the tree, runs every tests/*.test in its own tclsh. It prints each file's results and ends with the line `all.tcl: N passed, N failed, N skipped`, and it exits non-zero when anything failed. Options are passed on to tcltest, so `-file pin_landing.test` or `-match NAME` runs a part.
+
+A test case that fails stays in the tree as a known miss. It carries the constraint `knownMiss`, which is never set, so it is reported as skipped, and tests/MISSES holds one row for it with the test name followed by the reason. In a full run the runner fails when a known miss has no row, when a row names no skipped test, and when a test is skipped for any other constraint, because a check that cannot run must not pass quietly.
