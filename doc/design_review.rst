@@ -75,6 +75,40 @@ Found while drawing the first cells
      - The substrate tie's pSD keeps 0.16 from both side edges and from the VSS edge (y = 0.16 to 1.04), so two taps are 0.32 apart either way and a neighbour's NMOS is 0.265 away (pSD.d 0.18). The row template note gives the final numbers.
      - Signoff's abutment check in ``signoff run``, passing since the change.
 
+Review of the template as drawn
+-------------------------------
+
+The moved substrate tie changed section 1 of the plan, so the template as drawn was reviewed once more against the requirements, the plan and the row template note. The reviewer placed every pair of template cells and a full-window test cell in every flip, with rows flipped across both rails and offset by 0 to 5 sites, and ran the kit's deck with its extra rules on them. It found nothing in the drawn cells. Its five findings are on the rules for later cells and on the block flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 33 24
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - Three mfab_inv_1 abutted in a flipped row under a 0.20 Metal2 VDD strap over x = 12.24. The strap covers the only Metal2 landing column of the middle cell's A, and the Metal1 way out is blocked by the neighbour's Y and the cell's own source straps, so OpenROAD's detailed router shorts the net to VDD (one violation, two with a 0.80 strap).
+     - serious
+     - The block flow keeps Metal2 and Metal3 straps off the rows and puts its straps on Metal4 and above, with via stacks on the followpin rails. This changes the straps of plan section 7. The row template note says so.
+     - Signoff's routed check on the first block, planned with the block flow (build order step 2), not built yet.
+   * - The side-edge rule held active and signal Metal1 only. A later cell with its poly pad 0.05 inside its edge, beside a mirrored mfab_inv_1 (pad 0.09 inside), leaves 0.14 against Gat.b (0.18). A VSS strap drawn to the edge beside a mirrored Y pin leaves 0.13 against M1.b.
+     - minor
+     - GatPoly and every Metal1 but the rails keep 0.09 from the side edges. The template files and note carry it. mfab_inv_1 and mfab_tap already meet it.
+     - Signoff's abutment check of every later cell.
+   * - A contact at the outer edge of an active window (y = 0.37 above the 0.30 window bottom) with its 0.05 Metal1 end enclosure brings Metal1 to y = 0.32, 0.17 from the VSS rail against M1.b. The PMOS top edge at 3.06 mirrors it.
+     - minor
+     - The windows are 0.31 to 1.05 and 1.67 to 3.05 (widest fingers 0.74 and 1.38).
+     - Signoff's drc and abutment checks of every later cell. The mfab_inv_1 layout script refuses a device wider than its window.
+   * - A row cut by a blockage whose two end taps stand exactly 2 sites apart leaves 0.48 between their NWell overhangs against NW.b (0.62).
+     - minor
+     - None in the cells. The block flow fills every gap with mfab_fill_1, and mfab_creg4 has no cut row. The row template note states the limit.
+     - Signoff's routed check on every block.
+   * - The reason given for the NMOS window's bottom edge named a tap's pSD at y = 0.12, which the moved substrate tie no longer has.
+     - minor
+     - The reason is now the clearance of a contact's Metal1 to the VSS rail.
+     - None needed.
+
 Second review
 -------------
 

@@ -14,12 +14,14 @@ module Template
   PSD_OVERHANG = 0.08
 
   # ACTIVE WINDOWS
-  NMOS_BOTTOM = 0.30
+  # a contact at a window's outer edge still keeps its Metal1 0.18 from the rail
+  NMOS_BOTTOM = 0.31
   NMOS_TOP = 1.05
   PMOS_BOTTOM = 1.67
-  PMOS_TOP = 3.06
+  PMOS_TOP = 3.05
   ACTIVE_EDGE = 0.105
-  METAL1_EDGE = 0.09
+  METAL1_EDGE = 0.09        # every Metal1 but the rails
+  GATPOLY_EDGE = 0.09
 
   # KIT RULES USED BY THE SCRIPTS
   GATE_EXTENSION = 0.18     # Gat.c

@@ -2,7 +2,7 @@
 
 Every mfab cell is drawn on a row 3.36 um high, which holds eight Metal1 tracks of 0.42 um. Rows are flipped about x on every other row, so the NWell and pSD bands of two rows merge across their common VDD rail and the NMOS of two rows face each other across VSS. Cell widths are whole sites. The layout scripts read the numbers below from template/template.rb, and the flow reads them from template/template.tcl.
 
-The values started from section 1 of the plan (*mfab cell library and sizing loop*) as corrected by its design review. Drawing mfab_inv_1, mfab_tap and mfab_fill_1 kept all of them but the substrate tie's pSD, which moved (see Taps). Rules are named as in the kit's *SG13G2 Open Source Layout Rules*. Heights are y in um from the VSS edge of an unflipped row. The three cells pass signoff's drc, abutment, lvs and lef checks with these numbers (`signoff run signoff/mfab.toml`, run on 2026-12-20).
+The values started from section 1 of the plan (*mfab cell library and sizing loop*) as corrected by its design review. Drawing mfab_inv_1, mfab_tap and mfab_fill_1 moved the substrate tie's pSD (see Taps), and a review of the template as drawn narrowed the active windows by 0.01 at their outer edges and added GatPoly and supply Metal1 to the side-edge rule. Rules are named as in the kit's *SG13G2 Open Source Layout Rules*. Heights are y in um from the VSS edge of an unflipped row. The three cells pass signoff's drc, abutment, lvs and lef checks with these numbers (`signoff run signoff/mfab.toml`, run on 2026-12-20).
 
 | item | value | set by |
 |---|---|---|
@@ -15,9 +15,9 @@ The values started from section 1 of the plan (*mfab cell library and sizing loo
 | pins | Metal1 only, each covering a Via1 landing at (0.24 + 0.48 i, 0.42 j) with j from 2 to 6 | V1.a (0.19), V1.c (0.01) and V1.c1 (0.05) around the landing, M1.b (0.18) to the rail |
 | NWell band | full cell width, y = 1.36 to 3.67, 0.24 past both side edges | NW.c (0.31 to PMOS active at 1.67), NW.d (0.31 to NMOS active at 1.05) |
 | pSD band | full cell width, y = 1.36 to 3.67, 0.08 past both side edges | pSD.c (0.18, met by 0.105 + 0.08 at a side edge), pSD.d (0.18, met by 0.31), pSD.i and pSD.j (0.30, met by 0.31) |
-| NMOS active | between y = 0.30 and 1.05, widest single finger 0.75 | top edge NW.d, pSD.d and pSD.j, bottom edge 0.18 from a flipped-row tap's pSD (pSD.d) |
-| PMOS active | between y = 1.67 and 3.06, widest single finger 1.39 | bottom edge NW.c and pSD.i |
-| side edges | active at least 0.105 inside, signal Metal1 at least 0.09 inside | Act.b (0.21) and M1.b (0.18) between abutted cells |
+| NMOS active | between y = 0.31 and 1.05, widest single finger 0.74 | top edge NW.d, pSD.d and pSD.j. At the bottom edge a contact (Cnt.c) with its Metal1 end enclosure (M1.c1) keeps 0.18 to the VSS rail (M1.b) |
+| PMOS active | between y = 1.67 and 3.05, widest single finger 1.38 | bottom edge NW.c and pSD.i, top edge as the NMOS bottom edge against the VDD rail |
+| side edges | active at least 0.105 inside, GatPoly and every Metal1 but the rails at least 0.09 inside | Act.b (0.21), Gat.b (0.18) and M1.b (0.18) between abutted cells |
 | gates | GatPoly 0.18 past active, no fixed poly grid | Gat.c. A contacted poly pitch is 0.51 (Cnt.f twice, a contact and a gate) and does not fit one site |
 
 ## Pins
@@ -38,5 +38,11 @@ Cells carry no ties. mfab_tap (2 sites) holds both ties and is placed by OpenROA
 The plan placed the substrate tie's pSD 0.075 inside the side edges and above y = -0.12. That leaves 0.15 between two taps side by side and 0.30 between a tap and its mirror across VSS, where pSD.b asks for 0.31, and signoff's abutment check failed on it. The pSD now keeps 0.16 from both side edges and from the VSS edge, so two taps are 0.32 apart and a neighbour's NMOS (0.105 inside its edge) is 0.265 away against pSD.d (0.18). The pSD top edge keeps 0.32 to the band (pSD.b).
 
 A tie centred on a rail does not work on this row. Under VDD it would lie under the flipped row's pSD band and become P+ in the NWell, and under VSS its pSD would come 0.12 from the flipped row's NMOS.
+
+Where a row is cut by a blockage, two taps ending the segments exactly 2 sites apart leave 0.48 between their NWell overhangs against NW.b (0.62). Gaps of 1 or 3 sites pass, and the block flow fills every gap with mfab_fill_1, so only an unfilled cut row can show it.
+
+## Power straps
+
+A pin of mfab_inv_1 has one Metal2 landing column, so a Metal2 strap over that column leaves the pin unreachable, and the router shorts it to the rail (seen in an OpenROAD run of three abutted inverters under a 0.20 VDD strap). The block flow therefore keeps Metal2 and Metal3 straps off the rows and puts its straps on Metal4 and above, with via stacks landing on the followpin rails.
 
 mfab_fill_1 holds only the rails and the full bands, because a routed row with gaps between cells breaks the bands against NW.b and pSD.b.
