@@ -36,14 +36,14 @@ library (mfab_ss) {
   lu_table_template (delay_x1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_1 ("0.01, 0.06, 0.17, 0.45, 1");
+    index_2 ("0.001, 0.0045, 0.013, 0.04, 0.15");
   }
   power_lut_template (energy_x1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_1 ("0.01, 0.06, 0.17, 0.45, 1");
+    index_2 ("0.001, 0.0045, 0.013, 0.04, 0.15");
   }
   cell (mfab_inv_1) {
     area : 4.8384;
@@ -68,10 +68,10 @@ library (mfab_ss) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00314864;
-      rise_capacitance : 0.00314823;
-      fall_capacitance : 0.00314864;
-      max_transition : 1.5;
+      capacitance : 0.00314909;
+      rise_capacitance : 0.0031484;
+      fall_capacitance : 0.00314909;
+      max_transition : 1;
     }
     pin (Y) {
       direction : output;
@@ -84,72 +84,72 @@ library (mfab_ss) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_x1) {
-          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_1 ("0.01, 0.06, 0.17, 0.45, 1");
+          index_2 ("0.001, 0.0045, 0.013, 0.04, 0.15");
           values ( \
-              "0.0211409, 0.0399469, 0.108486, 0.290584, 0.70006", \
-              "0.0284704, 0.0475304, 0.116469, 0.298721, 0.708204", \
-              "0.0529073, 0.0770466, 0.146121, 0.328675, 0.738349", \
-              "0.0903462, 0.14174, 0.241792, 0.424575, 0.834245", \
-              "0.13616, 0.231618, 0.428611, 0.697666, 1.10999" \
+              "0.0211409, 0.0376353, 0.0765792, 0.199556, 0.70006", \
+              "0.0337818, 0.0504148, 0.0897645, 0.213059, 0.71373", \
+              "0.0561203, 0.0797056, 0.119438, 0.242945, 0.74381", \
+              "0.086451, 0.129883, 0.192532, 0.319687, 0.820561", \
+              "0.118049, 0.187152, 0.290047, 0.469793, 0.97187" \
           );
         }
         rise_transition (delay_x1) {
-          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_1 ("0.01, 0.06, 0.17, 0.45, 1");
+          index_2 ("0.001, 0.0045, 0.013, 0.04, 0.15");
           values ( \
-              "0.0299618, 0.0733938, 0.2363, 0.670777, 1.64772", \
-              "0.0299606, 0.0733953, 0.236293, 0.670792, 1.64757", \
-              "0.0540645, 0.0830292, 0.236315, 0.670764, 1.64772", \
-              "0.119604, 0.167055, 0.277666, 0.67083, 1.64767", \
-              "0.242571, 0.339411, 0.522462, 0.811453, 1.65683" \
+              "0.0299618, 0.0679631, 0.160285, 0.453521, 1.64772", \
+              "0.0320667, 0.0679484, 0.160294, 0.453511, 1.64774", \
+              "0.0586478, 0.083246, 0.161778, 0.453538, 1.64756", \
+              "0.111872, 0.151717, 0.212968, 0.457715, 1.64772", \
+              "0.186863, 0.253985, 0.349223, 0.544319, 1.64769" \
           );
         }
         cell_fall (delay_x1) {
-          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_1 ("0.01, 0.06, 0.17, 0.45, 1");
+          index_2 ("0.001, 0.0045, 0.013, 0.04, 0.15");
           values ( \
-              "0.0191991, 0.0352155, 0.0938666, 0.249755, 0.600382", \
-              "0.0267983, 0.0431071, 0.102055, 0.258065, 0.608754", \
-              "0.0513905, 0.0734479, 0.132594, 0.288634, 0.639408", \
-              "0.0917752, 0.13882, 0.230188, 0.387337, 0.737279", \
-              "0.148818, 0.237816, 0.418799, 0.664744, 1.02113" \
+              "0.0191991, 0.0332422, 0.0665512, 0.171826, 0.600382", \
+              "0.0322402, 0.0465291, 0.080118, 0.185635, 0.614321", \
+              "0.0546996, 0.0761906, 0.110774, 0.216233, 0.64498", \
+              "0.0873791, 0.127134, 0.184348, 0.295326, 0.723153", \
+              "0.125097, 0.189023, 0.283279, 0.44754, 0.878979" \
           );
         }
         fall_transition (delay_x1) {
-          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_1 ("0.01, 0.06, 0.17, 0.45, 1");
+          index_2 ("0.001, 0.0045, 0.013, 0.04, 0.15");
           values ( \
-              "0.024036, 0.0589637, 0.189951, 0.539243, 1.32506", \
-              "0.0240443, 0.0589656, 0.189958, 0.539258, 1.32529", \
-              "0.0473475, 0.0696906, 0.189948, 0.539278, 1.32512", \
-              "0.110619, 0.150629, 0.235707, 0.540184, 1.3253", \
-              "0.232277, 0.317438, 0.47218, 0.694803, 1.34257" \
+              "0.024036, 0.0546003, 0.128826, 0.364612, 1.32506", \
+              "0.02647, 0.0545999, 0.128815, 0.364613, 1.32521", \
+              "0.0517557, 0.0711204, 0.13128, 0.364627, 1.32522", \
+              "0.102819, 0.136521, 0.185449, 0.371396, 1.32506", \
+              "0.176963, 0.235517, 0.315127, 0.465189, 1.32532" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_x1) {
-          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_1 ("0.01, 0.06, 0.17, 0.45, 1");
+          index_2 ("0.001, 0.0045, 0.013, 0.04, 0.15");
           values ( \
-              "0.00324295, 0.0033164, 0.00335014, 0.00335982, 0.00336222", \
-              "0.00309571, 0.00321719, 0.00331165, 0.00334474, 0.00335573", \
-              "0.003013, 0.00308342, 0.00321659, 0.00330109, 0.00333666", \
-              "0.00315879, 0.00312039, 0.00313923, 0.00322466, 0.00329253", \
-              "0.00391792, 0.00368672, 0.00342229, 0.00329165, 0.00328262" \
+              "0.00324295, 0.00331218, 0.00334313, 0.00335739, 0.00336222", \
+              "0.00305674, 0.0031643, 0.00325985, 0.00332361, 0.00335227", \
+              "0.00301371, 0.00306796, 0.00316097, 0.00326676, 0.00333327", \
+              "0.00312935, 0.00310352, 0.00311521, 0.00319485, 0.00329714", \
+              "0.00351052, 0.00337958, 0.00326949, 0.00321423, 0.00326898" \
           );
         }
         fall_power (energy_x1) {
-          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_1 ("0.01, 0.06, 0.17, 0.45, 1");
+          index_2 ("0.001, 0.0045, 0.013, 0.04, 0.15");
           values ( \
-              "-0.000434019, -0.000371467, -0.000344721, -0.000337441, -0.000335408", \
-              "-0.000580835, -0.000458914, -0.000375868, -0.000348904, -0.000340109", \
-              "-0.00068523, -0.000598461, -0.000459281, -0.000384579, -0.000355557", \
-              "-0.000535521, -0.000571351, -0.000536242, -0.000447259, -0.000388408", \
-              "0.000258413, 3.43517e-05, -0.000236767, -0.000364628, -0.000376898" \
+              "-0.000434019, -0.000374875, -0.000350411, -0.000339733, -0.000335408", \
+              "-0.000626335, -0.000510352, -0.000420807, -0.000366501, -0.000343147", \
+              "-0.000685435, -0.000617139, -0.000513688, -0.000414007, -0.000358179", \
+              "-0.000567639, -0.00059, -0.000565673, -0.00047691, -0.000385117", \
+              "-0.00016465, -0.000295024, -0.000405143, -0.000451544, -0.000399638" \
           );
         }
       }

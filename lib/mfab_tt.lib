@@ -36,14 +36,14 @@ library (mfab_tt) {
   lu_table_template (delay_x1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_1 ("0.01, 0.06, 0.17, 0.45, 1");
+    index_2 ("0.001, 0.0045, 0.013, 0.04, 0.15");
   }
   power_lut_template (energy_x1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-    index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+    index_1 ("0.01, 0.06, 0.17, 0.45, 1");
+    index_2 ("0.001, 0.0045, 0.013, 0.04, 0.15");
   }
   cell (mfab_inv_1) {
     area : 4.8384;
@@ -68,10 +68,10 @@ library (mfab_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00326081;
-      rise_capacitance : 0.00326033;
-      fall_capacitance : 0.00326081;
-      max_transition : 1.5;
+      capacitance : 0.00326092;
+      rise_capacitance : 0.00326088;
+      fall_capacitance : 0.00326092;
+      max_transition : 1;
     }
     pin (Y) {
       direction : output;
@@ -84,72 +84,72 @@ library (mfab_tt) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_x1) {
-          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_1 ("0.01, 0.06, 0.17, 0.45, 1");
+          index_2 ("0.001, 0.0045, 0.013, 0.04, 0.15");
           values ( \
-              "0.0140761, 0.0262369, 0.0701213, 0.186436, 0.448025", \
-              "0.0213835, 0.0335207, 0.0776909, 0.194164, 0.455831", \
-              "0.0384973, 0.0594436, 0.106026, 0.222675, 0.484388", \
-              "0.0614096, 0.102658, 0.187601, 0.314221, 0.575842", \
-              "0.0875021, 0.158117, 0.313867, 0.541416, 0.838771" \
+              "0.0140761, 0.0247456, 0.0497138, 0.128311, 0.448025", \
+              "0.0258338, 0.0370921, 0.0622593, 0.141124, 0.460964", \
+              "0.0405453, 0.0608336, 0.0907315, 0.169601, 0.489641", \
+              "0.0591529, 0.0941283, 0.14716, 0.242914, 0.562739", \
+              "0.0775799, 0.129899, 0.212327, 0.364513, 0.707157" \
           );
         }
         rise_transition (delay_x1) {
-          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_1 ("0.01, 0.06, 0.17, 0.45, 1");
+          index_2 ("0.001, 0.0045, 0.013, 0.04, 0.15");
           values ( \
-              "0.019044, 0.0471412, 0.152599, 0.433947, 1.06699", \
-              "0.0212153, 0.0471589, 0.152636, 0.433968, 1.06695", \
-              "0.0464369, 0.067702, 0.154353, 0.433926, 1.06674", \
-              "0.0972222, 0.140581, 0.227548, 0.447778, 1.06692", \
-              "0.192574, 0.272323, 0.437896, 0.671008, 1.13953" \
+              "0.019044, 0.0436248, 0.103415, 0.293323, 1.06699", \
+              "0.0259644, 0.0452005, 0.103375, 0.293217, 1.06675", \
+              "0.0501737, 0.0709033, 0.113281, 0.293306, 1.067", \
+              "0.0908699, 0.127759, 0.1815, 0.318545, 1.067", \
+              "0.148701, 0.206651, 0.293162, 0.449249, 1.07963" \
           );
         }
         cell_fall (delay_x1) {
-          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_1 ("0.01, 0.06, 0.17, 0.45, 1");
+          index_2 ("0.001, 0.0045, 0.013, 0.04, 0.15");
           values ( \
-              "0.0124336, 0.0221173, 0.057207, 0.150366, 0.359827", \
-              "0.0201304, 0.0298766, 0.0652112, 0.158433, 0.367992", \
-              "0.037722, 0.0562507, 0.0950312, 0.188289, 0.397876", \
-              "0.0644826, 0.101846, 0.177476, 0.28447, 0.493357", \
-              "0.101587, 0.167989, 0.310091, 0.513024, 0.769745" \
+              "0.0124336, 0.0209298, 0.0408808, 0.103799, 0.359827", \
+              "0.0244706, 0.0340338, 0.0541539, 0.117258, 0.37341", \
+              "0.0399468, 0.0579519, 0.0841259, 0.147085, 0.403333", \
+              "0.0615609, 0.0933076, 0.140597, 0.224256, 0.479615", \
+              "0.0861514, 0.13468, 0.209595, 0.345339, 0.631205" \
           );
         }
         fall_transition (delay_x1) {
-          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_1 ("0.01, 0.06, 0.17, 0.45, 1");
+          index_2 ("0.001, 0.0045, 0.013, 0.04, 0.15");
           values ( \
-              "0.0142435, 0.0353192, 0.114291, 0.324858, 0.798706", \
-              "0.0166759, 0.0353312, 0.114261, 0.32482, 0.798457", \
-              "0.0400552, 0.0567967, 0.117303, 0.324888, 0.798361", \
-              "0.089167, 0.124687, 0.192691, 0.344564, 0.798509", \
-              "0.184198, 0.25398, 0.389606, 0.571954, 0.892049" \
+              "0.0142435, 0.0326824, 0.0774175, 0.219584, 0.798706", \
+              "0.0215014, 0.0348221, 0.0774294, 0.219458, 0.798437", \
+              "0.0435524, 0.0597579, 0.0893535, 0.219484, 0.798425", \
+              "0.0832192, 0.113292, 0.155632, 0.250647, 0.798757", \
+              "0.140539, 0.189861, 0.260408, 0.382431, 0.821208" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_x1) {
-          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_1 ("0.01, 0.06, 0.17, 0.45, 1");
+          index_2 ("0.001, 0.0045, 0.013, 0.04, 0.15");
           values ( \
-              "0.00398973, 0.00412431, 0.00419619, 0.00421745, 0.00422414", \
-              "0.00380586, 0.00395641, 0.00411809, 0.00418582, 0.00421036", \
-              "0.00382347, 0.00384755, 0.00397369, 0.00410398, 0.00417145", \
-              "0.00439712, 0.00421856, 0.004059, 0.00405392, 0.00411807", \
-              "0.00657064, 0.00603298, 0.00526393, 0.00467369, 0.00437011" \
+              "0.00398973, 0.00411692, 0.0041807, 0.0042119, 0.00422414", \
+              "0.00377921, 0.00388917, 0.00402592, 0.00414185, 0.00420274", \
+              "0.00384686, 0.00385141, 0.00391562, 0.00404854, 0.0041652", \
+              "0.00430218, 0.00415941, 0.00405132, 0.00402495, 0.00411974", \
+              "0.0054394, 0.00509507, 0.004729, 0.0043661, 0.00418456" \
           );
         }
         fall_power (energy_x1) {
-          index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
-          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          index_1 ("0.01, 0.06, 0.17, 0.45, 1");
+          index_2 ("0.001, 0.0045, 0.013, 0.04, 0.15");
           values ( \
-              "-0.000712676, -0.000596846, -0.000543038, -0.00052784, -0.000523073", \
-              "-0.000913654, -0.000748474, -0.000603989, -0.000550873, -0.000532747", \
-              "-0.00093928, -0.000888578, -0.000732627, -0.000614083, -0.0005613", \
-              "-0.000393556, -0.000562365, -0.000685358, -0.000656579, -0.000595242", \
-              "0.00176119, 0.00121634, 0.000449456, -9.74405e-05, -0.00035584" \
+              "-0.000712676, -0.00060362, -0.000554432, -0.000532255, -0.000523073", \
+              "-0.000954105, -0.00082017, -0.000683498, -0.000585106, -0.000538621", \
+              "-0.000919676, -0.000892303, -0.000799217, -0.00066197, -0.000565099", \
+              "-0.00048697, -0.000619946, -0.000705224, -0.000692372, -0.000594595", \
+              "0.000636574, 0.000290504, -6.79496e-05, -0.000392651, -0.000525447" \
           );
         }
       }

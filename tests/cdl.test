@@ -1,6 +1,5 @@
 package require tcltest 2.5
 namespace import tcltest::*
-testConstraint knownMiss 0
 configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
