@@ -3,6 +3,7 @@ source [file join $char_folder cells.tcl]
 source [file join $char_folder corners.tcl]
 source [file join $char_folder measure.tcl]
 source [file join $char_folder liberty.tcl]
+source [file join $char_folder options.tcl]
 source [file join $char_folder logic.tcl]
 source [file join [file dirname $char_folder] template template.tcl]
 
@@ -33,21 +34,7 @@ proc usage {} {
 }
 
 proc read_options {arguments} {
-    if {[llength $arguments] % 2} {
-        error [usage]
-    }
-    set options [dict create]
-    foreach {flag value} $arguments {
-        if {$flag ni {-corner -cell -netlist -out -jobs}} {
-            error "unknown option $flag; [usage]"
-        }
-        dict set options $flag $value
-    }
-    foreach flag {-corner -cell -netlist -out} {
-        if {![dict exists $options $flag]} {
-            error "missing $flag; [usage]"
-        }
-    }
+    set options [read_flags $arguments {-corner -cell -netlist -out -jobs} {-corner -cell -netlist -out} [usage]]
     if {![dict exists $options -jobs]} {
         if {[catch {exec nproc} count]} {
             set count 1

@@ -2,32 +2,14 @@ set char_folder [file dirname [file normalize [info script]]]
 source [file join $char_folder corners.tcl]
 source [file join $char_folder measure.tcl]
 source [file join $char_folder liberty.tcl]
+source [file join $char_folder options.tcl]
 
 proc usage {} {
     return "usage: tclsh char/library.tcl -corner CORNER -out FILE CELL.lib ..."
 }
 
 proc read_options {arguments} {
-    set options [dict create files {}]
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments word]
-        if {$word in {-corner -out}} {
-            if {![llength $arguments]} {
-                error "$word needs a value; [usage]"
-            }
-            set arguments [lassign $arguments value]
-            dict set options $word $value
-        } elseif {[string index $word 0] eq "-"} {
-            error "unknown option $word; [usage]"
-        } else {
-            dict lappend options files $word
-        }
-    }
-    foreach flag {-corner -out} {
-        if {![dict exists $options $flag]} {
-            error "missing $flag; [usage]"
-        }
-    }
+    set options [read_flags $arguments {-corner -out} {-corner -out} [usage] files]
     if {![llength [dict get $options files]]} {
         error "no cell Liberty files given; [usage]"
     }

@@ -1,6 +1,7 @@
 set char_folder [file dirname [file normalize [info script]]]
 source [file join $char_folder measure.tcl]
 source [file join $char_folder liberty.tcl]
+source [file join $char_folder options.tcl]
 source [file join $char_folder logic.tcl]
 
 proc usage {} {
@@ -8,22 +9,7 @@ proc usage {} {
 }
 
 proc read_options {arguments} {
-    if {[llength $arguments] % 2} {
-        error [usage]
-    }
-    set options [dict create]
-    foreach {flag value} $arguments {
-        if {$flag ni {-liberty -cell -out}} {
-            error "unknown option $flag; [usage]"
-        }
-        dict set options $flag $value
-    }
-    foreach flag {-liberty -cell -out} {
-        if {![dict exists $options $flag]} {
-            error "missing $flag; [usage]"
-        }
-    }
-    return $options
+    read_flags $arguments {-liberty -cell -out} {-liberty -cell -out} [usage]
 }
 
 # Entry of a delay table at the middle of both indices.

@@ -341,6 +341,31 @@ test verilog-no-logic {a cell with no signal pins gets its supply ports only} -b
     lsearch -inline -all -regexp [split [read_text $out] \n] {^(module|  inout)}
 } -result {{module mfab_tap (VDD, VSS);} {  inout VDD;} {  inout VSS;}}
 
+# COMMAND LINES
+test options-unknown {an unknown flag fails} -body {
+    run_script verilog.tcl -liberty none.lib -cell mfab_inv_1 -out none.v -colour red
+} -match glob -result {1 {*unknown option -colour*}}
+
+test options-stray-word {a word that is no flag fails where the script takes no files} -body {
+    run_script verilog.tcl stray -liberty none.lib -cell mfab_inv_1 -out none.v
+} -match glob -result {1 {*unknown option stray*}}
+
+test options-no-value {a flag at the end with no value fails} -body {
+    run_script library.tcl -corner tt -out
+} -match glob -result {1 {*-out needs a value*}}
+
+test options-missing {a missing flag fails} -body {
+    run_script char.tcl -corner tt -cell mfab_inv_1 -out none.lib
+} -match glob -result {1 {*missing -netlist*}}
+
+test options-no-files {a library with no cell files fails} -body {
+    run_script library.tcl -corner tt -out none.lib
+} -match glob -result {1 {*no cell Liberty files given*}}
+
+test options-jobs {a job count of zero fails} -body {
+    run_script char.tcl -corner tt -cell mfab_inv_1 -netlist none.spice -out none.lib -jobs 0
+} -match glob -result {1 {*-jobs takes a count of at least 1*}}
+
 # CHARACTERISER
 test char-no-netlist {a missing netlist fails, names the cell and corner, and removes an old Liberty} -body {
     set out [file join $scratch char tt mfab_inv_1.lib]
