@@ -242,7 +242,7 @@ proc check_pin {macro pin record size} {
         return 0
     }
     if {$use in {POWER GROUND}} {
-        puts "$macro $pin skipped, USE $use"
+        puts "$macro $pin is a supply (USE $use), which needs no landing"
         return 1
     }
 

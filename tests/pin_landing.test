@@ -111,7 +111,7 @@ test past-last-site {a landing one site past the cell edge fails} -body {
 # PIN KINDS
 test rails-only {supply pins are reported and not required to land} -body {
     landing rails_only.lef
-} -result {0 {{rails_only VDD skipped, USE POWER} {rails_only VSS skipped, USE GROUND}}}
+} -result {0 {{rails_only VDD is a supply (USE POWER), which needs no landing} {rails_only VSS is a supply (USE GROUND), which needs no landing}}}
 
 test rail-signal {a rail that is not a supply pin must land} -body {
     line rail_signal VDD rail_signal.lef
