@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (*mfab cell library and sizing loop*) was reviewed before any design work, against the requirements (*Requirements of the FPGA platform group*) and the plan alone. Each finding below came with a failing case, and its fix was taken into the plan. Where the test or run that covers a row is not built yet, the row names the planned step from the plan's build order (section 10) and says so.
+The first review of the plan (*mfab cell library and sizing loop*) is recorded in *Design review of the plan*, which states that it was made before any design work against the requirements (*Requirements of the FPGA platform group*) and the plan alone, and that each finding came with a failing case whose fix was taken into the plan. We restate its rows below in our own words and add the test or run of this project that covers each. Where the test or run that covers a row is not built yet, the row names the planned step from the plan's build order (section 10) and says so.
 
 First review
 ------------

@@ -43,6 +43,6 @@ Where a row is cut by a blockage, two taps ending the segments exactly 2 sites a
 
 ## Power straps
 
-A pin of mfab_inv_1 has one Metal2 landing column, so a Metal2 strap over that column leaves the pin unreachable, and the router shorts it to the rail (seen in an OpenROAD run of three abutted inverters under a 0.20 VDD strap). The block flow therefore keeps Metal2 and Metal3 straps off the rows and puts its straps on Metal4 and above, with via stacks landing on the followpin rails.
+A pin of mfab_inv_1 has one Metal2 landing column, so a Metal2 strap over that column leaves the pin unreachable, and the router shorts it to the rail (one violation in an OpenROAD 26Q2 detailed route of three abutted inverters under a 0.20 VDD strap, run in the review of the template as drawn, see the design review note). The block flow therefore keeps Metal2 and Metal3 straps off the rows and puts its straps on Metal4 and above, with via stacks landing on the followpin rails.
 
 mfab_fill_1 holds only the rails and the full bands, because a routed row with gaps between cells breaks the bands against NW.b and pSD.b.
