@@ -19,12 +19,18 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/mfab_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all cdl gds lef extract lib verilog views test clean
+BLOCKS := mfab_chain
+FLOW_HOME ?= /opt/orfs/flow
+TECH_LEF := $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+BLOCK_VIEWS := $(foreach block,$(BLOCKS),build/block/$(block)/$(block).gds build/block/$(block)/rows.rpt \
+  $(CORNERS:%=build/block/$(block)/%.sta))
+
+.PHONY: all cdl gds lef extract lib verilog block views test clean
 .SECONDARY:
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 
-all: cdl gds lef extract lib verilog
+all: cdl gds lef extract lib verilog block
 
 cdl: $(CDL)
 gds: $(GDS)
@@ -32,6 +38,7 @@ lef: $(LEF)
 extract: $(EXTRACTED)
 lib: $(LIBS)
 verilog: $(VERILOG)
+block: $(BLOCK_VIEWS)
 
 # NETLISTS
 # xschem refuses batch runs when HOME has no .xschem folder
@@ -73,6 +80,33 @@ build/lib/mfab_%.lib: $(foreach cell,$(CELLS),build/char/%/$(cell).lib) char/lib
 build/verilog/%.v: build/lib/mfab_tt.lib char/verilog.tcl
 	@mkdir -p $(@D)
 	tclsh char/verilog.tcl -liberty $< -cell $* -out $@
+
+# BLOCKS
+build/block/%.odb: block/$$(notdir $$*).v block/$$(notdir $$*).tcl block/flow.tcl $(LEF) build/lib/mfab_tt.lib \
+  template/template.tcl template/make_tracks.tcl template/mfab_site.lef
+	@mkdir -p $(@D)
+	ROOT=$(CURDIR) FLOW_HOME=$(FLOW_HOME) BLOCK_CONFIG=block/$(notdir $*).tcl OUT=$(@D) \
+	  CELL_LEFS="$(LEF)" LIBERTY=build/lib/mfab_tt.lib \
+	  openroad -exit -no_init block/flow.tcl > $(@D)/flow.log 2>&1 || { tail -n 20 $(@D)/flow.log; exit 1; }
+
+# Magic reports a DEF it cannot read and goes on, so its log is searched.
+build/block/%.gds: build/block/%.odb $(GDS) block/merge.tcl
+	cd $(@D) && TECH_LEF=$(TECH_LEF) TOP=$(notdir $*) DEF=$(notdir $*).def GDS=$(notdir $*).gds \
+	  CELL_GDS="$(GDS:%=$(CURDIR)/%)" magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/block/merge.tcl \
+	  < /dev/null > merge.log 2>&1 || { tail -n 20 merge.log; exit 1; }
+	@if grep -n 'Error' $(@D)/merge.log; then echo "merge: Magic could not read all of $*.def"; rm -f $@; exit 1; fi
+
+build/block/%/rows.rpt: build/block/%/$$*.odb check/row_ends.tcl
+	LEFS="$(TECH_LEF) template/mfab_site.lef $(LEF)" DEF=build/block/$*/$*.def TAP=mfab_tap \
+	  openroad -exit -no_init check/row_ends.tcl > $@.tmp 2>&1 || { cat $@.tmp; exit 1; }
+	grep -E '^(ROW_|row_ends:)' $@.tmp > $@
+	rm -f $@.tmp
+	cat $@
+
+# TIMING, one report a corner (build/block/BLOCK/CORNER.sta)
+build/block/%.sta: build/block/$$(*D)/$$(*D).odb build/lib/mfab_$$(*F).lib block/sta.tcl
+	NETLIST=build/block/$(*D)/$(*D).v TOP=$(*D) LIBERTY=build/lib/mfab_$(*F).lib SPEF=build/block/$(*D)/$(*D).spef \
+	  CLOCK= REPORT=$@ sta -no_init -exit block/sta.tcl
 
 # COMMITTED VIEWS
 views: all

@@ -25,19 +25,19 @@ First review
    * - ``tapcell -distance 36`` puts the first tap 36 or 72 um into a row. A block 20 to 37 um wide gets no tap, and active in the first 16 um of a row lies more than 20 um from a tie (LU.a, LU.b).
      - blocking
      - mfab_tap is both tap and end cap with ``-distance 18``, so every row starts and ends with a tap (plan, section 7).
-     - Signoff's routed check, with the kit's latch-up rules, on the first block and every later one. Planned with the block flow (build order step 2), not built yet.
+     - Signoff's routed check on mfab_chain, whose KLayout runs include LU.a and LU.b and find no violation, and check/row_ends.tcl, which ``make block`` runs on every block and which fails a row that does not start and end with mfab_tap (tests/row_ends.test, with an end tap one site short of the row end). Both run in CI.
    * - A Via1 pad on Metal1 track 1 reaches y = 0.315, 0.165 from the 0.30 rail where M1.b asks for 0.18, and track 7 mirrors it. A pin that lands only there cannot be routed.
      - serious
      - Pins land on tracks 2 to 6 only, and our own LEF check fails a pin with no such landing (plan, section 1).
-     - The pin landing test (tests/pin_landing.test), with pins that land only on track 1 or only on track 7, run on every built LEF in CI. The routed block's DRC is planned with the block flow (build order step 2), not built yet.
+     - The pin landing test (tests/pin_landing.test), with pins that land only on track 1 or only on track 7, run on every built LEF in CI. Signoff's routed check on mfab_chain, where OpenROAD reaches 128 inverter pins through Via1 and the kit's deck finds no M1.b or other violation.
    * - PMOS active 0.105 from a side edge with pSD extended 0.07 past it is enclosed by 0.175, where pSD.c asks for 0.18. It fails beside a tap, at a row end and in signoff's DRC of each cell between taps.
      - blocking
      - pSD extends 0.08 past the side edges (plan, section 1).
-     - Signoff's drc of every cell between taps and its abutment check, both passing in ``signoff run`` for mfab_inv_1, mfab_tap and mfab_fill_1. The routed check is planned with the block flow (build order step 2), not built yet.
+     - Signoff's drc of every cell between taps and its abutment check, both passing in ``signoff run`` for mfab_inv_1, mfab_tap and mfab_fill_1, and its routed check on mfab_chain, whose rows end in taps.
    * - An NWell tie under the VDD rail falls under the flipped row's pSD band, so it is P+ in the NWell and the well is left untied. A substrate tie centred on VSS brings its pSD 0.12 from the flipped row's NMOS, where pSD.d asks for 0.18.
      - serious
      - The NWell tie sits inside the tap's own NWell region (y = 1.80 to 2.60 as drawn), strapped to VDD, with the tap's pSD band cut 0.03 around it. The substrate tie's pSD first stayed above y = -0.12 and 0.075 inside the side edges (plan, section 1), which the row below moves.
-     - Signoff's abutment check in ``signoff run``, which places mfab_tap beside itself and mirrored, passes. The routed check with taps in flipped rows is planned with the block flow (build order step 2), not built yet.
+     - Signoff's abutment check in ``signoff run``, which places mfab_tap beside itself and mirrored, passes. Signoff's routed check on mfab_chain, four rows flipped in turn with 14 taps, passes DRC (LU.a and LU.b included) and LVS.
    * - N2 and N4 discharge ``pulse_n`` into MA and MB. Driven by a latch-sized source instead of an ideal one, the falling-edge pulse depth at ss rose from 0.34 to 0.58 of VDD, so the falling edge stops capturing in a block while every bench passes.
      - serious
      - Every mfab_mmff_1 bench and the loop drive MA and MB from the extracted mfab_cfglat_1 output through 10 fF (mfab_inv_1 until the latch exists), the generator is sized against that drive, and the mode pins are buffered inside the cell if the margin is not there (plan, section 3).
@@ -49,7 +49,7 @@ First review
    * - OpenSTA's ``report_clock_min_period`` skips paths between opposite clock edges (0.06 ns on a two-flop statetable case whose slack reaches zero only at 0.12 ns) and times a latch behind a pulse generator as open for half the period.
      - serious
      - The block period is found by bisection on ``report_worst_slack -max``, once per mode with ``set_case_analysis``, and each pulse generator output is a generated clock with the simulated pulse width (plan, section 7).
-     - Our own test on the two-flop netlist, with 0.12 ns worked out by hand. Planned with the block flow (build order step 2), not built yet.
+     - tests/sta.test runs block/sta.tcl on a two-flop netlist of statetable flip-flops on opposite clock edges (tests/cases/sta), whose period of 0.12 ns is worked out by hand, and on a case 2 ps past it. The pulse generator's generated clock comes with mfab_pgen_x4 (build order step 8), not built yet.
    * - If the loop check shares the loop's evaluation code, a patch that scores the pre-layout netlist moves both sides together and is not caught.
      - serious
      - The check rebuilds each point through xschem, the layout script, ``signoff extract`` and the benches, with no evaluation code in common with the loop (plan, section 6).
@@ -91,7 +91,7 @@ The moved substrate tie changed section 1 of the plan, so the template as drawn 
    * - Three mfab_inv_1 abutted in a flipped row under a 0.20 Metal2 VDD strap over x = 12.24. The strap covers the only Metal2 landing column of the middle cell's A, and the Metal1 way out is blocked by the neighbour's Y and the cell's own source straps, so OpenROAD's detailed router shorts the net to VDD (one violation, two with a 0.80 strap).
      - serious
      - The block flow keeps Metal2 and Metal3 straps off the rows and puts its straps on Metal4 and above, with via stacks on the followpin rails. This changes the straps of plan section 7. The row template note says so.
-     - Signoff's routed check on the first block, planned with the block flow (build order step 2), not built yet.
+     - Signoff's routed check on mfab_chain, whose only straps are on Metal4, passes DRC and LVS, and its detailed route ends with no violation.
    * - The side-edge rule held active and signal Metal1 only. A later cell with its poly pad 0.05 inside its edge, beside a mirrored mfab_inv_1 (pad 0.09 inside), leaves 0.14 against Gat.b (0.18). A VSS strap drawn to the edge beside a mirrored Y pin leaves 0.13 against M1.b.
      - minor
      - GatPoly and every Metal1 but the rails keep 0.09 from the side edges. The template files and note carry it. mfab_inv_1 and mfab_tap already meet it.

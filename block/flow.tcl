@@ -1,0 +1,96 @@
+source [file join $::env(ROOT) template template.tcl]
+source [file join $::env(ROOT) $::env(BLOCK_CONFIG)]
+set kit [file join $::env(PDK_ROOT) $::env(PDK)]
+set platform [file join $::env(FLOW_HOME) platforms ihp-sg13g2]
+set out $::env(OUT)
+file mkdir $out
+
+proc fail {message} {
+    puts stderr "flow: $message"
+    exit 1
+}
+
+# Every error stops the run, so a half-built block is never written.
+proc step {label args} {
+    puts "flow: $label"
+    if {[catch {uplevel 1 $args} result]} {
+        fail "$label: $result"
+    }
+    return $result
+}
+
+# DESIGN
+step "read the technology" read_lef [file join $kit libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
+step "read the site" read_lef [file join $::env(ROOT) template mfab_site.lef]
+foreach lef $::env(CELL_LEFS) {
+    step "read [file tail $lef]" read_lef $lef
+}
+step "read the Liberty" read_liberty $::env(LIBERTY)
+step "read the netlist" read_verilog [file join $::env(ROOT) $block(netlist)]
+step "link" link_design $block(top)
+
+# FLOORPLAN
+# The core starts on a whole site and a whole row, so every cell pin lands
+# on the crossing of the Metal1 and Metal2 tracks.
+set margin_x [expr {6 * $template(site_width)}]
+set margin_y $template(height)
+set core_width [expr {$block(sites) * $template(site_width)}]
+set core_height [expr {$block(rows) * $template(height)}]
+set die [list 0 0 [expr {$core_width + 2 * $margin_x}] [expr {$core_height + 2 * $margin_y}]]
+set core [list $margin_x $margin_y [expr {$margin_x + $core_width}] [expr {$margin_y + $core_height}]]
+step "floorplan" initialize_floorplan -die_area $die -core_area $core -site $template(site)
+step "tracks" source [file join $::env(ROOT) template make_tracks.tcl]
+step "pins" place_pins -hor_layers Metal3 -ver_layers Metal2
+
+# TAPS
+# mfab_tap is tap and end cap, so every row starts and ends with a tie.
+step "taps" tapcell -tapcell_master $template(tap_cell) -endcap_master $template(tap_cell) \
+    -distance $template(tap_distance)
+
+# POWER
+# Straps stay on Metal4, because a Metal2 or Metal3 strap over a row can
+# cover the only landing column of a small cell's pin.
+step "supply nets" eval {
+    add_global_connection -net VDD -pin_pattern {^VDD$} -power
+    add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+    global_connect
+    set_voltage_domain -name CORE -power VDD -ground VSS
+    define_pdn_grid -name grid -voltage_domains CORE -pins Metal4
+    add_pdn_stripe -grid grid -layer Metal1 -width $template(rail_width) -followpins
+    add_pdn_stripe -grid grid -layer Metal4 -width 0.84 -spacing 0.84 -pitch 20.16 -offset 4.8
+    add_pdn_connect -grid grid -layers {Metal1 Metal4}
+    pdngen
+}
+
+# PLACEMENT
+step "global placement" global_placement -density $block(density) -skip_io
+step "detailed placement" detailed_placement
+step "placement check" check_placement -verbose
+
+# ROUTING
+source [file join $platform setRC.tcl]
+step "routing layers" set_routing_layers -signal Metal2-Metal5
+step "global route" global_route
+step "detailed route" detailed_route -or_seed 1 -output_drc [file join $out route_drc.rpt]
+set violations [detailed_route_num_drvs]
+if {$violations != 0} {
+    fail "the detailed route ends with $violations violations, see [file join $out route_drc.rpt]"
+}
+
+# FILL
+step "fill" filler_placement $template(fill_cells)
+step "fill check" check_placement -verbose
+
+# VIEWS
+step "database" write_db [file join $out $block(top).odb]
+step "DEF" write_def [file join $out $block(top).def]
+step "netlist" write_verilog -remove_cells [list $template(tap_cell) {*}$template(fill_cells)] \
+    [file join $out $block(top).v]
+
+# PARASITICS
+step "extraction" eval {
+    define_process_corner -ext_model_index 0 X
+    extract_parasitics -ext_model_file [file join $platform rcx_patterns.rules]
+}
+step "SPEF" write_spef [file join $out $block(top).spef]
+puts "flow: $block(top) placed and routed in [file normalize $out]"

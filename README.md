@@ -9,7 +9,7 @@ The first cells are mfab_inv_1, mfab_tap and mfab_fill_1. Everything that is not
 On a machine with the tools below and the kit in /opt/pdk, two commands build and check everything.
 
 ```
-make          # every cell view from source into build/
+make          # every cell view and the routed blocks from source into build/
 make test     # the same build, then our tests and signoff run signoff/mfab.toml
 ```
 
@@ -46,7 +46,8 @@ Xschem 3.4.7, the 3.4 release installed here, stands for the requested 3.4. The 
 | layout/ | code common to the layout scripts (CDL reader, drawing) |
 | magic/ | Magic Tcl that writes LEF from the layout |
 | char/ | the characteriser, which writes Liberty and Verilog |
-| check/ | our own checks, such as the pin landing check |
+| check/ | our own checks, such as the pin landing check and the row end check of a block |
+| block/ | the OpenROAD flow, the Magic merge, the OpenSTA script and the block netlists |
 | benches/ | ngspice benches that `signoff run` simulates |
 | lib/ | Liberty, one library per corner |
 | signoff/ | mfab.toml, the locked limits mfab.limits.toml and the pending list |
@@ -55,6 +56,10 @@ Xschem 3.4.7, the 3.4 release installed here, stands for the requested 3.4. The 
 | tests/fixtures/ | test inputs taken from elsewhere |
 | doc/ | engineering notes (row template, design review) |
 | build/ | everything `make` builds, not committed |
+
+## Blocks
+
+block/flow.tcl places and routes each block in OpenROAD from its structural Verilog netlist (block/NAME.v) and floorplan (block/NAME.tcl), with the built cell LEFs and the typical Liberty. It writes ODB, DEF, the routed netlist and OpenRCX parasitics into build/block/NAME/. block/merge.tcl writes the block GDS in Magic, check/row_ends.tcl checks that every row starts and ends with mfab_tap, and block/sta.tcl times the block in OpenSTA at each corner. The first block, mfab_chain, is a chain of 64 mfab_inv_1 on four rows. doc/block.md gives the flow's settings and results.
 
 ## Views
 

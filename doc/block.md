@@ -1,0 +1,39 @@
+# Block flow
+
+We place and route blocks of mfab cells with OpenROAD, driven by block/flow.tcl, so that every cell is judged in a real routed block by signoff's routed check. A block is a structural Verilog netlist (block/NAME.v) with a short floorplan file (block/NAME.tcl) that gives its rows, width in sites and placement density. `make block` builds every block into build/block/NAME/.
+
+## Flow
+
+| step | command | setting |
+|---|---|---|
+| floorplan | `initialize_floorplan` | core on whole sites and rows, 6 sites and 1 row of margin to the die edge, so every cell pin lands on a track crossing |
+| tracks | template/make_tracks.tcl | as in the row template note |
+| I/O pins | `place_pins` | Metal3 horizontal, Metal2 vertical |
+| taps | `tapcell -tapcell_master mfab_tap -endcap_master mfab_tap -distance 18` | a tap at both ends of every row, interior taps staggered between rows |
+| supply | `pdngen` | Metal1 followpin rails 0.30 wide, Metal4 straps 0.84 wide and 0.84 apart at a 20.16 pitch, via stacks from Metal4 to the rails |
+| placement | `global_placement -skip_io`, `detailed_placement` | density from the floorplan file |
+| routing | `global_route`, `detailed_route -or_seed 1` | Metal2 to Metal5 for signals, the run fails on any remaining violation |
+| fill | `filler_placement mfab_fill_1` | |
+| parasitics | OpenRCX with the ORFS platform's rcx_patterns.rules | one model, used for both corners |
+
+Straps stay off Metal2 and Metal3, because a strap over a small cell can cover the only Metal2 landing column of its pin (see the row template note). Magic writes the block GDS (block/merge.tcl) after `gds readonly true`, so the cell layers stay exactly as the layout scripts drew them. Magic reports a DEF it cannot read and carries on, so the Makefile fails the merge when its log holds an error.
+
+Two own checks run on each block. check/row_ends.tcl fails a row that does not start and end with mfab_tap at the row's edges. block/sta.tcl times the block in OpenSTA at each corner and finds the minimum period by bisection on the worst setup slack, because `report_clock_min_period` ignores paths between opposite clock edges (*Design review*, section First review). It accepts modes as sets of `set_case_analysis` values and reports the worst period over them. A block without a clock port is timed against a virtual clock with zero port delays, so its period is the longest path from input to output.
+
+## mfab_chain
+
+The first block is a chain of 64 mfab_inv_1 from port `in` to port `out`, on four rows flipped in turn. It exercises end caps, interior taps, fill and flipped-row abutment, and it is wider than 40 um so that each row holds an interior tap.
+
+| item | value |
+|---|---|
+| die | 54.72 x 20.16 um |
+| core | 48.00 x 13.44 um (100 sites, 4 rows) |
+| cells | 64 mfab_inv_1, 14 mfab_tap (8 end caps, 6 interior), 180 mfab_fill_1 |
+| interior taps | rows 0 and 3 at x = 20.16 and 37.44, row 1 at 38.40, row 2 at 20.64 |
+| widest gap between taps in a row | 34.56 um (row 1), so no active lies more than 18 um from a tie (LU.a and LU.b allow 20) |
+| detailed route | 0 violations |
+| signoff routed | DRC (including LU.a and LU.b) and LVS pass |
+| longest path, tt | 1.633 ns |
+| longest path, ss | 2.587 ns |
+
+The figures come from `make block` and `signoff run signoff/mfab.toml --only routed`, run on 2026-12-20 with the views of this landing. The ss path uses the same OpenRCX model as tt, because the platform's rules file holds one corner.
