@@ -36,4 +36,9 @@ The first block is a chain of 64 mfab_inv_1 from port `in` to port `out`, on fou
 | longest path, tt | 1.633 ns |
 | longest path, ss | 2.587 ns |
 
+| same path in ngspice, tt | 1.671 ns (2.4% slower than the STA) |
+| same path in ngspice, ss | 2.693 ns (4.1% slower than the STA) |
+
 The figures come from `make block` and `signoff run signoff/mfab.toml --only routed`, run on 2026-12-20 with the views of this landing. The ss path uses the same OpenRCX model as tt, because the platform's rules file holds one corner.
+
+Signoff does not time the block, so tests/block_delay.test simulates the same chain once more in ngspice. It takes the extracted mfab_inv_1 netlist, loads each net with its total capacitance from the SPEF, drives a 10 ps ramp and compares the slower of the rising and falling in-to-out delays with the STA period at each corner. The two agree within the test's 10% bound, and the output is in phase with the input, as 64 stages require. The ngspice figures above are from that test, run on 2026-12-20.
