@@ -2,7 +2,9 @@ PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
-CELLS := mfab_inv_1 mfab_tap mfab_fill_1
+CELLS := mfab_inv_1 mfab_tap mfab_fill_1 mfab_mmff_1
+# cells with Liberty and Verilog; mfab_mmff_1 is characterised with its own issue
+TIMED_CELLS := mfab_inv_1 mfab_tap mfab_fill_1
 CORNERS := tt ss
 CONFIG := signoff/mfab.toml
 CHAR_JOBS ?= $(shell nproc)
@@ -17,13 +19,15 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/mfab_%.lib)
-VERILOG := $(CELLS:%=build/verilog/%.v)
+VERILOG := $(TIMED_CELLS:%=build/verilog/%.v)
 
-BLOCKS := mfab_chain
+BLOCKS := mfab_chain mfab_reg
+# blocks whose every cell has Liberty; mfab_reg waits for mfab_mmff_1's
+TIMED_BLOCKS := mfab_chain
 FLOW_HOME ?= /opt/orfs/flow
 TECH_LEF := $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
-BLOCK_VIEWS := $(foreach block,$(BLOCKS),build/block/$(block)/$(block).gds build/block/$(block)/rows.rpt \
-  $(CORNERS:%=build/block/$(block)/%.sta))
+BLOCK_VIEWS := $(foreach block,$(BLOCKS),build/block/$(block)/$(block).gds build/block/$(block)/rows.rpt) \
+  $(foreach block,$(TIMED_BLOCKS),$(CORNERS:%=build/block/$(block)/%.sta))
 
 .PHONY: all cdl gds lef extract lib verilog block views test clean
 .SECONDARY:
@@ -52,7 +56,7 @@ build/cdl/%.cdl: cells/$$*/$$*.sch cells/$$*/$$*.sym
 	rm -f build/cdl/$*.cdl.raw
 
 # LAYOUT
-build/gds/%.gds: cells/$$*/layout.rb build/cdl/%.cdl template/template.rb layout/cdl.rb layout/draw.rb
+build/gds/%.gds: cells/$$*/layout.rb build/cdl/%.cdl template/template.rb layout/cdl.rb layout/draw.rb layout/strips.rb
 	@mkdir -p $(@D)
 	klayout -zz -rd cell=$* -rd cdl=build/cdl/$*.cdl -rd out=$@ -r cells/$*/layout.rb
 
@@ -67,14 +71,14 @@ build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl $(CONFIG)
 	signoff extract $(CONFIG) $*
 
 # CHARACTERISATION
-build/char/%.lib: $(EXTRACTED) char/*.tcl
+build/char/%.lib: build/extracted/$$(notdir $$*).spice char/*.tcl
 	@mkdir -p $(@D)
 	tclsh char/char.tcl -jobs $(CHAR_JOBS) -corner $(word 1,$(subst /, ,$*)) -cell $(word 2,$(subst /, ,$*)) \
 	  -netlist build/extracted/$(word 2,$(subst /, ,$*)).spice -out $@
 
-build/lib/mfab_%.lib: $(foreach cell,$(CELLS),build/char/%/$(cell).lib) char/library.tcl
+build/lib/mfab_%.lib: $(foreach cell,$(TIMED_CELLS),build/char/%/$(cell).lib) char/library.tcl
 	@mkdir -p $(@D)
-	tclsh char/library.tcl -corner $* -out $@ $(foreach cell,$(CELLS),build/char/$*/$(cell).lib)
+	tclsh char/library.tcl -corner $* -out $@ $(foreach cell,$(TIMED_CELLS),build/char/$*/$(cell).lib)
 
 # VERILOG
 build/verilog/%.v: build/lib/mfab_tt.lib char/verilog.tcl
@@ -113,8 +117,8 @@ views: all
 	for cell in $(CELLS); do \
 	  cp build/cdl/$$cell.cdl cells/$$cell/$$cell.cdl; \
 	  cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; \
-	  cp build/verilog/$$cell.v cells/$$cell/$$cell.v; \
 	done
+	for cell in $(TIMED_CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 	cp $(LIBS) lib/
 
 # TESTS

@@ -41,11 +41,11 @@ First review
    * - N2 and N4 discharge ``pulse_n`` into MA and MB. Driven by a latch-sized source instead of an ideal one, the falling-edge pulse depth at ss rose from 0.34 to 0.58 of VDD, so the falling edge stops capturing in a block while every bench passes.
      - serious
      - Every mfab_mmff_1 bench and the loop drive MA and MB from the extracted mfab_cfglat_1 output through 10 fF (mfab_inv_1 until the latch exists), the generator is sized against that drive, and the mode pins are buffered inside the cell if the margin is not there (plan, section 3).
-     - Spec rows ``mmff_capture_*`` and ``mmff_pulse_*`` at ss with that drive. Planned with mfab_mmff_1 (build order step 3), not built yet.
+     - Spec rows ``mmff_capture_*`` and ``mmff_pulse_*`` at tt and ss with mfab_inv_1 driving MA and MB through 10 fF, in ``signoff run``. mfab_mmff_1 is 28 sites wide. At ss the pulse depth is 0.101 of VDD on the rising edge and 0.114 on the falling edge with that drive, and the same to 0.0001 of VDD with MA and MB on ideal sources, because the mode pins are buffered (``signoff sim signoff/mfab.toml mmff_pulse --corner ss``, 2026-12-20). The latch drive follows with mfab_cfglat_1 (build order step 5).
    * - A routing mux that makes its select complements inside needs 10 NMOS in at least 5 diffusion strips, 7.65 um or 16 sites, over the 14 sites first planned. The flip-flop needs 22 sites, over its first aim of 20.
      - serious
      - The locked limits are 28 sites for mfab_mmff_1, 14 for mfab_cfglat_1 and 18 for mfab_rmux4_1, each below its kit counterpart, with aims of 22, 8 and 16 (plan, section 2).
-     - Signoff's area figure of each cell against the locked goals. Planned with mfab_mmff_1, mfab_cfglat_1 and mfab_rmux4_1 (build order steps 3 and 5), not built yet.
+     - Signoff's area figure of each cell against the locked goals. mfab_mmff_1 measures 45.158 um2 (28 sites), at its limit of 45.1584. mfab_cfglat_1 and mfab_rmux4_1 are planned (build order step 5), not built yet.
    * - OpenSTA's ``report_clock_min_period`` skips paths between opposite clock edges (0.06 ns on a two-flop statetable case whose slack reaches zero only at 0.12 ns) and times a latch behind a pulse generator as open for half the period.
      - serious
      - The block period is found by bisection on ``report_worst_slack -max``, once per mode with ``set_case_analysis``, and each pulse generator output is a generated clock with the simulated pulse width (plan, section 7).
@@ -57,7 +57,7 @@ First review
    * - A wire-AND cut patched into the schematic alone is caught by LVS and not by the named spec rows, because the layout still holds the node.
      - minor
      - The patch cuts the node in both the schematic and the layout script, as two named fault entries (plan, section 8).
-     - The two wire-AND fault entries. Planned with mfab_mmff_1 (build order step 3), not built yet.
+     - The fault entries ``wire_and_cut_capture`` (spec row ``mmff_capture_10``) and ``wire_and_cut_pulse`` (spec row ``mmff_pulse_fall``), whose patch cuts the node in the schematic and the layout script alike. Both are caught in ``signoff run``.
 
 Found while drawing the first cells
 -----------------------------------
@@ -124,8 +124,8 @@ A second review found three more cases. They are entered here with their suggest
      - Test or run that covers it
    * - MA and MB carry the pulse discharge current. One configuration latch that drives MA of four flip-flops can stop them capturing, while every row that simulates a single cell passes.
      - serious
-     - Buffer MA and MB inside mfab_mmff_1 and mfab_pgen_x4 from the start, not only when the margin runs out. The buffers go into both schematics. Not built yet.
-     - The mode and pulse benches of mfab_mmff_1 (build order step 3) and the block of central cells (build order step 6), not built yet.
+     - Buffer MA and MB inside mfab_mmff_1 and mfab_pgen_x4 from the start, not only when the margin runs out. mfab_mmff_1 has them (a minimum inverter and a sink stage with a 0.72 um NMOS per pin). mfab_pgen_x4 is not built yet.
+     - The bench mmff_pulse, whose depths with mfab_inv_1 driving the mode pins and with ideal sources agree to 0.0001 of VDD at tt and ss. The run with one driver setting the mode of four extracted cells is planned with the sequential characterisation (build order step 4), and the block of central cells (build order step 6), not built yet.
    * - Setup found by pass or fail bisection, with CLK-to-Q measured for early data, gives a toggle rate that the flip-flop cannot reach, because CLK-to-Q grows as data arrives near the bisected limit.
      - serious
      - Setup of mfab_mmff_1 is the latest data change that keeps CLK-to-Q within 5% of its Liberty value, with the simulated sign. The rule goes into the characteriser's constraint measurement and into our own constraint test. Not built yet.
@@ -134,3 +134,35 @@ A second review found three more cases. They are entered here with their suggest
      - serious
      - A bench with the extracted mfab_pgen_x4 driving four extracted mfab_plat_1 through the block's P and PB parasitics, in all four modes, measuring pulse depth at tt and ss. The pulse width in the block's STA is taken from this bench. Not built yet.
      - That bench, planned with the rest of the core and mfab_creg4 (build order step 8), not built yet.
+
+Found while drawing mfab_mmff_1
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 33 24
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - With Metal1 alone, a wire can pass a node that joins NMOS to PMOS only under or over the devices. In the column orders worked through by hand for 28 sites, five nets (CLK, three clock phases and a mode net) pass the mode buffer of MA side by side, and the Metal1 straps of the nodes there leave no way through.
+     - serious
+     - mfab_mmff_1 joins a node's NMOS and PMOS contacts through a vertical Metal2 jumper wherever another wire crosses it, and its LEF carries the Metal2 as OBS. Pins stay Metal1 with a landing on tracks 3 or 4. The cell note describes the wiring.
+     - Signoff's lef, drc, lvs and abutment checks of mfab_mmff_1, the pin landing test, and the routed check on mfab_reg, which routes six of the cells.
+   * - The first routed block of mfab_mmff_1 failed M2.b three times: pdngen drops a via stack on each Metal1 rail crossing a Metal4 strap, and its Metal2 pad came 0.17 um from the end of a jumper in the cell. pdngen does not look at cell obstructions, and the detailed route reported no violation.
+     - serious
+     - Each jumper end takes its Metal2 enclosure of Via1 sideways, so the end stops 0.10 um past the via and keeps 0.21 um from a rail via stack's pad.
+     - Signoff's routed check on mfab_reg, passing since the change.
+   * - A cell with a flip-flop in its netlist cannot be timed until it has Liberty, so the inverter chain and the flip-flops cannot share one timed block in this step, and the delay test reads only a pure inverter chain.
+     - minor
+     - Two blocks: mfab_chain stays the timed inverter chain, and mfab_reg, six mfab_mmff_1 with their mode inverters, taps and fill, is the block that signoff's routed check judges, as it uses every row cell. Its timing is a pending row until the cell has Liberty.
+     - ``make block`` builds both, the row end check runs on both, and ``signoff run`` judges mfab_reg.
+   * - At ss the pulse at P is about 0.45 ns wide, so data changing 0.5 ns after an edge is caught by the tail of the pulse, and a first mode bench with edges 1 ns apart failed every mode at ss while passing at tt.
+     - serious
+     - The mode bench spaces edges 2 ns apart, as it checks the modes and not the toggle rate. The pulse width and the hold time it implies are for the sequential characterisation. A Q wired straight to the D of the next mfab_mmff_1, as in mfab_reg, has little hold margin at ss (Q moves about 0.5 ns after the edge), which the block's timing will show.
+     - mmff_modes at tt and ss in ``signoff run``. The hold margin is open: pending rows ``char:constraints`` and ``block:mfab_reg:timing``.
+   * - The pulse bench first took the lowest ``pulse_n`` after each edge as its depth. With the falling half cut, ``pulse_n`` has no pull-up while CLK is high and stays low, and the bench read that as a deep pulse, so the ``wire_and_cut_pulse`` fault was missed.
+     - serious
+     - An edge counts as a pulse only when ``pulse_n`` is above 90% of VDD 0.1 ns before it, else its depth is 1. The worst edge starts from -1, so a negative undershoot is reported as it is.
+     - The fault ``wire_and_cut_pulse``, caught in ``signoff run``.

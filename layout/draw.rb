@@ -5,7 +5,8 @@ require_relative "cdl"
 module Draw
   LAYERS = {
     activ: [1, 0], gatpoly: [5, 0], cont: [6, 0], metal1: [8, 0],
-    metal1_pin: [8, 2], metal1_text: [8, 25], psd: [14, 0], nwell: [31, 0],
+    metal1_pin: [8, 2], metal1_text: [8, 25], via1: [19, 0], metal2: [10, 0],
+    psd: [14, 0], nwell: [31, 0],
     boundary: [189, 4],
   }
 
@@ -74,6 +75,65 @@ module Draw
         rect(:cont, x - c / 2, y, x + c / 2, y + c)
         [y, y + c]
       end
+    end
+
+    # POLY CONTACT
+    # The Metal1 enclosure ends point left and right, so the pad is no taller
+    # than a wire on the same level.
+    def poly_contact(x, y)
+      t = Template
+      c = t::CONTACT / 2
+      pad = c + t::POLY_ENCLOSURE
+      rect(:gatpoly, snap(x - pad), snap(y - pad), snap(x + pad), snap(y + pad))
+      rect(:cont, snap(x - c), snap(y - c), snap(x + c), snap(y + c))
+      rect(:metal1, snap(x - c - t::METAL1_END), snap(y - c), snap(x + c + t::METAL1_END), snap(y + c))
+    end
+
+    # VIA1 WITH ITS PADS
+    # The Metal1 end enclosure points sideways, as Metal1 runs horizontally.
+    # Metal2 takes its end enclosure along the jumper, or sideways at a
+    # jumper's end, so the end keeps 0.21 from the Metal2 of a supply via
+    # stack on the rail.
+    def via1(x, y, metal2: :along)
+      t = Template
+      v = t::VIA1 / 2
+      rect(:via1, snap(x - v), snap(y - v), snap(x + v), snap(y + v))
+      rect(:metal1, snap(x - v - t::METAL1_END), snap(y - v - t::VIA1_METAL1_SIDE),
+           snap(x + v + t::METAL1_END), snap(y + v + t::VIA1_METAL1_SIDE))
+      along = metal2 == :along
+      rect(:metal2, snap(x - (along ? t::METAL2_WIDTH / 2 : v + t::METAL2_END)),
+           snap(y - (along ? v + t::METAL2_END : t::METAL2_WIDTH / 2)),
+           snap(x + (along ? t::METAL2_WIDTH / 2 : v + t::METAL2_END)),
+           snap(y + (along ? v + t::METAL2_END : t::METAL2_WIDTH / 2)))
+    end
+
+    # vertical Metal2 from one Via1 to another, widened on a short jog for M2.d
+    def jumper(x, y1, y2)
+      t = Template
+      low, high = [y1, y2].minmax
+      via1(x, low, metal2: :sideways)
+      via1(x, high, metal2: :sideways)
+      length = high - low + t::METAL2_WIDTH
+      half = [t::METAL2_WIDTH, (t::METAL2_AREA / length / 0.01).ceil * 0.01].max / 2
+      rect(:metal2, snap(x - half), snap(low - t::METAL2_WIDTH / 2), snap(x + half), snap(high + t::METAL2_WIDTH / 2))
+    end
+
+    # horizontal Metal1 wire on a level
+    def wire(x1, x2, y)
+      low, high = [x1, x2].minmax
+      half = Template::METAL1_WIDTH / 2
+      rect(:metal1, snap(low - half), snap(y - half), snap(high + half), snap(y + half))
+    end
+
+    # vertical Metal1 wire
+    def strap(x, y1, y2)
+      low, high = [y1, y2].minmax
+      half = Template::METAL1_WIDTH / 2
+      rect(:metal1, snap(x - half), snap(low - half), snap(x + half), snap(high + half))
+    end
+
+    def label(name, x, y)
+      @cell.shapes(@index[:metal1_text]).insert(RBA::DText.new(name, x, y))
     end
 
     def write(path)

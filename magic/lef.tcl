@@ -136,17 +136,19 @@ proc main {} {
     }
 
     # PORTS
-    # A label becomes a port only where it lies on a Metal1 pin shape.
+    # A label becomes a port only where it lies on a Metal1 pin shape. A label
+    # off the pins names an inner net for the benches, such as pulse_n, and
+    # stays out of the LEF.
     set ports {}
     for {set index [port first]} {$index >= 0} {set index [port $index next]} {
         dict set ports [port $index name] $index
     }
     foreach label $labels {
-        if {![dict exists $ports $label]} {
-            fail "$cell: label $label is not on a pin shape"
+        if {[dict exists $ports $label] && ![dict exists $pins $label]} {
+            fail "$cell: pin $label is not a port of $cell in $cdl"
         }
-        if {![dict exists $pins $label]} {
-            fail "$cell: label $label is not a port of $cell in $cdl"
+        if {[dict exists $pins $label] && ![dict exists $ports $label]} {
+            fail "$cell: label $label of a port is not on a pin shape"
         }
     }
     foreach name [dict keys $pins] {

@@ -31,7 +31,17 @@ module Template
   POLY_ENCLOSURE = 0.07     # Cnt.d
   CONTACT_TO_GATE = 0.11    # Cnt.f
   POLY_CONTACT_TO_ACTIVE = 0.14   # Cnt.e
+  GATPOLY_SPACE = 0.18      # Gat.b
+  POLY_TO_ACTIVE = 0.07     # Gat.d
+  ACTIVE_SPACE = 0.21       # Act.b
+  ACTIVE_EXTENSION = 0.23   # Act.c
+  METAL1_WIDTH = 0.16       # M1.a
   METAL1_SPACE = 0.18       # M1.b
+  METAL1_AREA = 0.09        # M1.d
   METAL1_END = 0.05         # M1.c1
   VIA1 = 0.19               # V1.a
+  VIA1_METAL1_SIDE = 0.01   # V1.c
+  METAL2_WIDTH = 0.20       # M2.a
+  METAL2_END = 0.05         # M2.c1
+  METAL2_AREA = 0.144       # M2.d
 end

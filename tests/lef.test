@@ -136,9 +136,19 @@ test no-labels {a cell with no labels fails} -body {
     write_lef no_labels case_inv
 } -match glob -result {1 {{lef.tcl: case_inv: no labels in */no_labels.gds}}}
 
-test off-pin {a label with no pin shape under it fails} -body {
+test off-pin {a port's label with no pin shape under it fails} -body {
     write_lef off_pin case_inv
-} -result {1 {{lef.tcl: case_inv: label Y is not on a pin shape}}}
+} -result {1 {{lef.tcl: case_inv: label Y of a port is not on a pin shape}}}
+
+test inner-label {a label of an inner net is taken, and the net stays out of the pins} -body {
+    lassign [write_lef inner_label case_inv] status messages
+    set text [read_text [file join $work inner_label.lef]]
+    list $status [regexp {PIN mid} $text] [regexp {OBS.*RECT 0\.550 1\.000 0\.900 1\.300 ;} $text]
+} -result {0 0 1}
+
+test extra-pin {a pin shape whose label is no port of the netlist fails} -body {
+    write_lef extra_pin case_inv
+} -result {1 {{lef.tcl: case_inv: pin X is not a port of case_inv in */case_inv.cdl}}} -match glob
 
 test no-boundary {a cell with no prBoundary fails} -body {
     write_lef no_boundary case_inv

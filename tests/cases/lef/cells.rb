@@ -3,7 +3,8 @@ METAL1_PIN = [8, 2]
 METAL1_TEXT = [8, 25]
 BOUNDARY = [189, 4]
 
-def write_case(folder, name, cell_name: "case_inv", boundary: true, labels: true, pin_shapes: %w[A Y VDD VSS], arm: false)
+def write_case(folder, name, cell_name: "case_inv", boundary: true, labels: true, pin_shapes: %w[A Y VDD VSS], arm: false,
+               island: nil)
   layout = RBA::Layout.new
   layout.dbu = 0.001
   cell = layout.create_cell(cell_name)
@@ -27,6 +28,14 @@ def write_case(folder, name, cell_name: "case_inv", boundary: true, labels: true
   end
   draw.call(BOUNDARY, 0, 0, 1.44, 3.36) if boundary
 
+  # a Metal1 island between A and Y, labelled as an inner net or drawn as a pin
+  if island
+    label, pin = island
+    draw.call(METAL1, 0.55, 1.00, 0.90, 1.30)
+    draw.call(METAL1_PIN, 0.55, 1.00, 0.90, 1.30) if pin
+    cell.shapes(layout.layer(*METAL1_TEXT)).insert(RBA::DText.new(label, RBA::DTrans.new(0.72, 1.15)))
+  end
+
   if labels
     { "VSS" => [0.72, 0.0], "VDD" => [0.72, 3.36], "Y" => [1.20, 1.54], "A" => [0.24, 1.68] }.each do |pin, (x, y)|
       cell.shapes(layout.layer(*METAL1_TEXT)).insert(RBA::DText.new(pin, RBA::DTrans.new(x, y)))
@@ -43,3 +52,5 @@ write_case($out, "no_boundary", boundary: false)
 write_case($out, "off_pin", pin_shapes: %w[A VDD VSS])
 write_case($out, "other_cell", cell_name: "case_other")
 write_case($out, "two_part_pin", arm: true)
+write_case($out, "inner_label", island: ["mid", false])
+write_case($out, "extra_pin", island: ["X", true])

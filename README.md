@@ -2,7 +2,7 @@
 
 mfab is a cell library for the fabric tile of an embedded FPGA on IHP SG13G2, together with the Tcl loop that sizes its storage element. The tile is limited by its flip-flops and routing muxes, so the library puts them on a row denser than the kit's sg13g2_stdcell. The row is 3.36 um high (eight Metal1 tracks of 0.42 um) and has its own site and tracks. The loop tunes the device widths of the multi-mode pulse-triggered flip-flop mfab_mmff_1 for the highest toggle rate after extraction, with energy per cycle and cell area as constraints. Xschem schematics are the source of every cell and layouts are drawn by scripts. The flow's scripts are Tcl, except the layout scripts, which are KLayout Ruby.
 
-The first cells are mfab_inv_1, mfab_tap and mfab_fill_1. Everything that is not built or not met yet is a row of signoff/pending.
+The cells so far are mfab_inv_1, mfab_tap, mfab_fill_1 and mfab_mmff_1. Everything that is not built or not met yet is a row of signoff/pending.
 
 ## Running
 
@@ -43,7 +43,7 @@ Xschem 3.4.7, the 3.4 release installed here, stands for the requested 3.4. The 
 |---|---|
 | cells/NAME/ | NAME.sch and NAME.sym (xschem), NAME.cdl, layout.rb (layout script), NAME.lef, NAME.v |
 | template/ | the row template numbers for the layout scripts and the flow, the site LEF and the track script |
-| layout/ | code common to the layout scripts (CDL reader, drawing) |
+| layout/ | code common to the layout scripts (CDL reader, drawing, diffusion strip placer) |
 | magic/ | Magic Tcl that writes LEF from the layout |
 | char/ | the characteriser, which writes Liberty and Verilog |
 | check/ | our own checks, such as the pin landing check and the row end check of a block |
@@ -54,12 +54,13 @@ Xschem 3.4.7, the 3.4 release installed here, stands for the requested 3.4. The 
 | tests/ | tcltest files, the runner all.tcl and the list of known misses |
 | tests/cases/ | test inputs that we write |
 | tests/fixtures/ | test inputs taken from elsewhere |
+| tests/faults/ | the patches of the specification's faults, which `signoff run` plants in a copy |
 | doc/ | engineering notes (row template, design review) |
 | build/ | everything `make` builds, not committed |
 
 ## Blocks
 
-block/flow.tcl places and routes each block in OpenROAD from its structural Verilog netlist (block/NAME.v) and floorplan (block/NAME.tcl), with the built cell LEFs and the typical Liberty. It writes ODB, DEF, the routed netlist and OpenRCX parasitics into build/block/NAME/. block/merge.tcl writes the block GDS in Magic, check/row_ends.tcl checks that every row starts and ends with mfab_tap, and block/sta.tcl times the block in OpenSTA at each corner. The first block, mfab_chain, is a chain of 64 mfab_inv_1 on four rows. doc/block.md gives the flow's settings and results.
+block/flow.tcl places and routes each block in OpenROAD from its structural Verilog netlist (block/NAME.v) and floorplan (block/NAME.tcl), with the built cell LEFs and the typical Liberty. It writes ODB, DEF, the routed netlist and OpenRCX parasitics into build/block/NAME/. block/merge.tcl writes the block GDS in Magic, check/row_ends.tcl checks that every row starts and ends with mfab_tap, and block/sta.tcl times the block in OpenSTA at each corner. mfab_chain, a chain of 64 mfab_inv_1 on four rows, is timed. mfab_reg, six mfab_mmff_1 with their mode inverters, uses every row cell and is the block that signoff's routed check judges. doc/block.md gives the flow's settings and results.
 
 ## Views
 

@@ -45,4 +45,8 @@ Where a row is cut by a blockage, two taps ending the segments exactly 2 sites a
 
 A pin of mfab_inv_1 has one Metal2 landing column, so a Metal2 strap over that column leaves the pin unreachable, and the router shorts it to the rail (one violation in an OpenROAD 26Q2 detailed route of three abutted inverters under a 0.20 VDD strap, run in the review of the template as drawn, see the design review note). The block flow therefore keeps Metal2 and Metal3 straps off the rows and puts its straps on Metal4 and above, with via stacks landing on the followpin rails.
 
+## Inner wiring
+
+Cells wire inside in Metal1 and GatPoly, and may add vertical Metal2 jumpers where Metal1 alone has no way through, as mfab_mmff_1 does. Such Metal2 is OBS in the cell's LEF, so the router keeps clear of it. A jumper's Metal2 ends at least 0.355 um inside the row edge, which is half of a 0.29 um rail via pad plus M2.b (0.21), because pdngen drops a via stack on each rail under a strap and does not look at cell obstructions.
+
 mfab_fill_1 holds only the rails and the full bands, because a routed row with gaps between cells breaks the bands against NW.b and pSD.b.
