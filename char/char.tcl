@@ -8,13 +8,18 @@ source [file join $char_folder logic.tcl]
 source [file join [file dirname $char_folder] template template.tcl]
 
 # GRID
-# Input slews in ns as full-swing ramps, loads in pF at drive 1. Loads scale
-# with the cell's drive. The inner points are placed where bilinear
-# interpolation misses ngspice least in the middles of the grid cells of
-# mfab_inv_1 at both corners, which the interpolation test measures.
-# Slews stop at 1 ns, the usual top at a 1x input, because a 1.5 ns top widens every slew interval and misses more between points.
-set slew_index {0.01 0.06 0.17 0.45 1.0}
-set load_index {0.001 0.0045 0.013 0.04 0.15}
+# Input slews in ns from 20% to 80% of the swing as measured, loads in pF at
+# drive 1. Loads scale with the cell's drive.
+# The top slew, and so the inputs' max_transition, is 0.6 ns: the 1 ns
+# full-swing ramp that topped the tables before they took the kit's 20-80%
+# slews, kept so that no input limit is loosened.
+# The inner points are the best of four candidate grids by the worst miss of
+# bilinear interpolation in the middles of mfab_inv_1's grid cells at both
+# corners, as the interpolation test measures it.
+# The last load lies past mfab_inv_1's max_capacitance, since the load search
+# brackets it inside the grid.
+set slew_index {0.006 0.025 0.06 0.12 0.22 0.38 0.6}
+set load_index {0.001 0.003 0.007 0.015 0.03 0.055 0.1}
 
 # Pin capacitance is read at the second slew and the lightest load, where the
 # output moves within the input ramp as it does behind a real driver.
@@ -27,6 +32,14 @@ set capacitance_point {1 0}
 set drive_resistance 10e3
 set self_capacitance 5e-15
 set lead_time 100e-12
+
+# MAXIMUM CAPACITANCE
+# Each output's max_capacitance is the load at which its slowest edge at ss
+# reaches the inputs' max_transition, with the inputs driven at that slew.
+# Both corners run the same search, so both libraries carry one figure per
+# pin. Twelve halvings of the load grid's span give about 25 aF at drive 1.
+set capacitance_corner ss
+set capacitance_steps 12
 
 # OPTIONS
 proc usage {} {
@@ -350,6 +363,90 @@ proc arc_tables {results output slews loads} {
     return $tables
 }
 
+# LOAD SEARCH
+# Bisection between a load whose slew lies under the limit and one whose slew
+# reaches it. Probe is a command prefix that takes a load in pF and returns a
+# slew in ns. The result is the greatest load found under the limit.
+proc load_search {probe low high limit steps} {
+    set low_slew [probe_slew $probe $low]
+    if {$low_slew >= $limit} {
+        error [format "the slew at the lightest load %.6g pF is %.4g ns, not under the limit of %.4g ns" \
+            $low $low_slew $limit]
+    }
+    set high_slew [probe_slew $probe $high]
+    if {$high_slew < $limit} {
+        error [format "the slew at %.6g pF is %.4g ns, under the limit of %.4g ns, so the load grid ends short of max_capacitance" \
+            $high $high_slew $limit]
+    }
+    for {set step 0} {$step < $steps} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[probe_slew $probe $middle] < $limit} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+proc probe_slew {probe load} {
+    set slew [{*}$probe $load]
+    if {![measure::is_number $slew] || $slew <= 0} {
+        error "the slew at $load pF came back as '$slew', not a positive number"
+    }
+    return $slew
+}
+
+# Greatest slew of one output over the results of measure_point.
+proc greatest_slew {results output} {
+    set slews {}
+    foreach result $results {
+        if {![dict exists $result outputs $output]} {
+            continue
+        }
+        dict for {direction figures} [dict get $result outputs $output] {
+            lappend slews [dict get $figures slew]
+        }
+    }
+    if {![llength $slews]} {
+        error "$output has no edge to take a slew from"
+    }
+    return [measure::greatest $slews]
+}
+
+# Greatest slew in ns of one output at one load in pF, over every input and
+# side state, each input driven at the given slew in ns. Each run gets its
+# own folder under folder.
+proc output_slew {corner netlist cell ports cell_row output slew folder jobs load} {
+    global corner_table
+    set vdd [dict get $corner_table $corner vdd]
+    set inputs [dict get $cell_row inputs]
+    set outputs [dict get $cell_row outputs]
+    set ramp [expr {[measure::ramp $slew] * 1e-9}]
+    set farads [expr {$load * 1e-12}]
+    set times [edge_times $ramp $farads [dict get $cell_row drive]]
+    set runs {}
+    foreach input $inputs {
+        foreach side [logic::sensitising_states $outputs $inputs $input] {
+            set side_name [join [list $input {*}[lmap {pin level} $side {string cat $pin $level}]] _]
+            set run [file join $folder [format "%s_%.6f" $side_name $load]]
+            point_deck $run "$cell $input edges, slew $slew ns, load $load pF at $corner" \
+                $corner $netlist $cell $ports $cell_row $input $side $ramp $farads $times
+            lappend runs [list $input $side $run]
+        }
+    }
+    run_folders [lmap run $runs {lindex $run 2}] $jobs
+    set results {}
+    foreach run $runs {
+        lassign $run input side path
+        if {[catch {measure_point [file join $path wave.txt] $cell_row $input $side $vdd $times} result]} {
+            error "$result (in $path)"
+        }
+        lappend results $result
+    }
+    return [expr {[greatest_slew $results $output] * 1e9}]
+}
+
 # LIBERTY GROUPS
 proc table_group {name template slews loads table scale} {
     set rows [lmap row $table {liberty::number_list [lmap value $row {expr {$value * $scale}}]}]
@@ -372,7 +469,12 @@ proc input_pin_group {input capacitance max_slew} {
         [liberty::attribute max_transition [liberty::number $max_slew]]]]
 }
 
-proc output_pin_group {output cell_row measured drive slews loads} {
+# Max_capacitance maps each output to its load in pF as load_search finds it.
+# A pin without one fails, since the grid's last load is no limit.
+proc output_pin_group {output cell_row measured drive slews loads {max_capacitance {}}} {
+    if {![dict exists $max_capacitance $output]} {
+        error "no max_capacitance of $output"
+    }
     set outputs [dict get $cell_row outputs]
     set inputs [dict get $cell_row inputs]
     set timings {}
@@ -403,7 +505,7 @@ proc output_pin_group {output cell_row measured drive slews loads} {
         [liberty::attribute function [liberty::quote [dict get $outputs $output]]] \
         [liberty::attribute related_power_pin VDD] \
         [liberty::attribute related_ground_pin VSS] \
-        [liberty::attribute max_capacitance [liberty::number [lindex $loads end]]]] \
+        [liberty::attribute max_capacitance [liberty::number [dict get $max_capacitance $output]]]] \
         $timings $powers]]
 }
 
@@ -429,7 +531,8 @@ proc cell_group {cell cell_row states leakages pins} {
 
 # CELL
 proc characterise {options} {
-    global cell_table corner_table slew_index load_index capacitance_point
+    global cell_table corner_table slew_index load_index capacitance_point \
+        capacitance_corner capacitance_steps
 
     set corner [dict get $options -corner]
     set cell [dict get $options -cell]
@@ -468,7 +571,7 @@ proc characterise {options} {
                 for {set l 0} {$l < [llength $loads]} {incr l} {
                     set slew [lindex $slew_index $s]
                     set load [lindex $loads $l]
-                    set ramp [expr {$slew * 1e-9}]
+                    set ramp [expr {[measure::ramp $slew] * 1e-9}]
                     set farads [expr {$load * 1e-12}]
                     set times [edge_times $ramp $farads $drive]
                     set folder [file join $run ${side_name}_s${s}_l$l]
@@ -495,13 +598,26 @@ proc characterise {options} {
         dict set measured $input [list $side $s $l] $result
     }
 
+    # MAXIMUM CAPACITANCE
+    set max_slew [lindex $slew_index end]
+    set max_capacitance [dict create]
+    set search_runs 0
+    foreach output [dict keys $outputs] {
+        set search [file join $run max_capacitance $output]
+        set probe [list output_slew $capacitance_corner $netlist $cell $ports $cell_row $output \
+            $max_slew $search [dict get $options -jobs]]
+        dict set max_capacitance $output \
+            [load_search $probe [lindex $loads 0] [lindex $loads end] $max_slew $capacitance_steps]
+        incr search_runs [llength [glob -nocomplain -directory $search -type d *]]
+    }
+
     set pins {}
     foreach input $inputs {
         lappend pins [input_pin_group $input \
-            [pin_capacitance [dict get $measured $input] $capacitance_point] [lindex $slew_index end]]
+            [pin_capacitance [dict get $measured $input] $capacitance_point] $max_slew]
     }
     foreach output [dict keys $outputs] {
-        lappend pins [output_pin_group $output $cell_row $measured $drive $slew_index $loads]
+        lappend pins [output_pin_group $output $cell_row $measured $drive $slew_index $loads $max_capacitance]
     }
 
     set templates {}
@@ -512,7 +628,7 @@ proc characterise {options} {
         $templates [list [cell_group $cell $cell_row $states $leakages $pins]]]
     liberty::write [dict get $options -out] $library \
         "$cell at $corner, written by char/char.tcl from $netlist"
-    return [llength $folders]
+    return [expr {[llength $folders] + $search_runs}]
 }
 
 # MAIN

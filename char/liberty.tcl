@@ -260,10 +260,11 @@ proc liberty::table {node} {
 }
 
 # LIBRARY HEADER
-# Thresholds come from measure.tcl. Table slews are 20-80% times scaled to
-# the full swing, so a straight ramp of the index value is the driver.
+# Thresholds come from measure.tcl. Table slews are the 20-80% times as
+# measured, the kit's convention, so our cells and the kit's share one slew
+# in an OpenSTA run. The driver is a straight ramp whose 20-80% time is the
+# index value.
 proc liberty::library {name corner vdd temp templates cells} {
-    set derate [measure::slew_derate]
     set threshold_attributes {}
     foreach edge {rise fall} {
         lappend threshold_attributes \
@@ -291,7 +292,7 @@ proc liberty::library {name corner vdd temp templates cells} {
         [complex voltage_map [list VDD [number $vdd]]] \
         [complex voltage_map {VSS 0}] \
         {*}$threshold_attributes \
-        [attribute slew_derate_from_library [number $derate]] \
+        [attribute slew_derate_from_library 1] \
         [attribute default_cell_leakage_power 0] \
         [attribute default_fanout_load 1] \
         [attribute default_inout_pin_cap 0] \

@@ -18,10 +18,21 @@ proc measure::is_number {text} {
     return [regexp $number_pattern $text]
 }
 
+# Share of the swing between the slew levels. Tables hold slews as measured
+# between them, as the kit's do, so this is no Liberty derate.
 proc measure::slew_derate {} {
     variable slew_lower
     variable slew_upper
     return [expr {($slew_upper - $slew_lower) / 100.0}]
+}
+
+# Length of the straight full-swing ramp whose time between the slew levels
+# is the table slew, as signoff's default driver has it.
+proc measure::ramp {slew} {
+    if {![is_number $slew] || $slew <= 0} {
+        error "slew '$slew' is not a positive number"
+    }
+    return [expr {$slew / [slew_derate]}]
 }
 
 # NGSPICE LOGS
@@ -81,6 +92,9 @@ proc measure::read_wave {path} {
 
     set columns [llength $names]
     foreach name $names {
+        if {[info exists column($name)]} {
+            error "[file tail $path] names $name twice in its header"
+        }
         set column($name) {}
     }
     set row 1
@@ -195,7 +209,7 @@ proc measure::integral {times values from to} {
 
 # EDGES
 # Delay from the input's to the output's delay level, and the output's slew
-# between the slew levels scaled to the full swing.
+# between the slew levels as the tables hold it.
 proc measure::edge {wave input output vdd from to} {
     variable delay_level
     variable slew_lower
@@ -237,7 +251,7 @@ proc measure::edge {wave input output vdd from to} {
 
     return [dict create direction $direction \
         delay [expr {$output_time - $input_time}] \
-        slew [expr {($second_time - $first_time) / [slew_derate]}] \
+        slew [expr {$second_time - $first_time}] \
         input_time $input_time]
 }
 

@@ -10,6 +10,12 @@ file mkdir $scratch
 
 source [file join $root char char.tcl]
 
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /opt/pdk
+}
+set env(PDK) ihp-sg13g2
+set env(OMP_NUM_THREADS) 1
+
 # HELPERS
 proc case {name} {
     global cases
@@ -100,6 +106,10 @@ test wave-nan {a nan sample fails} -body {
     wave nan_wave.txt
 } -returnCodes error -match glob -result {*holds 'nan', which is not a number}
 
+test wave-twice {a header that names one vector twice fails} -body {
+    wave duplicate_header_wave.txt
+} -returnCodes error -result {duplicate_header_wave.txt names v(y) twice in its header}
+
 # CROSSINGS
 test crossing-at-end {a crossing exactly at the end of the window is found} -body {
     set data [wave crossing_window.txt]
@@ -153,9 +163,9 @@ test point-figures {delay, slew, energy and charge of a hand-drawn point} -body 
     # fall: 50% at 0.15 and 0.25 ns, 80% to 20% in 0.12 ns, 0.55 fC beyond leakage
     # rise: 50% at 1.15 and 1.30 ns, 20% to 80% in 0.18 ns, 9 fC less 7.5 fC into the load
     # input: 1 fC on the rise and 1.5 fC on the fall, over 1.2 V
-    list [near [dict get $fall delay] 1e-10] [near [dict get $fall slew] 2e-10] \
+    list [near [dict get $fall delay] 1e-10] [near [dict get $fall slew] 1.2e-10] \
         [near [dict get $fall energy] 6.6e-16] \
-        [near [dict get $rise delay] 1.5e-10] [near [dict get $rise slew] 3e-10] \
+        [near [dict get $rise delay] 1.5e-10] [near [dict get $rise slew] 1.8e-10] \
         [near [dict get $rise energy] 1.8e-15] \
         [near [dict get $result capacitance rise] [expr {1e-15 / 1.2}]] \
         [near [dict get $result capacitance fall] [expr {1.5e-15 / 1.2}]]
@@ -219,6 +229,102 @@ test arc-sides {arc tables take the slowest side state entry by entry, in both o
 test arc-hole {a grid point missing from one side state fails} -body {
     arc_tables [dict create {{B 0} 0 0} {outputs {Y {rise {delay 5 slew 1 energy 1} fall {delay 2 slew 1 energy 1}}}}] Y 1 2
 } -returnCodes error -result {no delay of Y at slew 0 and load 1}
+
+# SLEWS
+test ramp-top {a 0.6 ns slew from 20% to 80% is a 1 ns full-swing ramp} -body {
+    near [measure::ramp 0.6] 1.0
+} -result 1
+
+test ramp-zero {a zero slew fails} -body {
+    measure::ramp 0
+} -returnCodes error -result {slew '0' is not a positive number}
+
+test ramp-garbled {a slew that is no number fails} -body {
+    measure::ramp 0.1O
+} -returnCodes error -result {slew '0.1O' is not a positive number}
+
+test deck-ramp {the input ramp of a point deck takes the slew from 20% to 80%} -body {
+    set folder [file join $scratch deck_ramp]
+    set ramp [expr {[measure::ramp 0.12] * 1e-9}]
+    point_deck $folder "ramp" tt [case nokit_inverter.spice] mfab_inv_1 {A Y VDD VSS} $inverter A {} \
+        $ramp 1e-15 [edge_times $ramp 1e-15 1]
+    set line [lsearch -inline [split [read_text [file join $folder deck.sp]] \n] {vA A 0 pwl*}]
+    regexp {pwl\(0 0 (\S+) 0 (\S+) 1.2} $line -> start end
+    near [expr {($end - $start) * 0.6}] 0.12e-9
+} -result 1
+
+test library-slew-header {the library reads slews as measured from 20% to 80%} -body {
+    set header [liberty::library x tt 1.2 25 {} {}]
+    lmap name {slew_lower_threshold_pct_rise slew_upper_threshold_pct_fall slew_derate_from_library} {
+        liberty::value $header $name
+    }
+} -result {20 80 1}
+
+# MAXIMUM CAPACITANCE
+# A probe whose slew in ns is per_pf times the load in pF
+proc linear_slew {per_pf load} {
+    expr {$per_pf * $load}
+}
+
+proc fixed_slew {slew load} {
+    return $slew
+}
+
+test search-crossing {the search ends under the crossing, within the resolution of 12 halvings} -body {
+    set load [load_search {linear_slew 10.0} 0.001 0.1 0.6 12]
+    list [expr {$load < 0.06}] [expr {$load > 0.06 - 0.099 / 4096}]
+} -result {1 1}
+
+test search-lightest-under {a slew just under the limit at the lightest load is searched} -body {
+    expr {[load_search {linear_slew 599.0} 0.001 0.1 0.6 12] < 0.001 + 0.099 / 4096}
+} -result 1
+
+test search-lightest-at {a slew at the limit at the lightest load fails} -body {
+    load_search {linear_slew 600.0} 0.001 0.1 0.6 12
+} -returnCodes error -result {the slew at the lightest load 0.001 pF is 0.6 ns, not under the limit of 0.6 ns}
+
+test search-last-at {a slew at the limit at the last load is searched} -body {
+    expr {[load_search {linear_slew 6.0} 0.001 0.1 0.6 12] > 0.0999}
+} -result 1
+
+test search-last-under {a slew just under the limit at the last load fails} -body {
+    load_search {linear_slew 5.99} 0.001 0.1 0.6 12
+} -returnCodes error -result {the slew at 0.1 pF is 0.599 ns, under the limit of 0.6 ns, so the load grid ends short of max_capacitance}
+
+test search-garbled {a probe that gives no number fails} -body {
+    load_search {fixed_slew nan} 0.001 0.1 0.6 12
+} -returnCodes error -result {the slew at 0.001 pF came back as 'nan', not a positive number}
+
+test search-zero {a probe that gives a zero slew fails} -body {
+    load_search {fixed_slew 0} 0.001 0.1 0.6 12
+} -returnCodes error -result {the slew at 0.001 pF came back as '0', not a positive number}
+
+test search-ngspice-fails {a netlist whose models no kit holds fails in the search's ngspice run} -body {
+    set probe [list output_slew ss [case nokit_inverter.spice] mfab_inv_1 {A Y VDD VSS} $inverter Y 0.6 \
+        [file join $scratch search] 1]
+    load_search $probe 0.001 0.1 0.6 12
+} -returnCodes error -match glob -result {ngspice failed in *search*A_0.001000*}
+
+test slowest-edge-orders {the search takes the slowest edge over results and directions, in both orders} -body {
+    set first {outputs {Y {rise {delay 1 slew 3e-10 energy 1} fall {delay 1 slew 2e-10 energy 1}}}}
+    set second {outputs {Y {rise {delay 1 slew 1e-10 energy 1} fall {delay 1 slew 5e-10 energy 1}}}}
+    list [greatest_slew [list $first $second] Y] [greatest_slew [list $second $first] Y]
+} -result {5e-10 5e-10}
+
+test slowest-edge-none {an output with no edge in the results fails} -body {
+    greatest_slew [list {outputs {Y {rise {delay 1 slew 3e-10 energy 1}}}}] Z
+} -returnCodes error -result {Z has no edge to take a slew from}
+
+set one_point [dict create A [dict create {{} 0 0} {outputs {Y {
+    rise {delay 2e-11 slew 3e-11 energy 1e-15} fall {delay 1e-11 slew 2e-11 energy 1e-15}}}}]]
+
+test output-limit {an output pin takes the searched max_capacitance, not the last load} -body {
+    liberty::value [output_pin_group Y $inverter $one_point 1 {0.006} {0.1} {Y 0.0892}] max_capacitance
+} -result 0.0892
+
+test output-no-limit {an output pin without a searched max_capacitance fails} -body {
+    output_pin_group Y $inverter $one_point 1 {0.006} {0.1}
+} -returnCodes error -result {no max_capacitance of Y}
 
 # LEAKAGE
 test leakage-read {leakage of each state from an ngspice log} -body {

@@ -4,6 +4,7 @@ configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set liberty_path [file join $root build lib mfab_tt.lib]
+set ss_liberty_path [file join $root build lib mfab_ss.lib]
 set netlist_path [file join $root build extracted mfab_inv_1.spice]
 set scratch [file join $root build tests hand]
 file delete -force $scratch
@@ -26,9 +27,10 @@ proc within {value expected low high} {
     return ok
 }
 
-# Runs an ngspice deck with the typical models in its own folder and returns
-# the values it echoes as "name = value".
-proc simulate {name body} {
+# Runs an ngspice deck with the typical models, or those of the section and
+# temperature given, in its own folder and returns the values it echoes as
+# "name = value".
+proc simulate {name body {section mos_tt} {temp 25}} {
     global scratch env
     set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
     set models [file join $pdk_root ihp-sg13g2 libs.tech ngspice models]
@@ -36,7 +38,7 @@ proc simulate {name body} {
     file mkdir $folder
     file copy -force [file join $pdk_root ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
     set channel [open [file join $folder deck.sp] w]
-    puts $channel "* $name\n.lib [file join $models cornerMOSlv.lib] mos_tt\n.temp 25\n$body\n.end"
+    puts $channel "* $name\n.lib [file join $models cornerMOSlv.lib] $section\n.temp $temp\n$body\n.end"
     close $channel
     set here [pwd]
     cd $folder
@@ -131,8 +133,9 @@ test leakage-high {leakage with A high against the PMOS off and the NMOS gate} -
 
 # SWITCHING ENERGY
 # Second simulation: ngspice's own integral of the supply current over each
-# edge at the first grid point (10 ps ramp, 1 fF), less the after state's
-# leakage and, where the output rises, the load's C V^2.
+# edge at the first grid point (6 ps from 20% to 80%, which is a 10 ps ramp,
+# and 1 fF), less the after state's leakage and, where the output rises, the
+# load's C V^2.
 proc energy_bench {} {
     global netlist_path
     simulate energy "
@@ -160,8 +163,8 @@ echo \"rise = \$&rise\"
 proc first_entry {name} {
     set power [lindex [liberty::groups [liberty::named_group [inverter] pin Y] internal_power] 0]
     set table [liberty::table [lindex [liberty::groups $power $name] 0]]
-    if {[lindex [dict get $table index_1] 0] != 0.01 || [lindex [dict get $table index_2] 0] != 0.001} {
-        error "$name no longer starts at 0.01 ns and 0.001 pF"
+    if {[lindex [dict get $table index_1] 0] != 0.006 || [lindex [dict get $table index_2] 0] != 0.001} {
+        error "$name no longer starts at 0.006 ns and 0.001 pF"
     }
     return [expr {[lindex [dict get $table values] 0 0] * 1e-12}]
 }
@@ -173,5 +176,59 @@ test energy-rise {rise_power at the first grid point against a second simulation
 test energy-fall {fall_power at the first grid point against a second simulation} -body {
     within [first_entry fall_power] [dict get [energy_bench] fall] 0.9 1.1
 } -result ok
+
+# MAXIMUM CAPACITANCE
+# Second simulation at ss in a deck of its own: A rises and falls on straight
+# ramps whose 20-80% time is A's max_transition, and Y drives a load 1% under
+# or 1% over its max_capacitance. The slower edge of Y, timed by ngspice's own
+# measure between the library's slew thresholds, must stay under
+# max_transition below the figure and reach it above.
+proc slow_edge {share} {
+    global ss_liberty_path netlist_path
+    set library [liberty::read $ss_liberty_path]
+    set cell [liberty::named_group $library cell mfab_inv_1]
+    set vdd [liberty::value $library nom_voltage]
+    set lower [expr {[liberty::value $library slew_lower_threshold_pct_rise] / 100.0 * $vdd}]
+    set upper [expr {[liberty::value $library slew_upper_threshold_pct_rise] / 100.0 * $vdd}]
+    set limit [liberty::value [liberty::named_group $cell pin A] max_transition]
+    set load [expr {[liberty::value [liberty::named_group $cell pin Y] max_capacitance] * $share}]
+    set ramp [expr {$limit * $vdd / ($upper - $lower)}]
+    set values [simulate max_capacitance_$share "
+.include \"$netlist_path\"
+xdut [string map {A a Y y} [ports]] mfab_inv_1
+vdd VDD 0 $vdd
+vss VSS 0 0
+va a 0 pwl(0 0 1n 0 [expr {1 + $ramp}]n $vdd 12n $vdd [expr {12 + $ramp}]n 0)
+cload y 0 ${load}p
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+tran 1p 24n 0 2p
+meas tran fall trig v(y) val=$upper fall=1 targ v(y) val=$lower fall=1
+meas tran rise trig v(y) val=$lower rise=1 targ v(y) val=$upper rise=1
+echo \"fall = \$&fall\"
+echo \"rise = \$&rise\"
+.endc" mos_ss [liberty::value $library nom_temperature]]
+    set slowest [expr {max([dict get $values fall], [dict get $values rise]) * 1e9}]
+    return [format "%s: %.4g ns at %.4g pF against max_transition %.4g ns" \
+        [expr {$slowest < $limit ? "under" : "reached"}] $slowest $load $limit]
+}
+
+test max-capacitance-under {1% under max_capacitance the slower ss edge of Y stays under max_transition} -body {
+    slow_edge 0.99
+} -match glob -result {under: *}
+
+test max-capacitance-over {1% over max_capacitance the slower ss edge of Y reaches max_transition} -body {
+    slow_edge 1.01
+} -match glob -result {reached: *}
+
+test max-capacitance-corners {the tt and ss libraries carry one max_capacitance for Y and one max_transition for A} -body {
+    lassign [lmap path [list $liberty_path $ss_liberty_path] {
+        set cell [liberty::named_group [liberty::read $path] cell mfab_inv_1]
+        list [liberty::value [liberty::named_group $cell pin Y] max_capacitance] \
+            [liberty::value [liberty::named_group $cell pin A] max_transition]
+    }] typical slow
+    expr {$typical eq $slow ? "same" : "tt $typical, ss $slow"}
+} -result same
 
 cleanupTests

@@ -117,7 +117,7 @@ proc simulate_points {corner cell input output points netlist folder} {
     set k 0
     foreach point $points {
         lassign $point slew load
-        set ramp [expr {$slew * 1e-9}]
+        set ramp [expr {[measure::ramp $slew] * 1e-9}]
         set farads [expr {$load * 1e-12}]
         set times [edge_times $ramp $farads [dict get $cell_row drive]]
         foreach side $sides {
@@ -338,11 +338,11 @@ test ngspice-fails {a netlist that ngspice cannot read fails} -body {
 } -returnCodes error -match glob -result {ngspice failed in *garbled*point0: child process exited abnormally}
 
 # BETWEEN GRID POINTS
-test interpolation-tt {mfab_inv_1 delays and slews at every midpoint at tt} -constraints knownMiss -body {
+test interpolation-tt {mfab_inv_1 delays and slews at every midpoint at tt} -body {
     verdict tt
 } -result ok
 
-test interpolation-ss {mfab_inv_1 delays and slews at every midpoint at ss} -constraints knownMiss -body {
+test interpolation-ss {mfab_inv_1 delays and slews at every midpoint at ss} -body {
     verdict ss
 } -result ok
 

@@ -7,9 +7,9 @@ module mfab_inv_1 (A, Y);
 
   assign Y = ~A;
 
-  // middle entries of cell_rise and cell_fall, at slew 0.17 ns and load 0.013 pF
+  // middle entries of cell_rise and cell_fall, at slew 0.12 ns and load 0.015 pF
   specify
-    (A => Y) = (0.0907315, 0.0841259);
+    (A => Y) = (0.104428, 0.0969528);
   endspecify
 endmodule
 `endcelldefine
