@@ -292,8 +292,31 @@ proc minimum_period {mode} {
     return $upper
 }
 
+# HOLD
+# Port-to-port paths hold against zero port delays, so their slack is their shortest delay; an infinite one fails.
+proc hold {mode picoseconds} {
+    # opposite-edge hold depends on the period
+    set_period $picoseconds
+    set value [worst_slack -min]
+    if {![string is double -strict $value] || abs($value) >= 1e20} {
+        fail "mode $mode: no hold-timed path (worst hold slack '$value' at [nanoseconds $picoseconds] ns)"
+    }
+    set ends [find_timing_paths -path_delay min -sort_by_slack]
+    if {[llength $ends] == 0} {
+        fail "mode $mode: worst hold slack $value ns but no hold path at [nanoseconds $picoseconds] ns"
+    }
+    set end [lindex $ends 0]
+    set endpoint [get_full_name [$end pin]]
+    set path_slack [sta::time_sta_ui [$end slack]]
+    if {abs($path_slack - $value) > 1e-6} {
+        fail "mode $mode: worst hold slack $value ns, but the worst hold path ends at $endpoint with $path_slack ns"
+    }
+    return [list $value $endpoint]
+}
+
 # MODES
 set report_lines {}
+set violations {}
 set worst_period 0
 set worst_mode ""
 foreach name $mode_names {
@@ -314,6 +337,20 @@ foreach name $mode_names {
     }
     lappend report_lines "mode $name period [figure $period]" $path
 
+    lassign [hold $name $period] hold_slack endpoint
+    set hold_figure [format "slack %.4f ns at %s" $hold_slack $endpoint]
+    puts "hold $name $hold_figure"
+    sta::redirect_string_begin
+    report_checks -path_delay min -fields {slew cap input_pins fanout} -digits 4
+    set hold_path [sta::redirect_string_end]
+    if {[string match "*No paths found.*" $hold_path] || ![string match "*slack (*" $hold_path]} {
+        fail "mode $name: report_checks found no hold path at [nanoseconds $period] ns"
+    }
+    lappend report_lines "mode $name hold $hold_figure" $hold_path
+    if {$hold_slack < 0} {
+        lappend violations [format "mode %s at %s (%.4f ns)" $name $endpoint $hold_slack] $hold_path
+    }
+
     if {$period > $worst_period} {
         set worst_period $period
         set worst_mode $name
@@ -323,9 +360,19 @@ foreach name $mode_names {
     }
 }
 
+# HOLD VIOLATIONS
+if {[llength $violations] > 0} {
+    set names {}
+    foreach {violation path} $violations {
+        puts $path
+        lappend names $violation
+    }
+    fail "hold slack is negative in [join $names {, }]"
+}
+
 # REPORT
-# The report is written only when every mode has a period, so a failed run
-# leaves no report behind for make to take as up to date.
+# The report is written only when every mode meets setup and hold, so a failed
+# run leaves no report behind for make to take as up to date.
 lappend report_lines "worst $worst_mode [figure $worst_period]"
 if {[catch {open $report_path w} report]} {
     fail "REPORT $report_path: $report"

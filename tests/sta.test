@@ -17,9 +17,20 @@ file mkdir $scratch
 # with setup 0.016:  T = 2 x (0.045 + 0.016) = 0.122 ns
 # both flops on the rising edge (mode same):  T = 0.045 + 0.015 = 0.06 ns
 # two buffers of 0.03 ns between ports on the virtual clock:  T = 0.06 ns
+# mode_flop also needs D held 0.015 ns after each enabled edge. long_hold_flop
+# is the same flop with a rising-edge hold of 0.05 ns, or 0.044 ns. Hold slack
+# is CLK-to-Q less hold on one edge; between opposite edges the capturing edge
+# lies half a period before the launching one, which adds T / 2:
+#   mode_flop on one edge:  0.045 - 0.015 = 0.03 ns
+#   mode_flop on opposite edges at T = 0.12:  0.06 + 0.045 - 0.015 = 0.09 ns
+#   into long_hold_flop on one edge:  0.045 - 0.05 = -0.005 ns
+#   the same with hold 0.044:  0.045 - 0.044 = +0.001 ns
+#   into long_hold_flop from a falling edge at T = 0.12:  0.06 + 0.045 - 0.05 = 0.055 ns
+#   the buffer chain against zero output delay:  0.03 + 0.03 = 0.06 ns
 set opposite {opposite {ma_first 0 mb_first 1 ma_second 1 mb_second 0}}
 set same {same {ma_first 0 mb_first 1 ma_second 0 mb_second 1}}
 set gated {gated {ma_first 1 mb_first 1 ma_second 1 mb_second 1}}
+set both {both {ma_first 0 mb_first 0 ma_second 0 mb_second 0}}
 
 # HELPERS
 proc run_sta {settings} {
@@ -46,7 +57,7 @@ proc run_sta {settings} {
             set status "error $code"
         }
     }
-    set lines [lsearch -all -inline -regexp [split $output \n] {^(period|worst|sta\.tcl:) }]
+    set lines [lsearch -all -inline -regexp [split $output \n] {^(period|hold|worst|sta\.tcl:|Endpoint:) }]
     return [list $status $lines]
 }
 
@@ -79,14 +90,14 @@ test hand-period {two flops on opposite edges meet the hand figure 0.12 ns} -bod
     list $status [near [picoseconds $lines period opposite] 120] [near [picoseconds $lines worst opposite] 120]
 } -result {0 ok ok}
 
-test report-file {REPORT holds the half-period path of each mode and the worst period} -body {
+test report-file {REPORT holds the half-period path and the worst hold path of each mode and the worst period} -body {
     run_sta {}
     set channel [open $scratch/report.txt]
     set text [read $channel]
     close $channel
-    list [lsearch -all -inline -regexp [split $text \n] {^(mode |worst |Startpoint:|Endpoint:)}] \
+    list [lsearch -all -inline -regexp [split $text \n] {^(mode |worst |Startpoint:|Endpoint:|Path Type:)}] \
         [regexp -all {slack \(MET\)} $text]
-} -match glob -result {{{mode opposite period 0.12* ns toggle * GHz} {Startpoint: * edge-triggered flip-flop clocked by clk)} {Endpoint: * edge-triggered flip-flop clocked by clk)} {worst opposite 0.12* ns toggle * GHz}} 1}
+} -match glob -result {{{mode opposite period 0.12* ns toggle * GHz} {Startpoint: * edge-triggered flip-flop clocked by clk)} {Endpoint: * edge-triggered flip-flop clocked by clk)} {Path Type: max} {mode opposite hold slack 0.0900 ns at */D} {Startpoint: * edge-triggered flip-flop clocked by clk)} {Endpoint: * edge-triggered flip-flop clocked by clk)} {Path Type: min} {worst opposite 0.12* ns toggle * GHz}} 2}
 
 # report_clock_min_period is shown here to record why the script bisects.
 test min-period {report_clock_min_period on the same case gives 0.06 ns with both edges and 0.00 on opposite edges} -body {
@@ -162,6 +173,62 @@ test mode-twice {a mode named twice fails} -body {
 test clock-unknown {a CLOCK that is not a port fails} -body {
     outcome {CLOCK clock}
 } -result {1 sta.tcl: CLOCK clock is not a port of two_flop}
+
+# HOLD
+proc hold_lines {lines} {
+    lsearch -all -inline -glob $lines {hold *}
+}
+
+# Both flops launch and capture on the same edges, so the worst hold path may
+# end at either D.
+test hold-opposite {two flops on opposite edges hold by the hand figure 0.09 ns at 0.12 ns} -body {
+    lassign [run_sta {}] status lines
+    list $status [hold_lines $lines]
+} -match glob -result {0 {{hold opposite slack 0.0900 ns at */D}}}
+
+test hold-same {two flops on the same edge hold by the hand figure 0.03 ns} -body {
+    lassign [run_sta [list MODES [list $same]]] status lines
+    list $status [hold_lines $lines]
+} -match glob -result {0 {{hold same slack 0.0300 ns at */D}}}
+
+test hold-chain {a buffer chain on the virtual clock holds by its delay 0.06 ns at the output port} -body {
+    lassign [run_sta [list NETLIST $cases/chain.v TOP chain LIBERTY $cases/chain.lib SPEF $cases/chain.spef CLOCK {} MODES {}]] status lines
+    list $status [hold_lines $lines]
+} -result {0 {{hold all slack 0.0600 ns at out}}}
+
+test hold-violation {a hold 0.005 ns longer than CLK-to-Q fails at the D of the long hold flop, with its path} -body {
+    file delete $scratch/violation.txt
+    lassign [run_sta [list NETLIST $cases/hold_first.v LIBERTY $cases/hold_050.lib MODES [list $same] REPORT $scratch/violation.txt]] status lines
+    list $status [lsearch -all -inline -regexp $lines {^(hold|Endpoint:|sta\.tcl:) }] [file exists $scratch/violation.txt]
+} -result {1 {{hold same slack -0.0050 ns at first/D} {Endpoint: first (rising edge-triggered flip-flop clocked by clk)} {sta.tcl: hold slack is negative in mode same at first/D (-0.0050 ns)}} 0}
+
+test hold-violation-second {with the long hold flop second, the violation is named at second/D} -body {
+    lassign [run_sta [list NETLIST $cases/hold_second.v LIBERTY $cases/hold_050.lib MODES [list $same]]] status lines
+    list $status [hold_lines $lines] [lsearch -all -inline -glob $lines {sta.tcl: *}]
+} -result {1 {{hold same slack -0.0050 ns at second/D}} {{sta.tcl: hold slack is negative in mode same at second/D (-0.0050 ns)}}}
+
+test hold-margin {a hold 0.001 ns shorter than CLK-to-Q passes} -body {
+    lassign [run_sta [list NETLIST $cases/hold_first.v LIBERTY $cases/hold_044.lib MODES [list $same]]] status lines
+    list $status [hold_lines $lines]
+} -result {0 {{hold same slack 0.0010 ns at first/D}}}
+
+test hold-modes-violating-first {of modes same and opposite only same violates, and the run fails naming it} -body {
+    lassign [run_sta [list NETLIST $cases/hold_first.v LIBERTY $cases/hold_050.lib MODES [list $same $opposite]]] status lines
+    list $status [hold_lines $lines] [lsearch -all -inline -glob $lines {sta.tcl: *}]
+} -result {1 {{hold same slack -0.0050 ns at first/D} {hold opposite slack 0.0550 ns at first/D}} {{sta.tcl: hold slack is negative in mode same at first/D (-0.0050 ns)}}}
+
+test hold-modes-violating-last {with the violating mode listed last, the run still fails naming it} -body {
+    lassign [run_sta [list NETLIST $cases/hold_first.v LIBERTY $cases/hold_050.lib MODES [list $opposite $same]]] status lines
+    list $status [hold_lines $lines] [lsearch -all -inline -glob $lines {sta.tcl: *}]
+} -result {1 {{hold opposite slack 0.0550 ns at first/D} {hold same slack -0.0050 ns at first/D}} {{sta.tcl: hold slack is negative in mode same at first/D (-0.0050 ns)}}}
+
+test hold-modes-both-violating {two violating modes are both named} -body {
+    outcome [list NETLIST $cases/hold_first.v LIBERTY $cases/hold_050.lib MODES [list $same $both]]
+} -result {1 sta.tcl: hold slack is negative in mode same at first/D (-0.0050 ns), mode both at first/D (-0.0050 ns)}
+
+test hold-missing {a flop with setup but no hold arcs leaves hold undecided and fails} -body {
+    outcome [list LIBERTY $cases/no_hold.lib]
+} -result {1 sta.tcl: mode opposite: no hold-timed path (worst hold slack '1.0000000433293989e+39' at 0.12 ns)}
 
 # LIMITS
 # Ten doublings of 1024 ps make 1048.576 ns the longest period tried.

@@ -74,6 +74,28 @@ library (two_flop_case) {
           values ("0");
         }
       }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        when : "!MA";
+        rise_constraint (scalar) {
+          values ("0");
+        }
+        fall_constraint (scalar) {
+          values ("0");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        when : "!MB";
+        rise_constraint (scalar) {
+          values ("0");
+        }
+        fall_constraint (scalar) {
+          values ("0");
+        }
+      }
     }
     pin (MA) {
       direction : input;

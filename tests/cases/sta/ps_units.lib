@@ -74,6 +74,28 @@ library (two_flop_case) {
           values ("15");
         }
       }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        when : "!MA";
+        rise_constraint (scalar) {
+          values ("15");
+        }
+        fall_constraint (scalar) {
+          values ("15");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        when : "!MB";
+        rise_constraint (scalar) {
+          values ("15");
+        }
+        fall_constraint (scalar) {
+          values ("15");
+        }
+      }
     }
     pin (MA) {
       direction : input;
