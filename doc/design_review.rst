@@ -160,9 +160,41 @@ Found while drawing mfab_mmff_1
      - ``make block`` builds both, the row end check runs on both, and ``signoff run`` judges mfab_reg.
    * - At ss the pulse at P is about 0.45 ns wide, so data changing 0.5 ns after an edge is caught by the tail of the pulse, and a first mode bench with edges 1 ns apart failed every mode at ss while passing at tt.
      - serious
-     - The mode bench spaces edges 2 ns apart, as it checks the modes and not the toggle rate. The pulse width and the hold time it implies are for the sequential characterisation. A Q wired straight to the D of the next mfab_mmff_1, as in mfab_reg, has little hold margin at ss (Q moves about 0.5 ns after the edge), which the block's timing will show.
-     - mmff_modes at tt and ss in ``signoff run``. The hold margin is open: pending rows ``char:constraints`` and ``block:mfab_reg:timing``.
+     - The mode bench spaces edges 2 ns apart, as it checks the modes and not the toggle rate. The pulse width and the hold time it implies are for the sequential characterisation. How a Q wired straight to the next D fares is the review round below.
+     - mmff_modes at tt and ss in ``signoff run``. The hold time itself is the review round below.
    * - The pulse bench first took the lowest ``pulse_n`` after each edge as its depth. With the falling half cut, ``pulse_n`` has no pull-up while CLK is high and stays low, and the bench read that as a deep pulse, so the ``wire_and_cut_pulse`` fault was missed.
      - serious
      - An edge counts as a pulse only when ``pulse_n`` is above 90% of VDD 0.1 ns before it, else its depth is 1. The worst edge starts from -1, so a negative undershoot is reported as it is.
      - The fault ``wire_and_cut_pulse``, caught in ``signoff run``.
+
+Review of the mfab_mmff_1 changes
+---------------------------------
+
+Metal2 inside a cell, mfab_reg as the routed block, the mode bench's edge spacing and the buffered mode pins changed the plan, so one reviewer read the specification, the plan and the changed work and ran the extracted cell in ngspice at tt, ss and ff (ff outside the project's corners), the flow on a block of its own, and signoff's routed check on a copy. It reported four faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 33 24
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - The cell holds its data longer than its own CLK-to-Q delay at every corner, so a Q wired straight to the next D races through. At ss the latest captured change is 540 ps after a rising edge against a CLK-to-Q of 498 ps, and 700 ps after a falling edge against 718 ps. mfab_reg, simulated with its SPEF capacitances, shifts by two stages on one edge in every mode at tt, ss and ff, and works with two mfab_inv_1 between stages.
+     - blocking
+     - The cell's hold time goes into its Liberty by our own characterisation, the block's STA fails on negative hold slack, and a path from one mfab_mmff_1 to another needs delay between them, as mfab_reg gets when it is timed. A delay on the cell's D input would move the fix into the cell at the cost of sites past the locked 28, and shortening the pulse lost the falling-edge capture at ss in the reviewer's run, so neither is done in this step.
+     - tests/sta.test (hold cases just past and short of zero slack, in both orders of two modes), and the timing of mfab_reg in ``make block`` once the cell has Liberty.
+   * - Nothing planned would find the first case: block/sta.tcl bisected only on setup slack, signoff's routed check does not time the block, signoff does not simulate constraints under a statetable, and the mode bench changes D 0.9 to 1.1 ns after each edge, past the ss hold.
+     - serious
+     - block/sta.tcl checks ``worst_slack -min`` in every mode at the found period, prints the worst hold path and fails on a negative slack. A path with no hold requirement, such as mfab_chain's port-to-port chain, counts as met, and an infinite hold slack where setup paths exist fails.
+     - tests/sta.test.
+   * - CLK at (2.16, 1.26) and MB at (7.44, 1.26) pass the landing check, but a router's Metal2 pad there would come 0.135 and 0.195 um from the cell's own Metal2, against M2.b (0.21). In mfab_reg OpenROAD landed CLK at x = 2.64 and MB off the track grid with short jogs.
+     - minor
+     - The landing check counts a landing only where a 0.20 um Metal2 wire along its track keeps M2.b from every Metal2 of the cell that is not the pin's own. CLK moves to (2.64, 1.26), and the jumper of mb_n steps 0.02 um right to clear MB's landing. OpenROAD then lands every CLK and MB of mfab_reg on these tracks with no jog.
+     - tests/pin_landing.test, with landings 0.21 and 0.20 um from another net's Metal2, and the routed check on mfab_reg.
+   * - The block note had no section on mfab_reg and still gave mfab_chain's routed check, which no longer runs.
+     - minor
+     - The block note describes mfab_reg and dates mfab_chain's routed result.
+     - None needed.
+
+Checked and found sound in this round: a block of 12 mfab_mmff_1 and 23 mfab_inv_1 with crossing nets routed with no violation and passed signoff's routed check on a copy, the jumper ends keep 0.215 um from pdngen's rail vias, one mfab_inv_1 driving MA or MB of six cells left every mode capturing at tt, ss and ff, the mode bench's expected sequences tell the modes apart, and the fault entries are caught.

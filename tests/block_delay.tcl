@@ -2,8 +2,8 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] c
 
 # LIMITS
 # The STA's figure comes from Liberty tables, which miss ngspice by up to
-# 5.7% between grid points (the known misses of the interpolation test),
-# and it starts the chain on an ideal edge where the deck has a 10 ps ramp.
+# 5% between grid points (the bound of the interpolation test), and it
+# starts the chain on an ideal edge where the deck has a 10 ps ramp.
 # 10% leaves room for both and still catches a chain twice as slow or fast.
 set delay_tolerance 0.10
 

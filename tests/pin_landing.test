@@ -138,6 +138,63 @@ test files-bad-first {a failing file before a passing one fails} -body {
     line track1 A track1.lef track2_endcap_x.lef
 } -result {1 {track1 A FAIL no Via1 landing on Metal1 tracks 2 to 6}}
 
+# METAL2 CLEARANCE
+# A router's Metal2 on a landing is a 0.20 um wire along the landing's track
+# across the cell, and must keep M2.b (0.21) from every Metal2 of another net.
+test m2-clear {a track 0.21 from OBS Metal2 passes} -body {
+    line m2_clear A m2_clear.lef
+} -result {0 {m2_clear A landing at 0.240 0.840 (site 0, track 2), 1 in all}}
+
+test m2-short {a track 0.20 from OBS Metal2 fails and names the shape} -body {
+    list [line m2_short A m2_short.lef] [line m2_short "A blocked" m2_short.lef]
+} -result {{1 {m2_short A FAIL every Via1 landing is blocked by Metal2 within M2.b, 1 in all}} {1 {m2_short A blocked at 0.240 0.840 (site 0, track 2): its track passes 0.200 from OBS Metal2 0.540 0.500 0.740 2.800}}}
+
+test m2-over {OBS Metal2 on the landing fails} -body {
+    line m2_over "A blocked" m2_over.lef
+} -result {1 {m2_over A blocked at 0.240 0.840 (site 0, track 2): its track passes 0.000 from OBS Metal2 0.140 0.500 0.340 2.800}}
+
+test m2-track-above {OBS Metal2 on the track well above the landing fails} -body {
+    line m2_track_above "A blocked" m2_track_above.lef
+} -result {1 {m2_track_above A blocked at 0.240 0.840 (site 0, track 2): its track passes 0.000 from OBS Metal2 0.100 2.600 0.300 2.800}}
+
+test m2-track-below {OBS Metal2 0.15 beside the track below the landing fails} -body {
+    line m2_track_below "A blocked" m2_track_below.lef
+} -result {1 {m2_track_below A blocked at 0.240 0.840 (site 0, track 2): its track passes 0.150 from OBS Metal2 0.490 0.200 0.690 0.400}}
+
+test m2-other-pin {Metal2 of another pin blocks, and does not block its own pin} -body {
+    list [line m2_other_pin "A blocked" m2_other_pin.lef] [line m2_other_pin Y m2_other_pin.lef]
+} -result {{1 {m2_other_pin A blocked at 0.240 0.840 (site 0, track 2): its track passes 0.110 from Metal2 of PIN Y 0.450 0.500 0.650 2.800}} {1 {m2_other_pin Y landing at 1.200 0.840 (site 2, track 2), 1 in all}}}
+
+test m2-supply {Metal2 of a supply pin blocks} -body {
+    line m2_supply "A blocked" m2_supply.lef
+} -result {1 {m2_supply A blocked at 0.240 0.840 (site 0, track 2): its track passes 0.110 from Metal2 of PIN VDD 0.450 0.500 0.650 3.360}}
+
+test m2-same-pin {Metal2 of the same pin on and beside the landing does not block} -body {
+    line m2_same_pin A m2_same_pin.lef
+} -result {0 {m2_same_pin A landing at 0.240 0.840 (site 0, track 2), 1 in all}}
+
+# The named shape is the nearest one, whichever comes first in the OBS.
+test m2-nearest-first {the nearer of two blocking shapes is named when it comes first} -body {
+    line m2_nearest_first "A blocked" m2_nearest_first.lef
+} -result {1 {m2_nearest_first A blocked at 0.240 0.840 (site 0, track 2): its track passes 0.080 from OBS Metal2 0.000 0.500 0.060 2.800}}
+
+test m2-nearest-last {the nearer of two blocking shapes is named when it comes last} -body {
+    line m2_nearest_last "A blocked" m2_nearest_last.lef
+} -result {1 {m2_nearest_last A blocked at 0.240 0.840 (site 0, track 2): its track passes 0.080 from OBS Metal2 0.000 0.500 0.060 2.800}}
+
+test m2-first-site-blocked {a blocked first landing leaves the clean second one} -body {
+    line m2_first_site_blocked A m2_first_site_blocked.lef
+} -result {0 {m2_first_site_blocked A landing at 0.720 0.840 (site 1, track 2), 1 in all, 1 blocked by Metal2}}
+
+test m2-second-site-blocked {a blocked second landing leaves the clean first one} -body {
+    line m2_second_site_blocked A m2_second_site_blocked.lef
+} -result {0 {m2_second_site_blocked A landing at 0.240 0.840 (site 0, track 2), 1 in all, 1 blocked by Metal2}}
+
+test m2-all-blocked {a pin whose landings are all blocked names each one's shape} -body {
+    lassign [landing m2_all_blocked.lef] status lines
+    list $status {*}[lsearch -all -inline -glob $lines "m2_all_blocked A *"]
+} -result {1 {m2_all_blocked A FAIL every Via1 landing is blocked by Metal2 within M2.b, 2 in all} {m2_all_blocked A blocked at 0.240 0.840 (site 0, track 2): its track passes 0.090 from OBS Metal2 0.000 0.500 0.050 2.800} {m2_all_blocked A blocked at 0.720 0.840 (site 1, track 2): its track passes 0.110 from OBS Metal2 0.930 0.500 1.130 2.800}}
+
 # BAD INPUT
 test no-argument {no LEF named fails} -body {
     landing
@@ -195,6 +252,26 @@ test end-mismatch {a PIN closed under another name fails} -body {
 test truncated {a file that ends inside a PORT fails} -body {
     lassign [landing truncated.lef] status lines
     list $status [string match "*truncated.lef: the file ends inside a port block" [lindex $lines 0]]
+} -result {1 1}
+
+test m2-garbled-obs {a Metal2 RECT with three numbers in an OBS fails} -body {
+    lassign [landing m2_garbled_obs.lef] status lines
+    list $status [string match "*m2_garbled_obs.lef:40: cannot read *" [lindex $lines 0]]
+} -result {1 1}
+
+test m2-garbled-pin {a Metal2 RECT with a garbled number in a pin fails} -body {
+    lassign [landing m2_garbled_pin.lef] status lines
+    list $status [string match "*m2_garbled_pin.lef:27: cannot read *" [lindex $lines 0]]
+} -result {1 1}
+
+test obs-polygon {a POLYGON in an OBS fails as unread} -body {
+    lassign [landing m2_obs_polygon.lef] status lines
+    list $status [string match "*m2_obs_polygon.lef:40: cannot read *" [lindex $lines 0]]
+} -result {1 1}
+
+test obs-no-layer {an OBS RECT before any LAYER fails} -body {
+    lassign [landing m2_obs_no_layer.lef] status lines
+    list $status [string match "*m2_obs_no_layer.lef:39: RECT before any LAYER in the OBS of m2_obs_no_layer" [lindex $lines 0]]
 } -result {1 1}
 
 # BUILT CELLS

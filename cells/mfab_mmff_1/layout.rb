@@ -115,7 +115,7 @@ island = 0.37
 # its net's wire, and counts as part of that wire.
 # The third number widens a box to the left, where its Metal1 alone would
 # fall short of M1.d.
-pins = { "MA" => [0.72, 3], "CLK" => [2.16, 2], "MB" => [7.44, 2, 0.04], "D" => [9.84, 3, 0.04], "Q" => [12.72, 3] }
+pins = { "MA" => [0.72, 3], "CLK" => [2.64, 2], "MB" => [7.44, 2, 0.04], "D" => [9.84, 3, 0.04], "Q" => [12.72, 3] }
 pins.each do |name, (x, k, wider)|
   y = level[k]
   # a pin beside its node's Via1 takes in the via pad, for M1.d
@@ -127,6 +127,9 @@ pins.each do |name, (x, k, wider)|
   cell.pin(name, *[left, y - 0.145, right, y + 0.145].map { |v| cell.snap(v) })
   wires[[name, k]] << x
 end
+# A router runs Metal2 along a landing's track, so a jumper near one steps
+# off its node, away from the track, with its end enclosure along it.
+stepped = { "mb_n" => 0.02 }
 crossed = lambda do |net, x, k|
   wires.any? do |(other, j), xs|
     other != net && j == k && xs.length > 1 && xs.min - 0.41 < x && x < xs.max + 0.41
@@ -165,8 +168,19 @@ node_levels.each do |net, levels|
     cell.rect(:metal1, *[x - island / 2, p_y - 0.12, x + island / 2, p_y + 0.13].map { |v| cell.snap(v) })
   end
   if top > bottom + 1e-6
-    cell.jumper(x, bottom, top)
-    levels.each { |k| cell.via1(x, level[k]) unless [bottom, top].include?(level[k]) }
+    step = stepped.fetch(net, 0)
+    if step.zero?
+      cell.jumper(x, bottom, top)
+    else
+      # its ends stand on levels, away from the via stacks on the rails
+      [bottom, top].each do |y|
+        level.value?(y) or raise "#{$cell}: the stepped jumper of #{net} ends at a contact"
+        cell.via1(x + step, y)
+      end
+      half = t::METAL2_WIDTH / 2
+      cell.rect(:metal2, *[x + step - half, bottom - half, x + step + half, top + half].map { |v| cell.snap(v) })
+    end
+    levels.each { |k| cell.via1(x + step, level[k]) unless [bottom, top].include?(level[k]) }
   end
 end
 cell.jumper(jog, level[1], level[2])

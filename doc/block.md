@@ -18,7 +18,7 @@ We place and route blocks of mfab cells with OpenROAD, driven by block/flow.tcl,
 
 Straps stay off Metal2 and Metal3, because a strap over a small cell can cover the only Metal2 landing column of its pin (see the row template note). Magic writes the block GDS (block/merge.tcl) after `gds readonly true`, so the cell layers stay exactly as the layout scripts drew them. Magic reports a DEF it cannot read and carries on, so the Makefile fails the merge when its log holds an error.
 
-Two own checks run on each block. check/row_ends.tcl fails a row that does not start and end with mfab_tap at the row's edges. block/sta.tcl times the block in OpenSTA at each corner and finds the minimum period by bisection on the worst setup slack, because `report_clock_min_period` ignores paths between opposite clock edges (*Design review*, section First review). It accepts modes as sets of `set_case_analysis` values and reports the worst period over them. A block without a clock port is timed against a virtual clock with zero port delays, so its period is the longest path from input to output.
+Two own checks run on each block. check/row_ends.tcl fails a row that does not start and end with mfab_tap at the row's edges. block/sta.tcl times the block in OpenSTA at each corner and finds the minimum period by bisection on the worst setup slack, because `report_clock_min_period` ignores paths between opposite clock edges (*Design review*, section First review). At that period it also checks hold and fails on a negative hold slack, because mfab_mmff_1 holds its data longer than its own CLK-to-Q delay. It accepts modes as sets of `set_case_analysis` values and reports the worst period over them. A block without a clock port is timed against a virtual clock with zero port delays, so its period is the longest path from input to output.
 
 ## mfab_chain
 
@@ -32,13 +32,24 @@ The first block is a chain of 64 mfab_inv_1 from port `in` to port `out`, on fou
 | interior taps | rows 0 and 3 at x = 20.16 and 37.44, row 1 at 38.40, row 2 at 20.64 |
 | widest gap between taps in a row | 34.56 um (row 1), so no active lies more than 18 um from a tie (LU.a and LU.b allow 20) |
 | detailed route | 0 violations |
-| signoff routed | DRC (including LU.a and LU.b) and LVS pass |
-| longest path, tt | 1.633 ns |
+| longest path, tt | 1.620 ns |
 | longest path, ss | 2.587 ns |
 
-| same path in ngspice, tt | 1.671 ns (2.4% slower than the STA) |
+| same path in ngspice, tt | 1.671 ns (3.2% slower than the STA) |
 | same path in ngspice, ss | 2.693 ns (4.1% slower than the STA) |
 
-The figures come from `make block` and `signoff run signoff/mfab.toml --only routed`, run on 2026-12-20 with the views of this landing. The ss path uses the same OpenRCX model as tt, because the platform's rules file holds one corner.
+The figures come from `make block`, run on 2026-12-20 with the 7 by 7 Liberty. The ss path uses the same OpenRCX model as tt, because the platform's rules file holds one corner. Signoff's routed check judged mfab_chain until mfab_reg took its place, and it passed DRC (LU.a and LU.b included) and LVS then. No check of ours repeats it on mfab_chain since.
 
 Signoff does not time the block, so tests/block_delay.test simulates the same chain once more in ngspice. It takes the extracted mfab_inv_1 netlist, loads each net with its total capacitance from the SPEF, drives a 10 ps ramp and compares the slower of the rising and falling in-to-out delays with the STA period at each corner. The two agree within the test's 10% bound, and the output is in phase with the input, as 64 stages require. The ngspice figures above are from that test, run on 2026-12-20.
+
+## mfab_reg
+
+mfab_reg is the block that signoff's routed check judges, because it uses every row cell. It is a chain of six mfab_mmff_1 from port `d` to port `q`, clocked from port `clk`, with MA and MB from two mfab_inv_1 driven by the ports `mode_a_n` and `mode_b_n`. It has four rows of 100 sites at a placement density of 0.7, and the same flow settings as mfab_chain.
+
+| item | value |
+|---|---|
+| cells | 6 mfab_mmff_1, 2 mfab_inv_1, taps at both ends of every row (check/row_ends.tcl) and fill |
+| detailed route | 0 violations |
+| signoff routed | DRC (including LU.a and LU.b) and LVS pass |
+
+The figures come from `make block` and `signoff run signoff/mfab.toml`, run on 2026-12-20. A Q wired straight to the next D races through mfab_mmff_1 at every corner, because the cell's hold time is longer than its CLK-to-Q delay (*Design review*, section Review of the mfab_mmff_1 changes). The block is not timed until the cell has Liberty, and its stages get a delay between them when it is.

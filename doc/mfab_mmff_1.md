@@ -43,7 +43,7 @@ The cell is 28 sites (13.44 um, 45.16 um2), exactly the area limit of the specif
 
 Wiring uses five horizontal Metal1 levels on Metal1 tracks 2 to 6 between the diffusions, and every node has one contact at its rail side, so Metal1 passes over the devices. A node joins its NMOS and PMOS contacts in Metal1 where no other wire crosses it, and through a vertical Metal2 jumper where one does. The pass gates of the latch cross over: the NMOS of one column and the PMOS of the next take P, and the other two take PB, on levels two apart. Metal2 inside the cell is in the LEF as OBS, so the router reaches across the cell on Metal3 and above. A jumper's end turns its Metal2 enclosure sideways, so it keeps 0.21 um from the Metal2 of the via stacks that pdngen drops on the rails, which do not look at cell obstructions.
 
-The pins are Metal1 with a Via1 landing on tracks 3 or 4: MA at (0.72, 1.68), CLK at (2.16, 1.26), MB at (7.44, 1.26), D at (9.84, 1.68) and Q at (12.72, 1.68). `pulse_n` is labelled in the top cell, so the benches can probe it under a layout fault.
+The pins are Metal1 with a Via1 landing on tracks 3 or 4: MA at (0.72, 1.68), CLK at (2.64, 1.26), MB at (7.44, 1.26), D at (9.84, 1.68) and Q at (12.72, 1.68). A router's Metal2 wire along each of these tracks keeps M2.b (0.21) from the cell's Metal2, which the landing check tests, and the jumper of mb_n stands 0.02 um right of its node to make room for MB. `pulse_n` is labelled in the top cell, so the benches can probe it under a layout fault.
 
 ## Benches
 
@@ -64,5 +64,5 @@ The figures come from `signoff sim signoff/mfab.toml mmff_modes` and `mmff_pulse
 
 ## Open points
 
-- The pulse at ss is about 0.45 ns wide and Q moves about 0.5 ns after the edge (both seen in the waveform of the mmff_modes run at ss), so a path from Q straight to the D of another mfab_mmff_1 has little hold margin at ss. The block mfab_reg is such a chain. Its timing, with setup and hold from our own characterisation, waits for the Liberty of the cell (pending rows `block:mfab_reg:timing` and `char:constraints`).
+- The pulse at ss is about 0.45 ns wide (seen in the waveform of the mmff_modes run at ss), and the cell holds its data longer than its own CLK-to-Q delay at every corner. In the review of these changes the latest change still captured came 540 ps after a rising edge at ss against a CLK-to-Q of 498 ps, and 700 ps after a falling edge against 718 ps. A Q wired straight to the D of another mfab_mmff_1 therefore races through, and such a path needs delay between the cells. The block STA fails on negative hold slack.
 - Liberty and Verilog come with the next issue.

@@ -22,7 +22,7 @@ The values started from section 1 of the plan (*mfab cell library and sizing loo
 
 ## Pins
 
-A signal pin is Metal1 and covers at least one Via1 landing on a Metal2 track (x = 0.24 + 0.48 i) and on a Metal1 track from 2 to 6 (y = 0.42 j), with the Metal1 enclosure of V1.c on the sides and V1.c1 at the ends. Tracks 1 and 7 carry inner wiring only, because a Via1 pad on track 1 spans y = 0.315 to 0.525 and comes 0.165 from the rail against M1.b (0.18). Signoff compares the LEF with the layout but does not judge this rule, so check/pin_landing.tcl reads every built LEF and fails a signal pin with no landing on tracks 2 to 6.
+A signal pin is Metal1 and covers at least one Via1 landing on a Metal2 track (x = 0.24 + 0.48 i) and on a Metal1 track from 2 to 6 (y = 0.42 j), with the Metal1 enclosure of V1.c on the sides and V1.c1 at the ends. Tracks 1 and 7 carry inner wiring only, because a Via1 pad on track 1 spans y = 0.315 to 0.525 and comes 0.165 from the rail against M1.b (0.18). A landing counts only if a 0.20 um Metal2 wire along its track, across the whole cell, keeps M2.b (0.21) from every Metal2 shape of the cell that is not the pin's own, because OpenROAD leaves a pin's Via1 vertically in Metal2 on its track. Signoff compares the LEF with the layout but does not judge this rule, so check/pin_landing.tcl reads every built LEF and fails a signal pin with no such landing on tracks 2 to 6.
 
 mfab_inv_1 has A on x = 0.24 and Y on x = 1.20, each over tracks 2 to 6.
 
