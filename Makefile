@@ -3,8 +3,7 @@ PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 CELLS := mfab_inv_1 mfab_tap mfab_fill_1 mfab_mmff_1
-# cells with Liberty and Verilog; mfab_mmff_1 is characterised with its own issue
-TIMED_CELLS := mfab_inv_1 mfab_tap mfab_fill_1
+TIMED_CELLS := mfab_inv_1 mfab_tap mfab_fill_1 mfab_mmff_1
 CORNERS := tt ss
 CONFIG := signoff/mfab.toml
 CHAR_JOBS ?= $(shell nproc)
@@ -22,14 +21,13 @@ LIBS := $(CORNERS:%=build/lib/mfab_%.lib)
 VERILOG := $(TIMED_CELLS:%=build/verilog/%.v)
 
 BLOCKS := mfab_chain mfab_reg
-# blocks whose every cell has Liberty; mfab_reg waits for mfab_mmff_1's
-TIMED_BLOCKS := mfab_chain
+TIMED_BLOCKS := mfab_chain mfab_reg
 FLOW_HOME ?= /opt/orfs/flow
 TECH_LEF := $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 BLOCK_VIEWS := $(foreach block,$(BLOCKS),build/block/$(block)/$(block).gds build/block/$(block)/rows.rpt) \
   $(foreach block,$(TIMED_BLOCKS),$(CORNERS:%=build/block/$(block)/%.sta))
 
-.PHONY: all cdl gds lef extract lib verilog block views test clean
+.PHONY: all cdl gds lef extract lib verilog block views comparison test clean
 .SECONDARY:
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
@@ -71,10 +69,18 @@ build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl $(CONFIG)
 	signoff extract $(CONFIG) $*
 
 # CHARACTERISATION
-build/char/%.lib: build/extracted/$$(notdir $$*).spice char/*.tcl
+CHAR_SOURCES := char/char.tcl char/cells.tcl char/corners.tcl char/measure.tcl char/liberty.tcl char/logic.tcl char/options.tcl
+
+build/char/%.lib: build/extracted/$$(notdir $$*).spice $(CHAR_SOURCES)
 	@mkdir -p $(@D)
 	tclsh char/char.tcl -jobs $(CHAR_JOBS) -corner $(word 1,$(subst /, ,$*)) -cell $(word 2,$(subst /, ,$*)) \
 	  -netlist build/extracted/$(word 2,$(subst /, ,$*)).spice -out $@
+
+# the flip-flop has a characteriser of its own
+build/char/%/mfab_mmff_1.lib: build/extracted/mfab_mmff_1.spice $(CHAR_SOURCES) char/sequential.tcl
+	@mkdir -p $(@D)
+	tclsh char/sequential.tcl -jobs $(CHAR_JOBS) -corner $* -cell mfab_mmff_1 \
+	  -netlist build/extracted/mfab_mmff_1.spice -out $@
 
 build/lib/mfab_%.lib: $(foreach cell,$(TIMED_CELLS),build/char/%/$(cell).lib) char/library.tcl
 	@mkdir -p $(@D)
@@ -108,9 +114,21 @@ build/block/%/rows.rpt: build/block/%/$$*.odb check/row_ends.tcl
 	cat $@
 
 # TIMING, one report a corner (build/block/BLOCK/CORNER.sta)
+# mfab_reg is timed in each capturing mode, set through the mode inverters.
+CLOCK_mfab_chain :=
+CLOCK_mfab_reg := clk
+MODES_mfab_reg := {00 {mode_a_n 1 mode_b_n 1}} {01 {mode_a_n 1 mode_b_n 0}} {10 {mode_a_n 0 mode_b_n 1}}
+
 build/block/%.sta: build/block/$$(*D)/$$(*D).odb build/lib/mfab_$$(*F).lib block/sta.tcl
 	NETLIST=build/block/$(*D)/$(*D).v TOP=$(*D) LIBERTY=build/lib/mfab_$(*F).lib SPEF=build/block/$(*D)/$(*D).spef \
-	  CLOCK= REPORT=$@ sta -no_init -exit block/sta.tcl
+	  CLOCK='$(CLOCK_$(*D))' MODES='$(MODES_$(*D))' REPORT=$@ sta -no_init -exit block/sta.tcl
+
+# COMPARISON WITH THE KIT
+KIT_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib
+comparison: lib
+	CORNER='tt ss' OUR_LIBERTY='build/lib/mfab_tt.lib build/lib/mfab_ss.lib' \
+	  KIT_LIBERTY='$(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib' \
+	  SLEW=0.06 LOAD=0.007 OUT=doc/cells/mfab_mmff_1.md sta -no_init -exit char/compare_kit.tcl
 
 # COMMITTED VIEWS
 views: all

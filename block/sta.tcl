@@ -251,12 +251,43 @@ proc slack {mode picoseconds} {
     if {![string is double -strict $value] || abs($value) >= 1e20} {
         fail "mode $mode: no timed path (worst slack '$value' at [nanoseconds $picoseconds] ns)"
     }
+    set pulse [pulse_slack $mode]
+    if {$pulse ne "" && $pulse < $value} {
+        return $pulse
+    }
     return $value
+}
+
+# PULSE WIDTH
+# The worst minimum pulse width slack of the clock pins, or nothing where no
+# cell asks for a pulse width. A pulse-triggered cell can show setup slack at
+# a period whose clock phases are narrower than its own pulse width needs.
+proc pulse_slack {mode} {
+    sta::redirect_string_begin
+    report_check_types -min_pulse_width -format slack_only -digits 4
+    set text [sta::redirect_string_end]
+    set slacks {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [regexp {^(Required|Pin|-+$)} $line]} {
+            continue
+        }
+        if {![regexp {^\S+ \((high|low)\)\s+(\S+)\s+(\S+)\s+(\S+)(\s+\((VIOLATED|MET)\))?$} $line -> - required actual value]
+                || ![string is double -strict $value]} {
+            fail "mode $mode: cannot read the pulse width line '$line'"
+        }
+        lappend slacks $value
+    }
+    if {![llength $slacks]} {
+        return ""
+    }
+    return [tcl::mathfunc::min {*}$slacks]
 }
 
 # MINIMUM PERIOD
 # report_clock_min_period ignores paths between opposite clock edges, so the
-# period is the shortest one at which the worst setup slack is not negative.
+# period is the shortest one at which neither the worst setup slack nor the
+# worst pulse width slack is negative.
 proc minimum_period {mode} {
     global first_period widen_limit shortest_period bisect_limit
     set upper $first_period

@@ -21,6 +21,144 @@ proc middle_entry {table_group} {
         slew [lindex [dict get $table index_1] $i] load [lindex [dict get $table index_2] $j]]
 }
 
+# STATETABLE
+# A statetable whose rows either take D on an edge of one clock input,
+# gated by levels of other inputs, or hold. Returns {edge {pin level ...}}
+# for every capturing edge, and refuses any other form of table.
+proc capture_edges {cell_group} {
+    set tables [liberty::groups $cell_group statetable]
+    if {[llength $tables] != 1} {
+        error "a sequential cell needs one statetable"
+    }
+    set table [lindex $tables 0]
+    set inputs [split [liberty::unquote [lindex $table 2 0]]]
+    set rows [split [liberty::unquote [liberty::value $table table]] ,]
+    set captures [dict create]
+    foreach row $rows {
+        if {![regexp {^\s*(.+?)\s*:\s*-\s*:\s*([LHN])\s*$} $row -> levels next]} {
+            error "cannot read the statetable row '$row'"
+        }
+        set levels [regexp -all -inline {\S+} $levels]
+        if {[llength $levels] != [llength $inputs]} {
+            error "the statetable row '$row' does not give every input"
+        }
+        set edge ""
+        set data ""
+        set condition {}
+        foreach input $inputs level $levels {
+            switch -- $level {
+                R - F { set edge [list $input $level] }
+                L - H { lappend condition $input $level }
+                - {}
+                default { error "the statetable row '$row' has the level $level" }
+            }
+        }
+        if {$next eq "N"} {
+            continue
+        }
+        if {$edge eq ""} {
+            error "the statetable row '$row' sets the state without a clock edge"
+        }
+        # the row's data input is the first whose level equals the next state
+        set gate {}
+        set found ""
+        foreach {input level} $condition {
+            if {$level eq $next && $found eq ""} {
+                set found $input
+            } else {
+                lappend gate $input $level
+            }
+        }
+        dict set captures $edge [dict create data $found gate $gate]
+    }
+    if {![dict size $captures]} {
+        error "the statetable never captures"
+    }
+    return $captures
+}
+
+proc gate_expression {gate} {
+    set terms {}
+    foreach {input level} $gate {
+        lappend terms [expr {$level eq "L" ? "!$input" : $input}]
+    }
+    return [join $terms " && "]
+}
+
+# An output whose internal node the statetable sets: one always block per
+# capturing edge, gated as its rows say.
+proc sequential_output {cell_group pin name} {
+    set node [liberty::unquote [liberty::value $pin internal_node]]
+    set lines [list "  reg $node;"]
+    dict for {edge capture} [capture_edges $cell_group] {
+        lassign $edge clock level
+        set sense [expr {$level eq "R" ? "posedge" : "negedge"}]
+        set gate [gate_expression [dict get $capture gate]]
+        set statement "$node <= [dict get $capture data];"
+        if {$gate ne ""} {
+            set statement "if ($gate) $statement"
+        }
+        lappend lines "  always @($sense $clock) $statement"
+    }
+    lappend lines "  assign $name = $node;"
+    return $lines
+}
+
+# Edge-sensitive paths of a sequential output, each under its when.
+proc sequential_paths {cell_group pin name} {
+    set data [lsort -unique [lmap capture [dict values [capture_edges $cell_group]] {dict get $capture data}]]
+    if {[llength $data] != 1} {
+        error "the statetable captures from [join $data { and }], and a path needs one data input"
+    }
+    set paths {}
+    set points {}
+    foreach timing [liberty::groups $pin timing] {
+        set related [liberty::unquote [liberty::value $timing related_pin]]
+        set sense [dict get {rising_edge posedge falling_edge negedge} [liberty::value $timing timing_type]]
+        set when [liberty::unquote [liberty::value $timing when]]
+        set rise [middle_entry [lindex [liberty::groups $timing cell_rise] 0]]
+        set fall [middle_entry [lindex [liberty::groups $timing cell_fall] 0]]
+        lappend paths "    if ($when) ($sense $related => ($name : $data)) = ([dict get $rise value], [dict get $fall value]);"
+        foreach entry [list $rise $fall] {
+            lappend points "slew [dict get $entry slew] ns and load [dict get $entry load] pF"
+        }
+    }
+    return [list $paths $points]
+}
+
+# $setuphold from a pin's setup and hold groups, paired by related pin,
+# edge and when. The condition goes through &&& on the clock edge.
+proc setup_hold_checks {pin name} {
+    set pairs [dict create]
+    foreach timing [liberty::groups $pin timing] {
+        set type [liberty::value $timing timing_type]
+        if {![regexp {^(setup|hold)_(rising|falling)$} $type -> kind edge]} {
+            continue
+        }
+        set related [liberty::unquote [liberty::value $timing related_pin]]
+        set when [liberty::unquote [liberty::value $timing when]]
+        foreach direction {rise fall} {
+            set table [liberty::table [lindex [liberty::groups $timing ${direction}_constraint] 0]]
+            set values [dict get $table values]
+            set middle [lindex $values [expr {([llength $values] - 1) / 2}] [expr {([llength [lindex $values 0]] - 1) / 2}]]
+            dict set pairs [list $related $edge $when $direction] $kind $middle
+        }
+    }
+    set checks {}
+    dict for {key values} $pairs {
+        lassign $key related edge when direction
+        foreach kind {setup hold} {
+            if {![dict exists $values $kind]} {
+                error "$name has a [lindex {setup hold} [expr {$kind eq "setup"}]] check without its $kind at $edge $related"
+            }
+        }
+        set clock "[expr {$edge eq "rising" ? "posedge" : "negedge"}] $related"
+        set data "[expr {$direction eq "rise" ? "posedge" : "negedge"}] $name"
+        lappend checks "    \$setuphold($clock &&& [string map {! ~} $when], $data, [dict get $values setup], [dict get $values hold]);"
+    }
+    return $checks
+}
+
 proc cell_model {library_path cell} {
     set library [liberty::read $library_path]
     if {[liberty::value $library time_unit] ne "1ns"} {
@@ -43,7 +181,12 @@ proc cell_model {library_path cell} {
         }
         lappend ports $name
         lappend declarations "  $direction $name;"
-        if {$direction eq "output"} {
+        if {$direction eq "output" && [liberty::groups $cell_group statetable] ne ""} {
+            lappend assignments {*}[sequential_output $cell_group $pin $name]
+            lassign [sequential_paths $cell_group $pin $name] pin_paths pin_points
+            lappend paths {*}$pin_paths
+            lappend points {*}$pin_points
+        } elseif {$direction eq "output"} {
             lappend assignments "  assign $name = [logic::verilog [liberty::value $pin function]];"
             foreach timing [liberty::groups $pin timing] {
                 set related [liberty::value $timing related_pin]
@@ -55,6 +198,13 @@ proc cell_model {library_path cell} {
                 }
             }
         }
+    }
+
+    # timing checks of inputs
+    set checks {}
+    foreach pin [liberty::groups $cell_group pin] {
+        set name [liberty::unquote [lindex $pin 2 0]]
+        lappend checks {*}[setup_hold_checks $pin $name]
     }
 
     if {![llength $ports]} {
@@ -78,8 +228,11 @@ proc cell_model {library_path cell} {
             error "the delays of $cell sit at different table points: [join $points "; "]"
         }
         lappend lines "" \
-            "  // middle entries of cell_rise and cell_fall, at [lindex $points 0]" \
-            "  specify" {*}$paths "  endspecify"
+            "  // middle entries of cell_rise and cell_fall, at [lindex $points 0]"
+        if {[llength $checks]} {
+            lappend lines "  // and of the 3 by 3 setup and hold tables"
+        }
+        lappend lines "  specify" {*}$paths {*}$checks "  endspecify"
     }
     lappend lines "endmodule"
     return $lines

@@ -125,15 +125,45 @@ A second review found three more cases. They are entered here with their suggest
    * - MA and MB carry the pulse discharge current. One configuration latch that drives MA of four flip-flops can stop them capturing, while every row that simulates a single cell passes.
      - serious
      - Buffer MA and MB inside mfab_mmff_1 and mfab_pgen_x4 from the start, not only when the margin runs out. mfab_mmff_1 has them (a minimum inverter and a sink stage with a 0.72 um NMOS per pin). mfab_pgen_x4 is not built yet.
-     - The bench mmff_pulse, whose depths with mfab_inv_1 driving the mode pins and with ideal sources agree to 0.0001 of VDD at tt and ss. The run with one driver setting the mode of four extracted cells is planned with the sequential characterisation (build order step 4), and the block of central cells (build order step 6), not built yet.
+     - The bench mmff_pulse, whose depths with mfab_inv_1 driving the mode pins and with ideal sources agree to 0.0001 of VDD at tt and ss. The bench mmff_shared_mode, where one mfab_inv_1 drives MA and another MB of four extracted cells through 10 fF each, at ss. The block of central cells (build order step 6) is not built yet.
    * - Setup found by pass or fail bisection, with CLK-to-Q measured for early data, gives a toggle rate that the flip-flop cannot reach, because CLK-to-Q grows as data arrives near the bisected limit.
      - serious
-     - Setup of mfab_mmff_1 is the latest data change that keeps CLK-to-Q within 5% of its Liberty value, with the simulated sign. The rule goes into the characteriser's constraint measurement and into our own constraint test. Not built yet.
-     - Our own constraint test, planned with the sequential characterisation of mfab_mmff_1 (build order step 4), not built yet.
+     - Setup of mfab_mmff_1 is the latest data change that leaves Q at its new value with its last crossing within 5% of the CLK-to-Q delay with early data, with the simulated sign, by the one definition of the review of the changed plan below. char/sequential.tcl measures it and the Liberty carries negative setups.
+     - tests/constraints.test, which runs our own constraint test and a 1 ps sweep at one setup point.
    * - mfab_pgen_x4 is never simulated driving its four mfab_plat_1 latches over routed P and PB wires.
      - serious
      - A bench with the extracted mfab_pgen_x4 driving four extracted mfab_plat_1 through the block's P and PB parasitics, in all four modes, measuring pulse depth at tt and ss. The pulse width in the block's STA is taken from this bench. Not built yet.
      - That bench, planned with the rest of the core and mfab_creg4 (build order step 8), not built yet.
+
+Review of the changed plan
+--------------------------
+
+*Design review of the plan*, section Review of the changed plan, records one reviewer's round on plan sections 1, 2, 3, 5, 7 and 9 after the first landing. We restate its four rows with what covers each in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 33 24
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - The setup criterion was written three ways. Built on captured value alone, the mmff setup at ss lands near -100 ps with Q 40 ps late, signoff does not simulate constraints under a statetable, and a test with the same criterion agrees. A push-out measured on Q's first crossing lets a hold-time change overwrite the bit unseen.
+     - serious
+     - One definition: Q ends within 10% of its rail, a Q that should stand still strays less than half the swing, and Q's last 50% crossing comes within 5% of the CLK-to-Q delay with the data far away. char/sequential.tcl measures setup and hold by it, and our constraint test (char/constraint_test.tcl) checks it independently.
+     - tests/constraints.test: the cell works at each table's middle value plus 2 ps and is disturbed 30% short of it at tt and ss, and one setup point agrees with a 1 ps sweep of data times. The fault ``setup_sign`` in ``signoff run``.
+   * - 15 NMOS in 6 strips is 23 sites, not 22, and the mode buffers with a two-finger sink add six NMOS gates, 29 sites against the locked 28.
+     - serious
+     - mfab_mmff_1 is drawn at 28 sites with one-finger 0.72 um sinks, whose pulse depth at ss is 0.101 and 0.114 of VDD, and the series pairs at the uncontacted pitch. No rival NOR2 variant was needed.
+     - Signoff's area goal for mfab_mmff_1 (45.158 um2, at the limit) and the rows ``mmff_pulse_rise`` and ``mmff_pulse_fall`` at ss.
+   * - Neighbouring constraint points differ by 55 to 206 ps, so a fixed 20 ps bracket needs about 14 runs a point and the characterisation crosses its budget.
+     - serious
+     - Each point steps out from a seed, doubling its step, then bisects to 1 ps. The middle point of a table starts at the edge and the other eight from its result. Constraints are measured in the mode that enables one edge alone, and CLK-to-Q of every mode runs in one deck per grid point. The characterisation note gives the run counts and times.
+     - The transient count and time that CI prints for mfab_mmff_1 at each corner.
+   * - P and PB are limited by slew only, so a shared generator on a long wire passes STA where no latch captures.
+     - serious
+     - For mfab_pgen_x4, whose P and PB leave the cell: max_capacitance from a load sweep at ss against the farthest latch, min_pulse_width on mfab_plat_1 P and mfab_cfglat_1 G, and a load check in the block STA. mfab_mmff_1 keeps its pulse inside, and its Q takes its max_capacitance from a load search at ss against the library's max_transition.
+     - Planned with mfab_pgen_x4 and mfab_plat_1 (build order step 8), not built yet.
 
 Found while drawing mfab_mmff_1
 -------------------------------

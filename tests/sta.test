@@ -90,6 +90,19 @@ test hand-period {two flops on opposite edges meet the hand figure 0.12 ns} -bod
     list $status [near [picoseconds $lines period opposite] 120] [near [picoseconds $lines worst opposite] 120]
 } -result {0 ok ok}
 
+# A clock pin that needs 0.08 ns high and low takes a period of at least
+# 2 x 0.08 = 0.16 ns, more than the 0.12 ns of the opposite-edge paths. At
+# 0.059 ns the pulse width allows 0.118 ns, and the paths keep 0.12 ns.
+test pulse-width {a minimum pulse width of 0.08 ns sets the period to 0.16 ns} -body {
+    lassign [run_sta [list LIBERTY $cases/pulse_080.lib]] status lines
+    list $status [near [picoseconds $lines period opposite] 160]
+} -result {0 ok}
+
+test pulse-width-below {a minimum pulse width of 0.059 ns leaves the period of the paths, 0.12 ns} -body {
+    lassign [run_sta [list LIBERTY $cases/pulse_059.lib]] status lines
+    list $status [near [picoseconds $lines period opposite] 120]
+} -result {0 ok}
+
 test report-file {REPORT holds the half-period path and the worst hold path of each mode and the worst period} -body {
     run_sta {}
     set channel [open $scratch/report.txt]

@@ -44,7 +44,9 @@ Signoff does not time the block, so tests/block_delay.test simulates the same ch
 
 ## mfab_reg
 
-mfab_reg is the block that signoff's routed check judges, because it uses every row cell. It is a chain of six mfab_mmff_1 from port `d` to port `q`, clocked from port `clk`, with MA and MB from two mfab_inv_1 driven by the ports `mode_a_n` and `mode_b_n`. It has four rows of 100 sites at a placement density of 0.7, and the same flow settings as mfab_chain.
+mfab_reg is the block that signoff's routed check judges, because it uses every row cell. It is a chain of six mfab_mmff_1 from port `d` to port `q`, clocked from port `clk`, with MA and MB from two mfab_inv_1 driven by the ports `mode_a_n` and `mode_b_n`. Two mfab_inv_1 stand between each Q and the next D, because the cell holds its data longer than its own CLK-to-Q delay. It has four rows of 100 sites at a placement density of 0.7, and the same flow settings as mfab_chain.
+
+block/sta.tcl times it in each capturing mode, set by case analysis on the mode ports, with a propagated clock on `clk`. The period is the shortest at which neither setup slack nor the pulse width slack of the clock pins is negative, and hold is then checked.
 
 | item | value |
 |---|---|
@@ -52,4 +54,10 @@ mfab_reg is the block that signoff's routed check judges, because it uses every 
 | detailed route | 0 violations |
 | signoff routed | DRC (including LU.a and LU.b) and LVS pass |
 
-The figures come from `make block` and `signoff run signoff/mfab.toml`, run on 2026-12-20. A Q wired straight to the next D races through mfab_mmff_1 at every corner, because the cell's hold time is longer than its CLK-to-Q delay (*Design review*, section Review of the mfab_mmff_1 changes). The block is not timed until the cell has Liberty, and its stages get a delay between them when it is.
+| mode (MA MB) | period, tt | hold slack, tt | period, ss | hold slack, ss |
+|---|---|---|---|---|
+| 00, both edges | 0.763 ns | 23 ps | 1.263 ns | 52 ps |
+| 01, rising edge | 0.578 ns | 23 ps | 0.936 ns | 52 ps |
+| 10, falling edge | 0.578 ns | 64 ps | 0.936 ns | 117 ps |
+
+The figures come from `make block` and `signoff run signoff/mfab.toml`, run on 2026-12-20. In the single-edge modes the period is set by the minimum pulse width of CLK, 0.289 ns low at tt and 0.468 ns at ss, and not by a path. In mode 00 a half period carries a path from one edge to the other. Without the two inverters between stages a Q wired straight to the next D races through mfab_mmff_1 at every corner (*Design review*, section Review of the mfab_mmff_1 changes), and the STA fails on the negative hold slack.

@@ -65,4 +65,5 @@ The figures come from `signoff sim signoff/mfab.toml mmff_modes` and `mmff_pulse
 ## Open points
 
 - The pulse at ss is about 0.45 ns wide (seen in the waveform of the mmff_modes run at ss), and the cell holds its data longer than its own CLK-to-Q delay at every corner. In the review of these changes the latest change still captured came 540 ps after a rising edge at ss against a CLK-to-Q of 498 ps, and 700 ps after a falling edge against 718 ps. A Q wired straight to the D of another mfab_mmff_1 therefore races through, and such a path needs delay between the cells. The block STA fails on negative hold slack.
-- Liberty and Verilog come with the next issue.
+- Liberty comes from char/sequential.tcl (see the characterisation note), and the Verilog model from char/verilog.tcl. doc/cells/mfab_mmff_1.md sets its timing beside sg13g2_dfrbp_1.
+- Capture at the kit's slow-NMOS, fast-PMOS corner is not simulated. The specification's corners are tt and ss, and the falling pulse is the first to narrow there.
