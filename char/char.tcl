@@ -632,19 +632,24 @@ proc characterise {options} {
 }
 
 # MAIN
-proc main {arguments} {
+# The kit and thread settings of every characterisation run.
+proc kit_environment {} {
     global env
-    set options [read_options $arguments]
     if {![info exists env(PDK_ROOT)]} {
         set env(PDK_ROOT) /opt/pdk
     }
     set env(PDK) ihp-sg13g2
     set env(OMP_NUM_THREADS) 1
+}
+
+proc main {arguments {worker characterise}} {
+    set options [read_options $arguments]
+    kit_environment
     file delete -force [dict get $options -out]
     file mkdir [file dirname [dict get $options -out]]
 
     set start [clock milliseconds]
-    set runs [characterise $options]
+    set runs [$worker $options]
     puts [format "char: %s at %s in %.1f s, %d ngspice runs on %d workers" \
         [dict get $options -cell] [dict get $options -corner] \
         [expr {([clock milliseconds] - $start) / 1000.0}] $runs [dict get $options -jobs]]

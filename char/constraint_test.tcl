@@ -338,28 +338,7 @@ proc constraint::check_corner {library corner path} {
 proc constraint::netlist_ports {path} {
     variable cell
     variable pins
-    if {![file exists $path]} {
-        error "there is no netlist $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    regsub -all {\n\+} $text { } text
-    set ports ""
-    foreach line [split $text \n] {
-        if {[string equal -nocase [lindex $line 0] .subckt] && [lindex $line 1] eq $cell} {
-            set ports {}
-            foreach word [lrange $line 2 end] {
-                if {[string first = $word] >= 0} {
-                    break
-                }
-                lappend ports $word
-            }
-        }
-    }
-    if {$ports eq ""} {
-        error "$path holds no subcircuit $cell"
-    }
+    set ports [::subcircuit_ports $path $cell]
     if {[lsort $ports] ne [lsort $pins]} {
         error "$cell in $path has the ports [join $ports], not [join $pins]"
     }
@@ -850,13 +829,8 @@ proc constraint::read_options {arguments} {
 }
 
 proc constraint::main {arguments} {
-    global env
     set options [read_options $arguments]
-    if {![info exists env(PDK_ROOT)]} {
-        set env(PDK_ROOT) /opt/pdk
-    }
-    set env(PDK) ihp-sg13g2
-    set env(OMP_NUM_THREADS) 1
+    ::kit_environment
     set corner [dict get $options -corner]
     set liberty [dict get $options -liberty]
     set arguments [list $liberty $corner [dict get $options -netlist] [dict get $options -work] [dict get $options -jobs]]

@@ -12,8 +12,8 @@ namespace eval sequential {
     # Each capture edge with the mode pins that enable it alone. A delay is
     # the slower of the two modes that its when condition allows.
     variable edges {
-        rise {when !MA enable {MA 0} modes {{MA 0 MB 1} {MA 0 MB 0}}}
-        fall {when !MB enable {MB 0} modes {{MA 1 MB 0} {MA 0 MB 0}}}
+        rise {when !MA modes {{MA 0 MB 1} {MA 0 MB 0}}}
+        fall {when !MB modes {{MA 1 MB 0} {MA 0 MB 0}}}
     }
 
     # CONSTRAINT DEFINITION
@@ -35,10 +35,13 @@ namespace eval sequential {
     variable bisect_limit 16
 
     # TIMING OF A RUN (s)
-    # Edges are far enough apart for the slow corner's pulse and the largest
-    # load to settle.
-    variable gap 3e-9
-    variable far 1.5e-9
+    # Edges are far enough apart for the slow corner's pulse and Q's largest
+    # load to settle. Data far from an edge is 1.6 ns away, past the longest
+    # hold at ss (1.24 ns at the slowest slews), and a constraint within
+    # 0.1 ns of it is refused.
+    variable gap 2e-9
+    variable far 1.6e-9
+    variable far_margin 0.1e-9
 }
 
 # DECKS
@@ -251,11 +254,27 @@ proc sequential::advance {search passed} {
     return $search
 }
 
+# Seed of a point from the points already found in its table: the middle
+# for a point beside it, and row plus column less the middle for a corner.
+proc sequential::seed {searches table ij} {
+    lassign [split $ij ""] i j
+    set middle [dict get $searches ${table}11 pass]
+    if {$i == 1 || $j == 1} {
+        return $middle
+    }
+    return [expr {[dict get $searches ${table}${i}1 pass] + [dict get $searches ${table}1$j pass] - $middle}]
+}
+
 # Liberty's figure: setup is the time before the edge that data must be
 # stable, so the latest passing change, negated; hold is the earliest passing
 # change after the edge.
 proc sequential::constraint_value {search} {
+    variable far
+    variable far_margin
     set pass [dict get $search pass]
+    if {abs($pass) > $far - $far_margin} {
+        error "a [dict get $search kind] change at [format %.4g $pass] s lies near the reference's data at $far s"
+    }
     return [expr {[dict get $search kind] eq "setup" ? -$pass : $pass}]
 }
 
@@ -361,6 +380,18 @@ proc sequential::clock_deck {folder corner netlist ports slew load} {
         "wrdata wave.txt [join $vectors]" "quit" ".endc" ".end"
     write_deck $folder $lines
     return [list $flops [list $t2 $t3 $span]]
+}
+
+# A table entry keeps the greater of the modes that its when condition
+# allows, the slower delay and slew and the larger energy.
+proc sequential::keep_greater {tables path value} {
+    if {![string is double -strict $value]} {
+        error "'$value' at [join $path] is not a number"
+    }
+    if {![dict exists $tables {*}$path] || $value > [dict get $tables {*}$path]} {
+        dict set tables {*}$path $value
+    }
+    return $tables
 }
 
 # Delay, slew and energy of each flip-flop's Q at t2 (rise) and t3 (fall).
@@ -477,39 +508,6 @@ proc sequential::capacitance_result {folder vdd windows} {
     return $result
 }
 
-# LEAKAGE
-# Every input state is an instance of its own, and one operating point gives
-# them all. CLK is steady, so the latch is closed, but the operating point
-# settles the latch into a stored value of its own choosing whatever the
-# nodeset, and a transient from set values takes tens of nanoseconds to
-# settle its floating stack nodes. The states are therefore the inputs'
-# alone. In a run at tt the two stored values of one input state differed
-# by 8%.
-proc sequential::leakage_deck {folder corner netlist ports} {
-    global corner_table
-    set vdd [dict get $corner_table $corner vdd]
-    set lines [deck_header "mfab_mmff_1 leakage at $corner" $corner $netlist]
-    lappend lines ".option klu gmin=1e-15 itl1=1000"
-    set states [logic::states {CLK D MA MB}]
-    set prints {}
-    set k 0
-    foreach state $states {
-        lappend lines ".subckt state$k" "xdut [join $ports] mfab_mmff_1" "vvdd VDD 0 $vdd" "vvss VSS 0 0"
-        set power "- $vdd * i(v.x$k.vvdd)"
-        foreach {pin level} $state {
-            set volts [expr {$level ? $vdd : 0}]
-            lappend lines "v$pin $pin 0 $volts"
-            append power " - $volts * i(v.x$k.v$pin)"
-        }
-        lappend lines ".ends" "x$k state$k"
-        lappend prints "let leak$k = $power" "print leak$k"
-        incr k
-    }
-    lappend lines ".control" "set num_threads=1" "op" {*}$prints "quit" ".endc" ".end"
-    write_deck $folder $lines
-    return $states
-}
-
 # LIBERTY
 proc sequential::condition {state} {
     set terms {}
@@ -607,8 +605,15 @@ proc sequential::characterise {options} {
             lappend points [list $s $l $flops $times $folder]
         }
     }
+    # Leakage per input state from one operating point. The latch settles
+    # into a stored value of its own choosing whatever its nodeset, and a
+    # transient from set values takes tens of nanoseconds to settle its
+    # floating stack nodes, so the states are the inputs' alone. In a run at
+    # tt the two stored values of one input state differed by 8%.
     set leakage_folder [file join $run leakage]
-    set states [leakage_deck $leakage_folder $corner $netlist $ports]
+    set states [logic::states {CLK D MA MB}]
+    ::leakage_deck $leakage_folder "mfab_mmff_1 leakage at $corner" $corner $netlist mfab_mmff_1 $ports \
+        {outputs {}} $states
     set capacitance_folder [file join $run capacitance]
     set windows [capacitance_deck $capacitance_folder $corner $netlist $ports]
     lappend folders $leakage_folder $capacitance_folder
@@ -625,12 +630,7 @@ proc sequential::characterise {options} {
             set edge [lindex $flop 0]
             foreach direction {rise fall} {
                 foreach key {delay slew energy} {
-                    set value [dict get $result $direction $key]
-                    set path [list $edge $direction $key $s $l]
-                    # the slower mode that the when condition allows
-                    if {![dict exists $clock {*}$path] || $value > [dict get $clock {*}$path]} {
-                        dict set clock {*}$path $value
-                    }
+                    set clock [keep_greater $clock [list $edge $direction $key $s $l] [dict get $result $direction $key]]
                 }
             }
         }
@@ -657,21 +657,28 @@ proc sequential::characterise {options} {
             }
         }
     }
-    # The middle point of each table goes first from a seed at the edge, and
-    # the other eight start from its result with a finer first step, which
-    # halves the runs.
-    set middles [dict filter $searches key *_11]
-    set middles [run_searches $middles [file join $run constraints] $corner $netlist $ports $vdd $jobs count]
-    set searches [dict merge $searches $middles]
-    dict for {name search} $searches {
-        if {![string match *_11 $name]} {
-            set middle [dict get $middles [string range $name 0 end-2]11]
-            dict set search seed [dict get $middle pass]
-            dict set search first_step $neighbour_step
-            dict set searches $name $search
+    # The middle point of each table goes first from a seed at the edge. The
+    # four points beside it start from its result, and the four corners from
+    # the sum of their row and column neighbours less the middle, each with a
+    # finer first step.
+    set folder [file join $run constraints]
+    foreach round {{11} {01 10 12 21} {00 02 20 22}} {
+        set batch [dict create]
+        foreach ij $round {
+            dict for {name search} $searches {
+                if {[string range $name end-1 end] ne $ij} {
+                    continue
+                }
+                set table [string range $name 0 end-2]
+                if {$ij ne "11"} {
+                    dict set search seed [seed $searches $table $ij]
+                    dict set search first_step $neighbour_step
+                }
+                dict set batch $name $search
+            }
         }
+        set searches [dict merge $searches [run_searches $batch $folder $corner $netlist $ports $vdd $jobs count]]
     }
-    set searches [run_searches $searches [file join $run constraints] $corner $netlist $ports $vdd $jobs count]
 
     # MINIMUM PULSE WIDTH
     # A high pulse follows a rising capture or leads into a falling one, and
@@ -881,22 +888,10 @@ proc sequential::liberty_library {corner vdd clock constraints widths capacitanc
 
 # MAIN
 proc sequential::main {arguments} {
-    global env
-    set options [read_options $arguments]
-    if {[dict get $options -cell] ne "mfab_mmff_1"} {
+    if {[dict get [read_options $arguments] -cell] ne "mfab_mmff_1"} {
         error "char/sequential.tcl characterises mfab_mmff_1 only"
     }
-    if {![info exists env(PDK_ROOT)]} {
-        set env(PDK_ROOT) /opt/pdk
-    }
-    set env(PDK) ihp-sg13g2
-    set env(OMP_NUM_THREADS) 1
-    file delete -force [dict get $options -out]
-    file mkdir [file dirname [dict get $options -out]]
-    set start [clock milliseconds]
-    set runs [characterise $options]
-    puts [format "char: mfab_mmff_1 at %s in %.1f s, %d ngspice runs on %d workers" \
-        [dict get $options -corner] [expr {([clock milliseconds] - $start) / 1000.0}] $runs [dict get $options -jobs]]
+    ::main $arguments sequential::characterise
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -312,7 +312,7 @@ library (mfab_ss) {
           index_1 ("0.02, 0.2, 0.6");
           index_2 ("0.02, 0.2, 0.6");
           values ( \
-              "-0.1875, -0.25375, -0.346875", \
+              "-0.1875, -0.25375, -0.34625", \
               "-0.075, -0.14125, -0.231875", \
               "0.2125, 0.144375, 0.05125" \
           );
@@ -349,8 +349,8 @@ library (mfab_ss) {
           index_1 ("0.02, 0.2, 0.6");
           index_2 ("0.02, 0.2, 0.6");
           values ( \
-              "-0.53625, -0.6225, -0.7875", \
-              "-0.436875, -0.524375, -0.690625", \
+              "-0.535625, -0.6225, -0.7875", \
+              "-0.43625, -0.524375, -0.690625", \
               "-0.15875, -0.249375, -0.421875" \
           );
         }
@@ -372,7 +372,7 @@ library (mfab_ss) {
           index_1 ("0.02, 0.2, 0.6");
           index_2 ("0.02, 0.2, 0.6");
           values ( \
-              "0.71625, 0.7975, 0.955625", \
+              "0.71625, 0.796875, 0.955625", \
               "0.71125, 0.790625, 0.9425", \
               "0.983125, 1.05937, 1.20625" \
           );
@@ -381,8 +381,8 @@ library (mfab_ss) {
           index_1 ("0.02, 0.2, 0.6");
           index_2 ("0.02, 0.2, 0.6");
           values ( \
-              "0.6475, 0.728125, 0.883125", \
-              "0.744375, 0.82375, 0.97625", \
+              "0.6475, 0.72875, 0.883125", \
+              "0.744375, 0.824375, 0.97625", \
               "1.0175, 1.095, 1.2425" \
           );
         }
@@ -401,10 +401,10 @@ library (mfab_ss) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values (0.410156);
+          values (0.409863);
         }
         fall_constraint (scalar) {
-          values (0.467578);
+          values (0.467725);
         }
       }
     }
@@ -440,52 +440,52 @@ library (mfab_ss) {
           index_1 ("0.006, 0.025, 0.06, 0.12, 0.22, 0.38, 0.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.035, 0.06");
           values ( \
-              "0.458391, 0.478798, 0.513351, 0.567538, 0.675507, 0.838246, 1.10643", \
-              "0.464598, 0.484999, 0.519533, 0.573751, 0.681658, 0.844468, 1.11266", \
-              "0.476804, 0.497199, 0.531763, 0.585979, 0.693794, 0.856653, 1.12484", \
-              "0.497105, 0.517514, 0.55209, 0.606346, 0.714017, 0.876936, 1.14513", \
-              "0.526178, 0.546577, 0.581197, 0.6355, 0.742838, 0.905939, 1.17413", \
-              "0.561108, 0.581496, 0.616142, 0.670637, 0.777541, 0.940726, 1.20905", \
-              "0.598385, 0.618813, 0.653477, 0.708073, 0.815133, 0.977691, 1.24638" \
+              "0.458396, 0.478808, 0.513325, 0.567534, 0.675503, 0.838246, 1.10643", \
+              "0.464613, 0.485026, 0.519564, 0.57376, 0.681673, 0.844468, 1.11266", \
+              "0.476787, 0.497217, 0.531742, 0.585973, 0.693802, 0.856653, 1.12484", \
+              "0.497105, 0.517521, 0.552092, 0.606343, 0.714014, 0.876936, 1.14513", \
+              "0.52619, 0.546583, 0.581195, 0.635511, 0.742841, 0.905939, 1.17413", \
+              "0.561115, 0.581498, 0.616154, 0.670611, 0.777541, 0.940726, 1.20905", \
+              "0.598377, 0.618831, 0.653483, 0.708055, 0.815133, 0.977691, 1.24638" \
           );
         }
         rise_transition (delay_mmff) {
           index_1 ("0.006, 0.025, 0.06, 0.12, 0.22, 0.38, 0.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.035, 0.06");
           values ( \
-              "0.0381325, 0.0579271, 0.0995544, 0.173321, 0.326504, 0.555367, 0.934658", \
-              "0.0381242, 0.0579473, 0.0995307, 0.173289, 0.326486, 0.555352, 0.93489", \
-              "0.0381487, 0.0579218, 0.099582, 0.173236, 0.326437, 0.555284, 0.934851", \
-              "0.0381249, 0.0579682, 0.0996252, 0.173161, 0.326383, 0.555061, 0.935222", \
-              "0.0381252, 0.0580211, 0.0996971, 0.173039, 0.326266, 0.554721, 0.935311", \
-              "0.0381374, 0.0579625, 0.099878, 0.173053, 0.326053, 0.554485, 0.935661", \
-              "0.0381422, 0.0581181, 0.100014, 0.173393, 0.32575, 0.55411, 0.935379" \
+              "0.038137, 0.057881, 0.0995567, 0.173324, 0.326492, 0.555367, 0.934658", \
+              "0.0381214, 0.0579373, 0.0995274, 0.17329, 0.326475, 0.555352, 0.93489", \
+              "0.0381414, 0.0579594, 0.0995607, 0.173246, 0.326438, 0.555284, 0.934851", \
+              "0.0381507, 0.0579727, 0.0996166, 0.173161, 0.326367, 0.555061, 0.935222", \
+              "0.0381262, 0.0580053, 0.0996887, 0.173035, 0.326273, 0.554721, 0.935311", \
+              "0.038135, 0.057925, 0.0998835, 0.173034, 0.326053, 0.554485, 0.935661", \
+              "0.0381565, 0.0580978, 0.100008, 0.173392, 0.32575, 0.55411, 0.935379" \
           );
         }
         cell_fall (delay_mmff) {
           index_1 ("0.006, 0.025, 0.06, 0.12, 0.22, 0.38, 0.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.035, 0.06");
           values ( \
-              "0.426836, 0.449496, 0.4848, 0.535831, 0.633397, 0.772104, 1.00729", \
-              "0.433045, 0.455671, 0.490968, 0.541979, 0.639564, 0.778315, 1.01345", \
-              "0.445163, 0.467814, 0.503084, 0.554065, 0.651673, 0.790522, 1.02559", \
-              "0.46531, 0.487969, 0.523243, 0.574171, 0.671723, 0.810748, 1.04575", \
-              "0.494029, 0.516686, 0.551917, 0.602727, 0.700099, 0.839711, 1.07444", \
-              "0.528322, 0.550986, 0.586213, 0.636861, 0.733434, 0.874787, 1.10864", \
-              "0.565176, 0.587922, 0.623147, 0.673719, 0.769474, 0.912637, 1.14544" \
+              "0.426806, 0.449402, 0.484738, 0.535781, 0.633381, 0.772104, 1.00729", \
+              "0.432972, 0.455602, 0.49093, 0.541941, 0.63956, 0.778315, 1.01345", \
+              "0.445111, 0.467749, 0.503059, 0.554049, 0.65162, 0.790522, 1.02559", \
+              "0.465251, 0.487899, 0.523169, 0.574094, 0.671711, 0.810748, 1.04575", \
+              "0.493972, 0.516618, 0.551841, 0.602656, 0.700092, 0.839711, 1.07444", \
+              "0.528274, 0.550952, 0.586147, 0.636815, 0.733434, 0.874787, 1.10864", \
+              "0.565117, 0.587845, 0.623067, 0.673692, 0.769474, 0.912637, 1.14544" \
           );
         }
         fall_transition (delay_mmff) {
           index_1 ("0.006, 0.025, 0.06, 0.12, 0.22, 0.38, 0.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.035, 0.06");
           values ( \
-              "0.0454711, 0.062947, 0.0975409, 0.158721, 0.280239, 0.470292, 0.788979", \
-              "0.045434, 0.0629343, 0.0975147, 0.158673, 0.28027, 0.470327, 0.788957", \
-              "0.0454669, 0.0629002, 0.0974732, 0.158628, 0.280313, 0.470381, 0.788928", \
-              "0.0454796, 0.0629006, 0.0974108, 0.158472, 0.280411, 0.470482, 0.788767", \
-              "0.0454919, 0.0628985, 0.0972524, 0.158035, 0.280669, 0.470696, 0.789054", \
-              "0.0455579, 0.0628752, 0.0971691, 0.15714, 0.281379, 0.470929, 0.789781", \
-              "0.0455257, 0.0630445, 0.0971458, 0.156486, 0.28232, 0.470939, 0.790928" \
+              "0.0454137, 0.0629306, 0.0975331, 0.15872, 0.280241, 0.470292, 0.788979", \
+              "0.0454427, 0.0629315, 0.0975053, 0.158661, 0.280268, 0.470327, 0.788957", \
+              "0.0454466, 0.0628956, 0.0974639, 0.158621, 0.280313, 0.470381, 0.788928", \
+              "0.0454493, 0.0628848, 0.09741, 0.158467, 0.280413, 0.470482, 0.788767", \
+              "0.045454, 0.0628853, 0.0972686, 0.15803, 0.280668, 0.470696, 0.789054", \
+              "0.0455221, 0.062907, 0.0971448, 0.157135, 0.281379, 0.470929, 0.789781", \
+              "0.045494, 0.0629573, 0.0971244, 0.156485, 0.28232, 0.470939, 0.790928" \
           );
         }
       }
@@ -496,26 +496,26 @@ library (mfab_ss) {
           index_1 ("0.006, 0.025, 0.06, 0.12, 0.22, 0.38, 0.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.035, 0.06");
           values ( \
-              "0.0329322, 0.0329746, 0.0330134, 0.0330377, 0.0330491, 0.0323819, 0.0306946", \
-              "0.0328313, 0.0328746, 0.0329127, 0.0329357, 0.0329475, 0.0322621, 0.0305696", \
-              "0.0326746, 0.0327204, 0.0327637, 0.0327828, 0.0327977, 0.0320712, 0.0303776", \
-              "0.0324599, 0.0325067, 0.0325484, 0.0325726, 0.032587, 0.0317956, 0.0301039", \
-              "0.0188977, 0.0189404, 0.0189826, 0.0190105, 0.0190271, 0.0314244, 0.0297333", \
-              "0.0234374, 0.0234833, 0.0235302, 0.0235533, 0.0231249, 0.0182126, 0.0293705", \
-              "0.0261064, 0.0261517, 0.0261873, 0.0262187, 0.0251654, 0.0217261, 0.0156814" \
+              "0.0333425, 0.0333854, 0.0334277, 0.0334528, 0.0333652, 0.0323819, 0.0306946", \
+              "0.0332029, 0.033246, 0.0332877, 0.0333124, 0.0332428, 0.0322621, 0.0305696", \
+              "0.0329534, 0.0329995, 0.0330422, 0.0330678, 0.0330531, 0.0320712, 0.0303776", \
+              "0.0324891, 0.0325348, 0.032578, 0.0326034, 0.032781, 0.0317956, 0.0301039", \
+              "0.0223151, 0.0223646, 0.022411, 0.0224326, 0.0194757, 0.0314244, 0.0297333", \
+              "0.025835, 0.0258918, 0.0259272, 0.0255919, 0.0231249, 0.0182126, 0.0293705", \
+              "0.0273783, 0.0274238, 0.0274674, 0.0270303, 0.0251654, 0.0217261, 0.0156814" \
           );
         }
         fall_power (energy_mmff) {
           index_1 ("0.006, 0.025, 0.06, 0.12, 0.22, 0.38, 0.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.035, 0.06");
           values ( \
-              "0.0371581, 0.0372371, 0.0372959, 0.0373088, 0.0373079, 0.0364901, 0.0344407", \
-              "0.0370612, 0.0371382, 0.0371982, 0.0372113, 0.0372102, 0.0363651, 0.0343156", \
-              "0.0369119, 0.0369919, 0.0370502, 0.0370636, 0.0370627, 0.0361702, 0.0341201", \
-              "0.0367097, 0.0367903, 0.0368476, 0.0368623, 0.036859, 0.0358879, 0.0338368", \
-              "0.0231887, 0.0232682, 0.0233299, 0.0233345, 0.0233334, 0.0355127, 0.0334579", \
-              "0.0277318, 0.027826, 0.0278706, 0.027901, 0.0274156, 0.022276, 0.0330818", \
-              "0.0304364, 0.0305191, 0.0305754, 0.0305913, 0.0294133, 0.0257682, 0.0193545" \
+              "0.0381044, 0.03817, 0.0382275, 0.038248, 0.037715, 0.0364901, 0.0344407", \
+              "0.0380153, 0.0380807, 0.0381376, 0.0381581, 0.0375912, 0.0363651, 0.0343156", \
+              "0.0378809, 0.0379461, 0.0380024, 0.0380226, 0.0373946, 0.0361702, 0.0341201", \
+              "0.037676, 0.0377425, 0.0377962, 0.0378176, 0.0371087, 0.0358879, 0.0338368", \
+              "0.0275203, 0.0275923, 0.027642, 0.0276714, 0.0238025, 0.0355127, 0.0334579", \
+              "0.0298689, 0.0299523, 0.0299982, 0.0307131, 0.0274156, 0.022276, 0.0330818", \
+              "0.0314362, 0.0315063, 0.0315652, 0.0319263, 0.0294133, 0.0257682, 0.0193545" \
           );
         }
       }
@@ -527,52 +527,52 @@ library (mfab_ss) {
           index_1 ("0.006, 0.025, 0.06, 0.12, 0.22, 0.38, 0.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.035, 0.06");
           values ( \
-              "0.675865, 0.696335, 0.730815, 0.785287, 0.89472, 1.0563, 1.3246", \
-              "0.683733, 0.704189, 0.738688, 0.793148, 0.90258, 1.06418, 1.3324", \
-              "0.699154, 0.719614, 0.754089, 0.808561, 0.917988, 1.07957, 1.34788", \
-              "0.726565, 0.747031, 0.781502, 0.835971, 0.945411, 1.10697, 1.37524", \
-              "0.772984, 0.793448, 0.827923, 0.882406, 0.991831, 1.15346, 1.42161", \
-              "0.844156, 0.864636, 0.899104, 0.953646, 1.06307, 1.22462, 1.49281", \
-              "0.919842, 0.940283, 0.974774, 1.02919, 1.13864, 1.30025, 1.56865" \
+              "0.675875, 0.696344, 0.730818, 0.78529, 0.894727, 1.0563, 1.3246", \
+              "0.683742, 0.704211, 0.738696, 0.793146, 0.902596, 1.06418, 1.3324", \
+              "0.699149, 0.719615, 0.754064, 0.808547, 0.917991, 1.07957, 1.34788", \
+              "0.726557, 0.747028, 0.781496, 0.835959, 0.94541, 1.10697, 1.37524", \
+              "0.773, 0.793474, 0.827939, 0.882415, 0.991887, 1.15346, 1.42161", \
+              "0.844148, 0.864602, 0.899106, 0.953625, 1.06307, 1.22462, 1.49281", \
+              "0.919835, 0.940299, 0.974766, 1.0292, 1.13864, 1.30025, 1.56865" \
           );
         }
         rise_transition (delay_mmff) {
           index_1 ("0.006, 0.025, 0.06, 0.12, 0.22, 0.38, 0.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.035, 0.06");
           values ( \
-              "0.038284, 0.0580527, 0.0997574, 0.175074, 0.327411, 0.555269, 0.934191", \
-              "0.0383189, 0.0580582, 0.0997644, 0.17507, 0.327499, 0.555345, 0.934016", \
-              "0.0382751, 0.0580571, 0.0997892, 0.175059, 0.327311, 0.55535, 0.934234", \
-              "0.0382678, 0.0581176, 0.0998289, 0.175075, 0.32733, 0.555316, 0.93379", \
-              "0.0382734, 0.0580938, 0.0998339, 0.175104, 0.327554, 0.555718, 0.933811", \
-              "0.0382892, 0.0580601, 0.0998795, 0.175175, 0.327583, 0.556414, 0.933953", \
-              "0.0382704, 0.0580807, 0.0998071, 0.17498, 0.327273, 0.556719, 0.935878" \
+              "0.0383078, 0.058091, 0.0997832, 0.175065, 0.327505, 0.555269, 0.934191", \
+              "0.0382863, 0.0580215, 0.0997788, 0.175054, 0.327295, 0.555345, 0.934016", \
+              "0.0382745, 0.0580946, 0.0998131, 0.175006, 0.327322, 0.55535, 0.934234", \
+              "0.0382481, 0.0581046, 0.0998156, 0.175075, 0.327429, 0.555316, 0.93379", \
+              "0.038273, 0.0581212, 0.0997823, 0.175036, 0.327532, 0.555718, 0.933811", \
+              "0.0382961, 0.0581168, 0.0998439, 0.175177, 0.327583, 0.556414, 0.933953", \
+              "0.0382647, 0.058063, 0.099808, 0.174996, 0.327273, 0.556719, 0.935878" \
           );
         }
         cell_fall (delay_mmff) {
           index_1 ("0.006, 0.025, 0.06, 0.12, 0.22, 0.38, 0.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.035, 0.06");
           values ( \
-              "0.644616, 0.667405, 0.703143, 0.754947, 0.850306, 0.989566, 1.2249", \
-              "0.652467, 0.675264, 0.711005, 0.762813, 0.858171, 0.997429, 1.23275", \
-              "0.667901, 0.69067, 0.726409, 0.778224, 0.873579, 1.01283, 1.24814", \
-              "0.695278, 0.718091, 0.753811, 0.805628, 0.900956, 1.04022, 1.27554", \
-              "0.741611, 0.76448, 0.800214, 0.852007, 0.947294, 1.0866, 1.322", \
-              "0.81267, 0.835587, 0.871316, 0.923098, 1.01823, 1.15765, 1.39297", \
-              "0.888541, 0.911396, 0.947133, 0.998938, 1.0943, 1.23358, 1.46889" \
+              "0.644551, 0.667336, 0.703082, 0.75488, 0.850274, 0.989566, 1.2249", \
+              "0.652414, 0.675191, 0.710948, 0.762741, 0.858149, 0.997429, 1.23275", \
+              "0.667824, 0.690619, 0.726364, 0.778159, 0.873546, 1.01283, 1.24814", \
+              "0.695201, 0.718021, 0.753744, 0.805545, 0.900935, 1.04022, 1.27554", \
+              "0.741553, 0.764411, 0.800154, 0.851945, 0.947285, 1.0866, 1.322", \
+              "0.812608, 0.835517, 0.871256, 0.923034, 1.01823, 1.15765, 1.39297", \
+              "0.888495, 0.911332, 0.947062, 0.998905, 1.0943, 1.23358, 1.46889" \
           );
         }
         fall_transition (delay_mmff) {
           index_1 ("0.006, 0.025, 0.06, 0.12, 0.22, 0.38, 0.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.035, 0.06");
           values ( \
-              "0.0458224, 0.0636523, 0.0989194, 0.158276, 0.279477, 0.469412, 0.790572", \
-              "0.0457995, 0.0635875, 0.0989204, 0.158279, 0.279479, 0.469362, 0.790564", \
-              "0.0458208, 0.0636376, 0.0989149, 0.158284, 0.279476, 0.469338, 0.790531", \
-              "0.0458211, 0.0636276, 0.0988964, 0.158275, 0.279463, 0.469287, 0.790575", \
-              "0.0458427, 0.0636312, 0.0989294, 0.158235, 0.279457, 0.469142, 0.790789", \
-              "0.0458514, 0.0636665, 0.0990063, 0.158149, 0.279335, 0.469143, 0.790291", \
-              "0.0458188, 0.0635931, 0.0989226, 0.158347, 0.279494, 0.469174, 0.791099" \
+              "0.0457954, 0.0636377, 0.0989002, 0.158258, 0.27948, 0.469412, 0.790572", \
+              "0.0457981, 0.0635685, 0.0989225, 0.15826, 0.279481, 0.469362, 0.790564", \
+              "0.0457837, 0.0636084, 0.0988996, 0.158275, 0.279479, 0.469338, 0.790531", \
+              "0.045762, 0.0636119, 0.098897, 0.158255, 0.279473, 0.469287, 0.790575", \
+              "0.0458106, 0.0636169, 0.0989387, 0.158223, 0.27946, 0.469142, 0.790789", \
+              "0.0458249, 0.0636477, 0.098966, 0.158137, 0.279335, 0.469143, 0.790291", \
+              "0.0457889, 0.0635768, 0.0989149, 0.158335, 0.279494, 0.469174, 0.791099" \
           );
         }
       }
@@ -583,26 +583,26 @@ library (mfab_ss) {
           index_1 ("0.006, 0.025, 0.06, 0.12, 0.22, 0.38, 0.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.035, 0.06");
           values ( \
-              "0.0398819, 0.0399249, 0.0399618, 0.039982, 0.0399921, 0.0393432, 0.0376991", \
-              "0.0398313, 0.0398753, 0.0399124, 0.0399307, 0.0399427, 0.0392751, 0.0376306", \
-              "0.0397618, 0.0398072, 0.0398479, 0.0398659, 0.0398778, 0.0391723, 0.0375265", \
-              "0.0396663, 0.0397125, 0.0397521, 0.0397727, 0.0397869, 0.0390164, 0.0373716", \
-              "0.056443, 0.056502, 0.0565371, 0.0565613, 0.0565543, 0.0387828, 0.0371388", \
-              "0.0503856, 0.0504279, 0.0504665, 0.0504892, 0.0510064, 0.0558074, 0.0368766", \
-              "0.0453044, 0.0453488, 0.0453844, 0.0454067, 0.0466, 0.0500278, 0.0550882" \
+              "0.040485, 0.0405283, 0.0405669, 0.040588, 0.0402988, 0.0393432, 0.0376991", \
+              "0.0404319, 0.0404752, 0.0405139, 0.0405348, 0.0402283, 0.0392751, 0.0376306", \
+              "0.0403566, 0.0404009, 0.0404408, 0.0404647, 0.0401275, 0.0391723, 0.0375265", \
+              "0.0402486, 0.0402939, 0.0403357, 0.0403573, 0.0399741, 0.0390164, 0.0373716", \
+              "0.0521914, 0.052248, 0.0522776, 0.0522953, 0.0562523, 0.0387828, 0.0371388", \
+              "0.0465532, 0.0466057, 0.0466408, 0.0471961, 0.0510064, 0.0558074, 0.0368766", \
+              "0.0429146, 0.0429553, 0.0429974, 0.0442127, 0.0466, 0.0500278, 0.0550882" \
           );
         }
         fall_power (energy_mmff) {
           index_1 ("0.006, 0.025, 0.06, 0.12, 0.22, 0.38, 0.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.035, 0.06");
           values ( \
-              "0.043851, 0.0439305, 0.0439896, 0.0440066, 0.044002, 0.0431663, 0.0410722", \
-              "0.0438003, 0.0438808, 0.0439401, 0.0439567, 0.0439528, 0.0430906, 0.0409949", \
-              "0.043733, 0.0438141, 0.0438748, 0.0438914, 0.0438876, 0.0429779, 0.0408832", \
-              "0.0436365, 0.0437183, 0.043777, 0.0437986, 0.0437935, 0.0428039, 0.0407083", \
-              "0.0603778, 0.0604644, 0.0605179, 0.0605575, 0.0605555, 0.042535, 0.0404369", \
-              "0.0542917, 0.0543832, 0.0544357, 0.0544672, 0.0549334, 0.0594918, 0.0401218", \
-              "0.0492326, 0.0493152, 0.0493703, 0.0493956, 0.0504877, 0.0536527, 0.058273" \
+              "0.0446876, 0.0447554, 0.044812, 0.044836, 0.0444017, 0.0431663, 0.0410722", \
+              "0.0446403, 0.0447083, 0.0447636, 0.044789, 0.0443259, 0.0430906, 0.0409949", \
+              "0.0445764, 0.0446451, 0.0447039, 0.0447285, 0.0442131, 0.0429779, 0.0408832", \
+              "0.0444919, 0.0445611, 0.0446186, 0.0446461, 0.0440377, 0.0428039, 0.0407083", \
+              "0.0563572, 0.0564354, 0.0564856, 0.0565182, 0.0602752, 0.042535, 0.0404369", \
+              "0.0506308, 0.0507094, 0.0507596, 0.0512941, 0.0549334, 0.0594918, 0.0401218", \
+              "0.0470211, 0.0470898, 0.0471463, 0.0482837, 0.0504877, 0.0536527, 0.058273" \
           );
         }
       }

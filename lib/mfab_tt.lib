@@ -313,7 +313,7 @@ library (mfab_tt) {
           index_2 ("0.02, 0.2, 0.6");
           values ( \
               "-0.111875, -0.168125, -0.22625", \
-              "0.00625, -0.049375, -0.10625", \
+              "0.00625, -0.049375, -0.106875", \
               "0.3025, 0.24375, 0.183125" \
           );
         }
@@ -335,7 +335,7 @@ library (mfab_tt) {
           index_1 ("0.02, 0.2, 0.6");
           index_2 ("0.02, 0.2, 0.6");
           values ( \
-              "0.28875, 0.3575, 0.460625", \
+              "0.28875, 0.356875, 0.460625", \
               "0.37125, 0.416875, 0.463125", \
               "0.6625, 0.704375, 0.746875" \
           );
@@ -349,9 +349,9 @@ library (mfab_tt) {
           index_1 ("0.02, 0.2, 0.6");
           index_2 ("0.02, 0.2, 0.6");
           values ( \
-              "-0.32375, -0.405625, -0.5125", \
+              "-0.323125, -0.405625, -0.5125", \
               "-0.215625, -0.3, -0.41", \
-              "0.066875, -0.02375, -0.1425" \
+              "0.066875, -0.02375, -0.141875" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -373,7 +373,7 @@ library (mfab_tt) {
           index_2 ("0.02, 0.2, 0.6");
           values ( \
               "0.443125, 0.51875, 0.636875", \
-              "0.48, 0.554375, 0.651875", \
+              "0.48, 0.554375, 0.65125", \
               "0.763125, 0.83375, 0.92625" \
           );
         }
@@ -440,52 +440,52 @@ library (mfab_tt) {
           index_1 ("0.006, 0.025, 0.06, 0.12, 0.22, 0.38, 0.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.035, 0.06");
           values ( \
-              "0.274747, 0.287715, 0.309634, 0.343983, 0.412053, 0.514919, 0.684363", \
-              "0.28116, 0.29412, 0.316051, 0.35041, 0.418451, 0.521354, 0.690787", \
-              "0.293041, 0.305999, 0.327937, 0.36231, 0.430275, 0.533189, 0.70263", \
-              "0.310635, 0.323592, 0.345549, 0.379941, 0.447801, 0.55079, 0.720228", \
-              "0.331264, 0.344221, 0.366187, 0.400666, 0.468307, 0.571356, 0.740871", \
-              "0.354558, 0.367543, 0.389523, 0.42405, 0.491765, 0.594434, 0.764156", \
-              "0.376806, 0.389775, 0.411728, 0.446283, 0.514212, 0.616241, 0.786381" \
+              "0.274743, 0.287715, 0.309632, 0.343982, 0.412056, 0.514919, 0.684363", \
+              "0.281166, 0.294141, 0.316076, 0.350416, 0.418471, 0.521354, 0.690787", \
+              "0.293038, 0.306014, 0.327939, 0.362296, 0.430299, 0.533189, 0.70263", \
+              "0.310656, 0.323595, 0.345566, 0.379953, 0.447808, 0.55079, 0.720228", \
+              "0.331271, 0.344222, 0.366194, 0.400665, 0.468313, 0.571356, 0.740871", \
+              "0.354567, 0.367537, 0.38951, 0.424042, 0.491765, 0.594434, 0.764156", \
+              "0.376795, 0.389769, 0.411749, 0.446284, 0.514212, 0.616241, 0.786381" \
           );
         }
         rise_transition (delay_mmff) {
           index_1 ("0.006, 0.025, 0.06, 0.12, 0.22, 0.38, 0.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.035, 0.06");
           values ( \
-              "0.0239633, 0.0366336, 0.0633286, 0.110333, 0.208172, 0.354265, 0.598373", \
-              "0.0239452, 0.0366588, 0.0633219, 0.110318, 0.208156, 0.354318, 0.598396", \
-              "0.0239602, 0.0366481, 0.0633376, 0.11028, 0.208138, 0.354344, 0.598444", \
-              "0.0239347, 0.0366445, 0.0633605, 0.110237, 0.208092, 0.354229, 0.598525", \
-              "0.0239227, 0.036653, 0.0634413, 0.110244, 0.207982, 0.353964, 0.597567", \
-              "0.0239449, 0.0367759, 0.0635113, 0.110465, 0.207816, 0.353772, 0.598644", \
-              "0.0239512, 0.0367977, 0.063542, 0.110629, 0.207508, 0.353699, 0.597602" \
+              "0.0239409, 0.0366585, 0.0633201, 0.110338, 0.208167, 0.354265, 0.598373", \
+              "0.0239411, 0.0366552, 0.0633095, 0.11031, 0.208154, 0.354318, 0.598396", \
+              "0.023948, 0.0366497, 0.0633397, 0.110282, 0.208137, 0.354344, 0.598444", \
+              "0.02393, 0.0366524, 0.0633549, 0.110237, 0.208077, 0.354229, 0.598525", \
+              "0.0239318, 0.0366559, 0.063431, 0.110245, 0.207983, 0.353964, 0.597567", \
+              "0.0239317, 0.036781, 0.063506, 0.110459, 0.207816, 0.353772, 0.598644", \
+              "0.0239522, 0.0367754, 0.0635394, 0.11063, 0.207508, 0.353699, 0.597602" \
           );
         }
         cell_fall (delay_mmff) {
           index_1 ("0.006, 0.025, 0.06, 0.12, 0.22, 0.38, 0.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.035, 0.06");
           values ( \
-              "0.258072, 0.272043, 0.29347, 0.323905, 0.381357, 0.46313, 0.600674", \
-              "0.264466, 0.278434, 0.299853, 0.330284, 0.387718, 0.469532, 0.607053", \
-              "0.276273, 0.290228, 0.311654, 0.342042, 0.399445, 0.481394, 0.618856", \
-              "0.293706, 0.307652, 0.329062, 0.359399, 0.416669, 0.498967, 0.636283", \
-              "0.313971, 0.327949, 0.349334, 0.379595, 0.436445, 0.519661, 0.656488", \
-              "0.336937, 0.350954, 0.372368, 0.402584, 0.458962, 0.543171, 0.679403", \
-              "0.359198, 0.373158, 0.39462, 0.424852, 0.481029, 0.565218, 0.701499" \
+              "0.258053, 0.272004, 0.293452, 0.323869, 0.381337, 0.46313, 0.600674", \
+              "0.264439, 0.278402, 0.299838, 0.33024, 0.387693, 0.469532, 0.607053", \
+              "0.276241, 0.290195, 0.311626, 0.34202, 0.399444, 0.481394, 0.618856", \
+              "0.293685, 0.307625, 0.329026, 0.3594, 0.416686, 0.498967, 0.636283", \
+              "0.313946, 0.327911, 0.349311, 0.37957, 0.436445, 0.519661, 0.656488", \
+              "0.336908, 0.350949, 0.372352, 0.402559, 0.458962, 0.543171, 0.679403", \
+              "0.359176, 0.373163, 0.394611, 0.424828, 0.481029, 0.565218, 0.701499" \
           );
         }
         fall_transition (delay_mmff) {
           index_1 ("0.006, 0.025, 0.06, 0.12, 0.22, 0.38, 0.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.035, 0.06");
           values ( \
-              "0.0278937, 0.0383932, 0.0587519, 0.0943892, 0.165971, 0.277428, 0.464676", \
-              "0.0279147, 0.0383975, 0.0587399, 0.0943448, 0.165995, 0.277447, 0.465052", \
-              "0.0279001, 0.0383847, 0.0587127, 0.0942728, 0.166042, 0.277485, 0.465097", \
-              "0.0279092, 0.0383588, 0.0586492, 0.0940664, 0.166195, 0.277569, 0.464875", \
-              "0.0279679, 0.0383474, 0.0585996, 0.0936281, 0.166603, 0.277687, 0.465684", \
-              "0.0279684, 0.0384475, 0.0586233, 0.0932511, 0.167062, 0.277652, 0.465939", \
-              "0.0279684, 0.0384645, 0.05866, 0.0931773, 0.166976, 0.27753, 0.465874" \
+              "0.0278817, 0.0383899, 0.0587458, 0.0943851, 0.16597, 0.277428, 0.464676", \
+              "0.0278909, 0.0383835, 0.0587301, 0.0943428, 0.165988, 0.277447, 0.465052", \
+              "0.0278807, 0.0383808, 0.0587123, 0.0942715, 0.166041, 0.277485, 0.465097", \
+              "0.0278938, 0.038349, 0.0586443, 0.0940655, 0.166195, 0.277569, 0.464875", \
+              "0.0279251, 0.038343, 0.058591, 0.0936278, 0.166603, 0.277687, 0.465684", \
+              "0.0279535, 0.03844, 0.0586167, 0.0932479, 0.167062, 0.277652, 0.465939", \
+              "0.0279554, 0.0384662, 0.0586539, 0.093176, 0.166976, 0.27753, 0.465874" \
           );
         }
       }
@@ -496,26 +496,26 @@ library (mfab_tt) {
           index_1 ("0.006, 0.025, 0.06, 0.12, 0.22, 0.38, 0.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.035, 0.06");
           values ( \
-              "0.0415245, 0.0415769, 0.0416394, 0.0416779, 0.0416924, 0.0411329, 0.0396899", \
-              "0.0413298, 0.0413832, 0.0414472, 0.0414877, 0.0415044, 0.0409112, 0.0394661", \
-              "0.0410458, 0.0411039, 0.0411698, 0.0412174, 0.0412312, 0.0406105, 0.0391666", \
-              "0.0406938, 0.0407524, 0.0408187, 0.0408609, 0.0408805, 0.0401956, 0.038747", \
-              "0.023428, 0.0234936, 0.02355, 0.023609, 0.0236227, 0.039876, 0.0384234", \
-              "0.0297916, 0.0298729, 0.0299348, 0.0299866, 0.0295055, 0.023442, 0.038298", \
-              "0.032361, 0.0324187, 0.032484, 0.0325321, 0.0317027, 0.0283109, 0.0211808" \
+              "0.0420757, 0.0421318, 0.0421922, 0.0422332, 0.0419693, 0.0411329, 0.0396899", \
+              "0.0418828, 0.0419376, 0.0419995, 0.0420437, 0.0417608, 0.0409112, 0.0394661", \
+              "0.0416036, 0.0416609, 0.041726, 0.0417658, 0.0414532, 0.0406105, 0.0391666", \
+              "0.0412471, 0.0413113, 0.0413773, 0.0414196, 0.0410481, 0.0401956, 0.038747", \
+              "0.0289031, 0.0289653, 0.0290332, 0.0290682, 0.0241671, 0.039876, 0.0384234", \
+              "0.033222, 0.033255, 0.0333189, 0.0329773, 0.0295055, 0.023442, 0.038298", \
+              "0.0341373, 0.0341704, 0.0342245, 0.0333359, 0.0317027, 0.0283109, 0.0211808" \
           );
         }
         fall_power (energy_mmff) {
           index_1 ("0.006, 0.025, 0.06, 0.12, 0.22, 0.38, 0.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.035, 0.06");
           values ( \
-              "0.0454088, 0.0454769, 0.0455676, 0.0456114, 0.045621, 0.0443664, 0.0412255", \
-              "0.0452212, 0.0452883, 0.0453778, 0.0454229, 0.0454345, 0.0441328, 0.0409924", \
-              "0.0449487, 0.0450199, 0.0451114, 0.0451568, 0.0451673, 0.0437959, 0.0406536", \
-              "0.0446125, 0.0446843, 0.0447767, 0.0448214, 0.0448323, 0.0433395, 0.0401974", \
-              "0.0273876, 0.0274776, 0.0275493, 0.0275908, 0.0276176, 0.0429236, 0.0397793", \
-              "0.0338204, 0.0338247, 0.0339409, 0.0339865, 0.033398, 0.0263293, 0.0395073", \
-              "0.0362987, 0.0363727, 0.0364708, 0.0365113, 0.0353312, 0.030933, 0.022116" \
+              "0.0466462, 0.046707, 0.046788, 0.0468342, 0.0462251, 0.0443664, 0.0412255", \
+              "0.046458, 0.0465193, 0.0465992, 0.0466453, 0.045996, 0.0441328, 0.0409924", \
+              "0.0461866, 0.0462523, 0.0463341, 0.0463786, 0.0456604, 0.0437959, 0.0406536", \
+              "0.0458523, 0.0459154, 0.0459975, 0.046043, 0.0452034, 0.0433395, 0.0401974", \
+              "0.0335327, 0.0335962, 0.0336771, 0.0337215, 0.0282353, 0.0429236, 0.0397793", \
+              "0.0378636, 0.0379333, 0.0380046, 0.0375475, 0.033398, 0.0263293, 0.0395073", \
+              "0.0387673, 0.038837, 0.0389228, 0.0376493, 0.0353312, 0.030933, 0.022116" \
           );
         }
       }
@@ -527,52 +527,52 @@ library (mfab_tt) {
           index_1 ("0.006, 0.025, 0.06, 0.12, 0.22, 0.38, 0.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.035, 0.06");
           values ( \
-              "0.406207, 0.419185, 0.441048, 0.475382, 0.544439, 0.646628, 0.816096", \
-              "0.413731, 0.42672, 0.448585, 0.482916, 0.551976, 0.654186, 0.823646", \
-              "0.428696, 0.441679, 0.463539, 0.497871, 0.56692, 0.669122, 0.838576", \
-              "0.455111, 0.468091, 0.489947, 0.524281, 0.593361, 0.695539, 0.864977", \
-              "0.497559, 0.510546, 0.532399, 0.566752, 0.635846, 0.738025, 0.907496", \
-              "0.547809, 0.560778, 0.582631, 0.616961, 0.685984, 0.78819, 0.957742", \
-              "0.590954, 0.603906, 0.625805, 0.660053, 0.728801, 0.831234, 1.00079" \
+              "0.406203, 0.419191, 0.441047, 0.475384, 0.544441, 0.646628, 0.816096", \
+              "0.413752, 0.42674, 0.448593, 0.482928, 0.551999, 0.654186, 0.823646", \
+              "0.428698, 0.441674, 0.463542, 0.497875, 0.566932, 0.669122, 0.838576", \
+              "0.455124, 0.468097, 0.489955, 0.52429, 0.593359, 0.695539, 0.864977", \
+              "0.497569, 0.510555, 0.532408, 0.566774, 0.635871, 0.738025, 0.907496", \
+              "0.547798, 0.56077, 0.582627, 0.616945, 0.685984, 0.78819, 0.957742", \
+              "0.590954, 0.603915, 0.625812, 0.660052, 0.728801, 0.831234, 1.00079" \
           );
         }
         rise_transition (delay_mmff) {
           index_1 ("0.006, 0.025, 0.06, 0.12, 0.22, 0.38, 0.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.035, 0.06");
           values ( \
-              "0.0239665, 0.0366606, 0.0632698, 0.111202, 0.208647, 0.355039, 0.598291", \
-              "0.0239665, 0.0366776, 0.0632469, 0.111203, 0.208715, 0.355128, 0.59828", \
-              "0.0239666, 0.0366791, 0.0632534, 0.111215, 0.208729, 0.355085, 0.598254", \
-              "0.0239634, 0.0366755, 0.0632611, 0.111201, 0.208694, 0.355271, 0.598191", \
-              "0.0239796, 0.03666, 0.0632675, 0.11126, 0.208644, 0.355165, 0.598284", \
-              "0.023937, 0.0366589, 0.0632733, 0.11117, 0.208701, 0.355581, 0.598294", \
-              "0.0239062, 0.0367252, 0.0632655, 0.11085, 0.208512, 0.355408, 0.598027" \
+              "0.023945, 0.0366736, 0.0632538, 0.111217, 0.208741, 0.355039, 0.598291", \
+              "0.0239663, 0.0366787, 0.063271, 0.111199, 0.208643, 0.355128, 0.59828", \
+              "0.0239662, 0.0366782, 0.063269, 0.111204, 0.208739, 0.355085, 0.598254", \
+              "0.0239731, 0.0366779, 0.0632693, 0.111203, 0.208634, 0.355271, 0.598191", \
+              "0.023981, 0.0366419, 0.0632687, 0.111259, 0.208662, 0.355165, 0.598284", \
+              "0.023961, 0.0366679, 0.0632696, 0.111141, 0.208701, 0.355581, 0.598294", \
+              "0.0239113, 0.0367144, 0.0632696, 0.110844, 0.208512, 0.355408, 0.598027" \
           );
         }
         cell_fall (delay_mmff) {
           index_1 ("0.006, 0.025, 0.06, 0.12, 0.22, 0.38, 0.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.035, 0.06");
           values ( \
-              "0.389866, 0.403881, 0.425552, 0.456447, 0.513154, 0.594585, 0.732464", \
-              "0.397397, 0.411414, 0.433084, 0.46398, 0.520683, 0.602107, 0.739952", \
-              "0.41234, 0.426372, 0.448042, 0.478929, 0.535629, 0.617055, 0.754928", \
-              "0.438716, 0.452748, 0.474431, 0.505317, 0.561997, 0.643446, 0.781327", \
-              "0.481095, 0.495183, 0.516859, 0.547761, 0.604352, 0.685819, 0.823696", \
-              "0.531435, 0.545485, 0.567154, 0.598034, 0.654736, 0.736153, 0.874033", \
-              "0.574167, 0.588206, 0.609771, 0.640512, 0.697635, 0.77902, 0.91683" \
+              "0.389842, 0.40385, 0.425527, 0.456412, 0.513131, 0.594585, 0.732464", \
+              "0.397371, 0.411387, 0.433058, 0.463945, 0.520664, 0.602107, 0.739952", \
+              "0.41231, 0.426339, 0.448012, 0.478897, 0.535613, 0.617055, 0.754928", \
+              "0.438694, 0.452722, 0.474401, 0.505304, 0.562005, 0.643446, 0.781327", \
+              "0.481078, 0.495156, 0.516826, 0.54773, 0.604348, 0.685819, 0.823696", \
+              "0.531418, 0.545461, 0.567118, 0.598011, 0.654736, 0.736153, 0.874033", \
+              "0.574139, 0.588184, 0.609742, 0.640496, 0.697635, 0.77902, 0.91683" \
           );
         }
         fall_transition (delay_mmff) {
           index_1 ("0.006, 0.025, 0.06, 0.12, 0.22, 0.38, 0.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.035, 0.06");
           values ( \
-              "0.0280518, 0.0386932, 0.0595556, 0.0946345, 0.165441, 0.276921, 0.46588", \
-              "0.028054, 0.0386836, 0.0595724, 0.0946409, 0.165448, 0.276929, 0.465529", \
-              "0.0280544, 0.0386956, 0.0595431, 0.0946399, 0.165447, 0.27678, 0.465996", \
-              "0.0280798, 0.0387037, 0.0595611, 0.0946319, 0.165436, 0.276834, 0.465716", \
-              "0.0280945, 0.0387257, 0.0595779, 0.0946122, 0.165368, 0.276811, 0.465925", \
-              "0.0280423, 0.0386868, 0.0595532, 0.0946704, 0.165466, 0.276926, 0.465369", \
-              "0.0280004, 0.0385496, 0.0593419, 0.0947229, 0.165695, 0.277131, 0.465008" \
+              "0.0280377, 0.038688, 0.0595533, 0.0946332, 0.165438, 0.276921, 0.46588", \
+              "0.0280374, 0.0387074, 0.0595526, 0.0946324, 0.165448, 0.276929, 0.465529", \
+              "0.0280434, 0.0386802, 0.0595471, 0.0946315, 0.165445, 0.27678, 0.465996", \
+              "0.0280411, 0.038701, 0.0595638, 0.0946312, 0.165434, 0.276834, 0.465716", \
+              "0.0280525, 0.0387123, 0.059597, 0.094598, 0.165365, 0.276811, 0.465925", \
+              "0.0280317, 0.0387195, 0.0595537, 0.0946698, 0.165466, 0.276926, 0.465369", \
+              "0.027988, 0.038534, 0.0593166, 0.0947205, 0.165695, 0.277131, 0.465008" \
           );
         }
       }
@@ -583,26 +583,26 @@ library (mfab_tt) {
           index_1 ("0.006, 0.025, 0.06, 0.12, 0.22, 0.38, 0.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.035, 0.06");
           values ( \
-              "0.0497906, 0.04984, 0.049901, 0.0499364, 0.0499481, 0.0493926, 0.0479502", \
-              "0.0496887, 0.0497393, 0.0498006, 0.0498386, 0.049854, 0.0492656, 0.0478255", \
-              "0.0495596, 0.0496169, 0.0496802, 0.0497237, 0.0497371, 0.0491205, 0.047682", \
-              "0.0494066, 0.0494663, 0.0495274, 0.0495647, 0.0495853, 0.0489041, 0.0474626", \
-              "0.0720723, 0.0721456, 0.0722308, 0.0722319, 0.072269, 0.048713, 0.0472672", \
-              "0.0631315, 0.0632009, 0.0632595, 0.0633053, 0.0640233, 0.0711195, 0.0467943", \
-              "0.0546079, 0.0546675, 0.0547327, 0.0547729, 0.0566308, 0.0616122, 0.0690486" \
+              "0.0503412, 0.050395, 0.050452, 0.0504893, 0.0502262, 0.0493926, 0.0479502", \
+              "0.0502412, 0.0502931, 0.0503525, 0.0503915, 0.050111, 0.0492656, 0.0478255", \
+              "0.0501165, 0.0501714, 0.0502347, 0.0502707, 0.0499584, 0.0491205, 0.047682", \
+              "0.0499592, 0.0500199, 0.0500822, 0.05012, 0.0497504, 0.0489041, 0.0474626", \
+              "0.065939, 0.0660022, 0.0660837, 0.0660918, 0.0718656, 0.048713, 0.0472672", \
+              "0.0577415, 0.0577812, 0.0578433, 0.0586469, 0.0640233, 0.0711195, 0.0467943", \
+              "0.0507228, 0.0507556, 0.05081, 0.0528151, 0.0566308, 0.0616122, 0.0690486" \
           );
         }
         fall_power (energy_mmff) {
           index_1 ("0.006, 0.025, 0.06, 0.12, 0.22, 0.38, 0.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.035, 0.06");
           values ( \
-              "0.0534896, 0.0535579, 0.0536476, 0.053697, 0.0537038, 0.052441, 0.0492928", \
-              "0.053391, 0.0534576, 0.0535469, 0.0535984, 0.0536088, 0.0523002, 0.0491503", \
-              "0.0532627, 0.0533353, 0.0534286, 0.053482, 0.0534896, 0.0521126, 0.0489594", \
-              "0.0531051, 0.0531781, 0.0532727, 0.053323, 0.0533356, 0.0518338, 0.0486814", \
-              "0.0757461, 0.0757959, 0.0759244, 0.0759812, 0.075964, 0.0515088, 0.048355", \
-              "0.0668271, 0.0668625, 0.0669688, 0.0670212, 0.06764, 0.0737572, 0.0477283", \
-              "0.0583445, 0.0584194, 0.0585153, 0.0585636, 0.0600767, 0.0640322, 0.0698152" \
+              "0.0547288, 0.0547909, 0.0548715, 0.0549217, 0.0543115, 0.052441, 0.0492928", \
+              "0.0546288, 0.0546902, 0.0547707, 0.0548223, 0.0541722, 0.0523002, 0.0491503", \
+              "0.0545032, 0.0545694, 0.0546536, 0.054705, 0.0539852, 0.0521126, 0.0489594", \
+              "0.054343, 0.0544094, 0.0544936, 0.0545467, 0.0537058, 0.0518338, 0.0486814", \
+              "0.07028, 0.0703404, 0.0704184, 0.0704737, 0.0756235, 0.0515088, 0.048355", \
+              "0.0620731, 0.0621418, 0.0622169, 0.0629373, 0.06764, 0.0737572, 0.0477283", \
+              "0.0551317, 0.0552019, 0.0552856, 0.0569428, 0.0600767, 0.0640322, 0.0698152" \
           );
         }
       }

@@ -181,16 +181,6 @@ proc spef_capacitances {path nets} {
 }
 
 # DECK
-# The kit and thread settings of the characteriser's runs.
-proc kit_environment {} {
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        set env(PDK_ROOT) /opt/pdk
-    }
-    set env(PDK) ihp-sg13g2
-    set env(OMP_NUM_THREADS) 1
-}
-
 # Wire resistance is left out: the wire delays in the STA report add up to
 # 8.5 ps over the chain, 0.5% of it at tt.
 proc chain_deck {folder corner netlist nets capacitances} {

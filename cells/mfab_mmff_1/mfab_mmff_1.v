@@ -16,8 +16,8 @@ module mfab_mmff_1 (D, CLK, MA, MB, Q);
   // middle entries of cell_rise and cell_fall, at slew 0.12 ns and load 0.01 pF
   // and of the 3 by 3 setup and hold tables
   specify
-    if (!MA) (posedge CLK => (Q : D)) = (0.379941, 0.359399);
-    if (!MB) (negedge CLK => (Q : D)) = (0.524281, 0.505317);
+    if (!MA) (posedge CLK => (Q : D)) = (0.379953, 0.3594);
+    if (!MB) (negedge CLK => (Q : D)) = (0.52429, 0.505304);
     $setuphold(posedge CLK &&& ~MA, posedge D, -0.123125, 0.4);
     $setuphold(posedge CLK &&& ~MA, negedge D, -0.049375, 0.416875);
     $setuphold(negedge CLK &&& ~MB, posedge D, -0.3, 0.554375);

@@ -19,7 +19,7 @@ Every input's max_transition is the top slew, 0.6 ns. Each output's max_capacita
 
 The cell's function is a statetable whose rows take D on a rising edge of CLK when MA is low and on a falling edge when MB is low, and hold otherwise. Q has a rising_edge arc under `when : "!MA"` and a falling_edge arc under `when : "!MB"`. Each delay, slew and energy entry is the slower of the two modes that its when allows, because one deck at every grid point holds a flip-flop for each capture edge in each such mode.
 
-Setup and hold of D follow one definition. A data change counts as captured when Q ends within 10% of its new rail, a Q that should stand still strays less than half the swing, and the last 50% crossing of Q comes within 5% of the CLK-to-Q delay with the data far from the edge. Setup is the latest captured change before the edge, negative where it lies after the edge, and hold is the earliest change after the edge that leaves the stored value on time. Each point steps out from a seed, doubling a first step until the result turns, and then bisects to 1 ps. The middle point of each table starts at the edge with a 20 ps step, and the other eight start from its result with a 5 ps step. Setup and hold are measured in the mode that enables their edge alone. The setups come out negative, because the latch opens after the edge.
+Setup and hold of D follow one definition. A data change counts as captured when Q ends within 10% of its new rail, a Q that should stand still strays less than half the swing, and the last 50% crossing of Q comes within 5% of the CLK-to-Q delay with the data far from the edge. Setup is the latest captured change before the edge, negative where it lies after the edge, and hold is the earliest change after the edge that leaves the stored value on time. Each point steps out from a seed, doubling a first step until the result turns, and then bisects to 1 ps. The middle point of each table starts at the edge with a 20 ps step. The four points beside it start from its result, and the four corners from their row and column neighbours less the middle, each with a 5 ps step. The reference CLK-to-Q comes from data 1.6 ns from the edge, and a constraint within 0.1 ns of that is refused. Setup and hold are measured in the mode that enables their edge alone, and mode 00 uses the same tables, which is a pending row until one point per table shows mode 00 within 2 ps of them. The setups come out negative, because the latch opens after the edge.
 
 The minimum pulse width of CLK is the wider of two cases for each polarity: the pulse that follows a capture edge, which must last until the latch has taken the data, and the pulse that leads into a capture edge, during which the clock chain must recover. Leakage is given per input state from an operating point, whose latch settles into a stored value of its own choosing.
 
@@ -28,9 +28,9 @@ The minimum pulse width of CLK is the wider of two cases for each polarity: the 
 | minimum CLK high (ns) | 0.243 | 0.410 |
 | minimum CLK low (ns) | 0.289 | 0.468 |
 | mean leakage (pW) | 441 | 1803 |
-| ngspice runs | 1139 | 1168 |
-| time (s) | 669 | 654 |
+| ngspice runs | 887 | 904 |
+| time (s) | 403 | 386 |
 
-The figures come from `make lib` on 2026-12-20, which characterised both corners side by side with five workers each on an eight-core machine shared with other runs. CI prints the runs and time of each cell and corner. The time is the largest part of CI, and on a two-core machine it would take about four times as long.
+The figures come from `make -j2 CHAR_JOBS=4 lib` on 2026-12-20, which characterised both corners side by side with four workers each on an eight-core machine, 39 minutes of processor time for the two. CI prints the runs and time of each cell and corner. The characterisation is the largest part of CI, and on a two-core machine it would take about 20 minutes.
 
 signoff does not simulate constraints of a cell whose function is a statetable, so char/constraint_test.tcl checks them with code of its own. At the middle point of each of the eight setup and hold tables the cell must work with the Liberty value plus 2 ps and be disturbed 30% short of it, and one setup point is compared with a sweep of data times in 1 ps steps (tests/constraints.test).
