@@ -3,7 +3,6 @@ PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 CELLS := mfab_inv_1 mfab_tap mfab_fill_1 mfab_mmff_1
-TIMED_CELLS := mfab_inv_1 mfab_tap mfab_fill_1 mfab_mmff_1
 CORNERS := tt ss
 CONFIG := signoff/mfab.toml
 CHAR_JOBS ?= $(shell nproc)
@@ -18,14 +17,13 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/mfab_%.lib)
-VERILOG := $(TIMED_CELLS:%=build/verilog/%.v)
+VERILOG := $(CELLS:%=build/verilog/%.v)
 
 BLOCKS := mfab_chain mfab_reg
-TIMED_BLOCKS := mfab_chain mfab_reg
 FLOW_HOME ?= /opt/orfs/flow
 TECH_LEF := $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
-BLOCK_VIEWS := $(foreach block,$(BLOCKS),build/block/$(block)/$(block).gds build/block/$(block)/rows.rpt) \
-  $(foreach block,$(TIMED_BLOCKS),$(CORNERS:%=build/block/$(block)/%.sta))
+BLOCK_VIEWS := $(foreach block,$(BLOCKS),build/block/$(block)/$(block).gds build/block/$(block)/rows.rpt \
+  $(CORNERS:%=build/block/$(block)/%.sta))
 
 .PHONY: all cdl gds lef extract lib verilog block views comparison test clean
 .SECONDARY:
@@ -82,9 +80,9 @@ build/char/%/mfab_mmff_1.lib: build/extracted/mfab_mmff_1.spice $(CHAR_SOURCES) 
 	tclsh char/sequential.tcl -jobs $(CHAR_JOBS) -corner $* -cell mfab_mmff_1 \
 	  -netlist build/extracted/mfab_mmff_1.spice -out $@
 
-build/lib/mfab_%.lib: $(foreach cell,$(TIMED_CELLS),build/char/%/$(cell).lib) char/library.tcl
+build/lib/mfab_%.lib: $(foreach cell,$(CELLS),build/char/%/$(cell).lib) char/library.tcl
 	@mkdir -p $(@D)
-	tclsh char/library.tcl -corner $* -out $@ $(foreach cell,$(TIMED_CELLS),build/char/$*/$(cell).lib)
+	tclsh char/library.tcl -corner $* -out $@ $(foreach cell,$(CELLS),build/char/$*/$(cell).lib)
 
 # VERILOG
 build/verilog/%.v: build/lib/mfab_tt.lib char/verilog.tcl
@@ -135,8 +133,8 @@ views: all
 	for cell in $(CELLS); do \
 	  cp build/cdl/$$cell.cdl cells/$$cell/$$cell.cdl; \
 	  cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; \
+	  cp build/verilog/$$cell.v cells/$$cell/$$cell.v; \
 	done
-	for cell in $(TIMED_CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 	cp $(LIBS) lib/
 
 # TESTS
