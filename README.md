@@ -55,7 +55,8 @@ Xschem 3.4.7, the 3.4 release installed here, stands for the requested 3.4. The 
 | tests/cases/ | test inputs that we write |
 | tests/fixtures/ | test inputs taken from elsewhere |
 | tests/faults/ | the patches of the specification's faults, which `signoff run` plants in a copy |
-| doc/ | engineering notes (row template, design review) |
+| doc/ | engineering notes (row template, block flow, characterisation, mfab_mmff_1, design review) |
+| doc/cells/ | the comparison of each cell with its kit counterpart, written by char/compare_kit.tcl (`make comparison`) |
 | build/ | everything `make` builds, not committed |
 
 ## Blocks
