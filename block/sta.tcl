@@ -345,6 +345,17 @@ proc hold {mode picoseconds} {
     return [list $value $endpoint]
 }
 
+# The report of the worst path of MIN_MAX at PERIOD.
+proc worst_path {mode min_max check picoseconds} {
+    sta::redirect_string_begin
+    report_checks -path_delay $min_max -fields {slew cap input_pins fanout} -digits 4
+    set path [sta::redirect_string_end]
+    if {[string match "*No paths found.*" $path] || ![string match "*slack (*" $path]} {
+        fail "mode $mode: report_checks found no $check path at [nanoseconds $picoseconds] ns"
+    }
+    return $path
+}
+
 # MODES
 set report_lines {}
 set violations {}
@@ -360,23 +371,13 @@ foreach name $mode_names {
     puts "period $name [figure $period]"
 
     set_period $period
-    sta::redirect_string_begin
-    report_checks -path_delay max -fields {slew cap input_pins fanout} -digits 4
-    set path [sta::redirect_string_end]
-    if {[string match "*No paths found.*" $path] || ![string match "*slack (*" $path]} {
-        fail "mode $name: report_checks found no path at [nanoseconds $period] ns"
-    }
+    set path [worst_path $name max setup $period]
     lappend report_lines "mode $name period [figure $period]" $path
 
     lassign [hold $name $period] hold_slack endpoint
     set hold_figure [format "slack %.4f ns at %s" $hold_slack $endpoint]
     puts "hold $name $hold_figure"
-    sta::redirect_string_begin
-    report_checks -path_delay min -fields {slew cap input_pins fanout} -digits 4
-    set hold_path [sta::redirect_string_end]
-    if {[string match "*No paths found.*" $hold_path] || ![string match "*slack (*" $hold_path]} {
-        fail "mode $name: report_checks found no hold path at [nanoseconds $period] ns"
-    }
+    set hold_path [worst_path $name min hold $period]
     lappend report_lines "mode $name hold $hold_figure" $hold_path
     if {$hold_slack < 0} {
         lappend violations [format "mode %s at %s (%.4f ns)" $name $endpoint $hold_slack] $hold_path

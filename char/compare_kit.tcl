@@ -102,7 +102,11 @@ link_design compare
 
 foreach {instance spec} $instances {
     set file [dict get $libraries [lindex $corners 0] [dict get $spec library]]
-    set linked [get_property [[get_cells $instance] liberty_cell] filename]
+    set cell [[get_cells $instance] liberty_cell]
+    if {$cell eq "NULL"} {
+        error "$instance is not linked to a library cell"
+    }
+    set linked [get_property $cell filename]
     if {[file normalize $linked] ne [file normalize $file]} {
         error "$instance is linked to $linked, not $file"
     }
@@ -319,8 +323,18 @@ foreach corner $corners {
     lappend lines $row
 }
 lappend lines "" \
-    "The figures of [dict get $instances ours cell] come from our own characterisation of the extracted cell (char/sequential.tcl), those of [dict get $instances kit cell] from the kit's Liberty." \
-    "[dict get $instances ours cell]'s setup is negative because its latch opens after the edge."
+    "The figures of [dict get $instances ours cell] come from our own characterisation of the extracted cell (char/sequential.tcl), those of [dict get $instances kit cell] from the kit's Liberty."
+set setups {}
+dict for {corner by_instance} $figures {
+    foreach {clock_edge mode} $modes {
+        foreach transition {rise fall} {
+            lappend setups [dict get $by_instance ours $clock_edge setup_$transition]
+        }
+    }
+}
+if {[tcl::mathfunc::max {*}$setups] < 0} {
+    lappend lines "[dict get $instances ours cell]'s setup is negative because its latch opens after the edge."
+}
 
 file mkdir [file dirname $out]
 set channel [open $out.tmp w]

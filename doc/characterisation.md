@@ -34,3 +34,5 @@ The minimum pulse width of CLK is the wider of two cases for each polarity: the 
 The figures come from `make -j2 CHAR_JOBS=4 lib` on 2026-12-20, which characterised both corners side by side with four workers each on an eight-core machine, 39 minutes of processor time for the two. CI prints the runs and time of each cell and corner. The characterisation is the largest part of CI, and on a two-core machine it would take about 20 minutes.
 
 signoff does not simulate constraints of a cell whose function is a statetable, so char/constraint_test.tcl checks them with code of its own. At the middle point of each of the eight setup and hold tables the cell must work with the Liberty value plus 2 ps and be disturbed 30% short of it, and one setup point is compared with a sweep of data times in 1 ps steps (tests/constraints.test).
+
+The comparison with the kit's flop (`make comparison`) reads both Liberty files in one OpenSTA run. tests/compare_kit.test runs it at table points, where each reported figure must equal the table entry: sg13g2_dfrbp_1's CLK to Q and setup at 0.0186 ns and 1 fF, mfab_mmff_1's CLK to Q on both edges at 0.025 ns and 2 fF and its setup on both edges at 0.02 ns, from a frozen copy of our tt Liberty.
