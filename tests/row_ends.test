@@ -37,6 +37,16 @@ test inverter-at-end {a row that ends with an inverter fails} -body {
     lindex [ends inverter_at_end.def] 0
 } -result 1
 
+# The same placements with the components listed in reverse: the ends are
+# found by position, not by the order of the DEF.
+test good-reversed {two good rows listed in reverse pass} -body {
+    ends good_reversed.def
+} -result {0 {{ROW_0 taps at x = 0.000 and 4.800, 2 taps in all} {ROW_1 taps at x = 0.000 and 4.800, 2 taps in all} {row_ends: 2 rows start and end with mfab_tap}}}
+
+test inverter-at-end-reversed {a row ending with an inverter that is listed first fails} -body {
+    lsearch -inline -glob [lindex [ends inverter_at_end_reversed.def] 1] {ROW_1 *}
+} -result {ROW_1 FAIL ends with mfab_inv_1 inverter3 at x = 4.800, not a tap at 4.800}
+
 test inverter-at-end-line {the failing row is named with its last cell} -body {
     lsearch -inline -glob [lindex [ends inverter_at_end.def] 1] {ROW_1 *}
 } -result {ROW_1 FAIL ends with mfab_inv_1 inverter3 at x = 4.800, not a tap at 4.800}
