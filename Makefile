@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
-CELLS := mfab_inv_1 mfab_tap mfab_fill_1 mfab_mmff_1
+CELLS := mfab_inv_1 mfab_tap mfab_fill_1 mfab_mmff_1 mfab_cfglat_1 mfab_rmux4_1
 CORNERS := tt ss
 CONFIG := signoff/mfab.toml
 CHAR_JOBS ?= $(shell nproc)
@@ -74,11 +74,16 @@ build/char/%.lib: build/extracted/$$(notdir $$*).spice $(CHAR_SOURCES)
 	tclsh char/char.tcl -jobs $(CHAR_JOBS) -corner $(word 1,$(subst /, ,$*)) -cell $(word 2,$(subst /, ,$*)) \
 	  -netlist build/extracted/$(word 2,$(subst /, ,$*)).spice -out $@
 
-# the flip-flop has a characteriser of its own
+# the flip-flop and the latch have characterisers of their own
 build/char/%/mfab_mmff_1.lib: build/extracted/mfab_mmff_1.spice $(CHAR_SOURCES) char/sequential.tcl
 	@mkdir -p $(@D)
 	tclsh char/sequential.tcl -jobs $(CHAR_JOBS) -corner $* -cell mfab_mmff_1 \
 	  -netlist build/extracted/mfab_mmff_1.spice -out $@
+
+build/char/%/mfab_cfglat_1.lib: build/extracted/mfab_cfglat_1.spice $(CHAR_SOURCES) char/sequential.tcl char/latch.tcl
+	@mkdir -p $(@D)
+	tclsh char/latch.tcl -jobs $(CHAR_JOBS) -corner $* -cell mfab_cfglat_1 \
+	  -netlist build/extracted/mfab_cfglat_1.spice -out $@
 
 build/lib/mfab_%.lib: $(foreach cell,$(CELLS),build/char/%/$(cell).lib) char/library.tcl
 	@mkdir -p $(@D)
@@ -112,10 +117,11 @@ build/block/%/rows.rpt: build/block/%/$$*.odb check/row_ends.tcl
 	cat $@
 
 # TIMING, one report a corner (build/block/BLOCK/CORNER.sta)
-# mfab_reg is timed in each capturing mode, set through the mode inverters.
+# mfab_reg is timed in each capturing mode, set on the mode latches' outputs.
+# Its mux selects stay free, so every route through the mux is timed at once.
 CLOCK_mfab_chain :=
 CLOCK_mfab_reg := clk
-MODES_mfab_reg := {00 {mode_a_n 1 mode_b_n 1}} {01 {mode_a_n 1 mode_b_n 0}} {10 {mode_a_n 0 mode_b_n 1}}
+MODES_mfab_reg := {00 {ma 0 mb 0}} {01 {ma 0 mb 1}} {10 {ma 1 mb 0}}
 
 build/block/%.sta: build/block/$$(*D)/$$(*D).odb build/lib/mfab_$$(*F).lib block/sta.tcl
 	NETLIST=build/block/$(*D)/$(*D).v TOP=$(*D) LIBERTY=build/lib/mfab_$(*F).lib SPEF=build/block/$(*D)/$(*D).spef \
@@ -123,10 +129,19 @@ build/block/%.sta: build/block/$$(*D)/$$(*D).odb build/lib/mfab_$$(*F).lib block
 
 # COMPARISON WITH THE KIT
 KIT_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib
-comparison: lib
+# The latch and the mux are compared in ngspice on both cells as signoff
+# extracts them, the flip-flop in OpenSTA on both libraries.
+comparison: lib extract
 	CORNER='tt ss' OUR_LIBERTY='build/lib/mfab_tt.lib build/lib/mfab_ss.lib' \
 	  KIT_LIBERTY='$(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib' \
 	  SLEW=0.06 LOAD=0.007 OUT=doc/cells/mfab_mmff_1.md sta -no_init -exit char/compare_kit.tcl
+	signoff extract $(CONFIG) sg13g2_dlhq_1 sg13g2_mux4_1
+	tclsh char/compare_cells.tcl -jobs $(CHAR_JOBS) -cell mfab_cfglat_1 -netlist build/extracted/mfab_cfglat_1.spice \
+	  -kit_netlist build/extracted/sg13g2_dlhq_1.spice -slew 0.06 -load 0.007 \
+	  -note doc/cells/notes/mfab_cfglat_1.md -out doc/cells/mfab_cfglat_1.md
+	tclsh char/compare_cells.tcl -jobs $(CHAR_JOBS) -cell mfab_rmux4_1 -netlist build/extracted/mfab_rmux4_1.spice \
+	  -kit_netlist build/extracted/sg13g2_mux4_1.spice -slew 0.06 -load 0.007 \
+	  -note doc/cells/notes/mfab_rmux4_1.md -out doc/cells/mfab_rmux4_1.md
 
 # COMMITTED VIEWS
 views: all

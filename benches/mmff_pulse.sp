@@ -1,14 +1,15 @@
 * mfab_mmff_1 pulse depth on each clock edge in mode 00
-* One flip-flop has its mode pins driven by mfab_inv_1 through 10 fF, as a
-* configuration latch would drive them, and a second one has them on ideal
-* sources for comparison. D toggles so that the latch switches on every pulse.
+* One flip-flop has its mode pins driven by mfab_cfglat_1 through 10 fF, and
+* a second one has them on ideal sources for comparison. D toggles so that the latch switches on every pulse.
 .param slew = 50p
 Vsupply vdd 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} {2n - slew / 2} {slew} {slew} {2n - slew} 4n)
 Vd d 0 pulse(0 {vdd} {3n - slew / 2} {slew} {slew} {2n - slew} 4n)
-Vmode_in mode_in 0 {vdd}
-Xma mode_in ma vdd 0 mfab_inv_1
-Xmb mode_in mb vdd 0 mfab_inv_1
+* both latches are written low in the first nanosecond
+Vmode_g mode_g 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+Vzero zero 0 0
+Xma zero mode_g ma ma_n vdd 0 mfab_cfglat_1
+Xmb zero mode_g mb mb_n vdd 0 mfab_cfglat_1
 Cma ma 0 10f
 Cmb mb 0 10f
 Xff d clk ma mb q vdd 0 mfab_mmff_1

@@ -150,8 +150,9 @@ quietly "SPEF $spef" {read_spef $spef}
 
 # ANNOTATION
 # OpenRCX writes no net for a port that reaches no cell, such as the supply
-# ports of a netlist written without supply connections, so such a port is the
-# one driver that may stay unannotated.
+# ports of a netlist written without supply connections, nor for an output
+# pin left open, such as an unused QN. These are the drivers that may stay
+# unannotated.
 sta::redirect_string_begin
 report_parasitic_annotation -report_unannotated
 set annotation [sta::redirect_string_end]
@@ -176,6 +177,14 @@ foreach kind {unannotated {partially unannotated}} {
 }
 set missing [dict get $listed {partially unannotated}]
 foreach driver [dict get $listed unannotated] {
+    set pin [get_pins -quiet $driver]
+    if {[llength $pin] == 1} {
+        # an open pin has a null net, which get_nets still lists
+        if {[$pin net] ne "NULL"} {
+            lappend missing $driver
+        }
+        continue
+    }
     set net [get_nets -quiet $driver]
     if {[llength [get_ports -quiet $driver]] != 1 || [llength $net] != 1
             || [llength [get_pins -quiet -of_objects $net]] != 0} {

@@ -47,7 +47,11 @@ proc usage {} {
 }
 
 proc read_options {arguments} {
-    set options [read_flags $arguments {-corner -cell -netlist -out -jobs} {-corner -cell -netlist -out} [usage]]
+    return [job_count [read_flags $arguments {-corner -cell -netlist -out -jobs} {-corner -cell -netlist -out} [usage]]]
+}
+
+# A -jobs count of at least 1, one a core where none is given.
+proc job_count {options} {
     if {![dict exists $options -jobs]} {
         if {[catch {exec nproc} count]} {
             set count 1
@@ -97,6 +101,28 @@ proc check_ports {ports cell_row} {
             error "pin $pin of the cell table is not a port of the netlist"
         }
     }
+}
+
+# MOVES
+# A cell row may restrict its inputs with a legal expression in Liberty
+# syntax.
+proc legal_of {cell_row} {
+    if {[dict exists $cell_row legal]} {
+        return [dict get $cell_row legal]
+    }
+    return ""
+}
+
+proc cell_moves {cell_row input} {
+    return [logic::moves [dict get $cell_row outputs] [dict get $cell_row inputs] $input [legal_of $cell_row]]
+}
+
+proc move_name {input side partner} {
+    set name [join [list $input {*}[lmap {pin level} $side {string cat $pin $level}]] _]
+    if {$partner ne ""} {
+        append name _with_$partner
+    }
+    return $name
 }
 
 # DECKS
@@ -155,19 +181,26 @@ proc leakage_deck {folder title corner netlist cell ports cell_row states} {
     write_deck $folder $lines
 }
 
-# One input rises and then falls at one slew and load, the other inputs held.
-# Each load hangs on a zero-volt source that senses its current.
-proc point_deck {folder title corner netlist cell ports cell_row input state ramp load times} {
+# One input rises and then falls at one slew and load, the other inputs held
+# but for a partner, which moves the other way at the same time. Each load
+# hangs on a zero-volt source that senses its current.
+proc point_deck {folder title corner netlist cell ports cell_row input state ramp load times {partner ""}} {
     global corner_table transient_options abstol_per_volt
     set vdd [dict get $corner_table $corner vdd]
     lassign $times rise fall stop step
     set lines [deck_header $title $corner $netlist]
     lappend lines "xdut [join $ports] $cell" "vvdd VDD 0 $vdd" "vvss VSS 0 0"
     foreach {pin level} $state {
-        lappend lines "v$pin $pin 0 [expr {$level ? $vdd : 0}]"
+        if {$pin ne $partner} {
+            lappend lines "v$pin $pin 0 [expr {$level ? $vdd : 0}]"
+        }
     }
     lappend lines [format "v%s %s 0 pwl(0 0 %.6g 0 %.6g %s %.6g %s %.6g 0)" $input $input \
         $rise [expr {$rise + $ramp}] $vdd $fall $vdd [expr {$fall + $ramp}]]
+    if {$partner ne ""} {
+        lappend lines [format "v%s %s 0 pwl(0 %s %.6g %s %.6g 0 %.6g 0 %.6g %s)" $partner $partner \
+            $vdd $rise $vdd [expr {$rise + $ramp}] $fall [expr {$fall + $ramp}] $vdd]
+    }
     set vectors [list v($input)]
     foreach output [dict keys [dict get $cell_row outputs]] {
         lappend lines "vsense_$output $output load_$output 0" "cload_$output load_$output 0 $load"
@@ -271,13 +304,13 @@ proc read_leakage {log_path count} {
 
 # Delay, slew and energy of the output that the input's rise or fall
 # switches, and the input's charge over each edge.
-proc measure_point {wave_path cell_row input state vdd times} {
+proc measure_point {wave_path cell_row input state vdd times {partner ""}} {
     lassign $times rise fall stop
     set wave [measure::read_wave $wave_path]
     set result [dict create outputs {} capacitance {}]
     foreach {input_edge from to level_before level_after} [list rise $rise $fall 0 1 fall $fall $stop 1 0] {
-        set before [dict merge $state [list $input $level_before]]
-        set after [dict merge $state [list $input $level_after]]
+        set before [logic::move_state $state $partner $input $level_before]
+        set after [logic::move_state $state $partner $input $level_after]
         set switched {}
         foreach {output function} [dict get $cell_row outputs] {
             set new [logic::evaluate $function $after]
@@ -363,6 +396,25 @@ proc arc_tables {results output slews loads} {
     return $tables
 }
 
+# SLOWEST MOVE
+# The input and move with the greatest slew in a list of input, move and
+# slew. The load search runs on it alone, as the output stage and not the
+# input sets the slew at the top of the load grid.
+proc slowest_move {slews} {
+    set found {}
+    set greatest -Inf
+    foreach {input move slew} $slews {
+        if {$slew > $greatest} {
+            set greatest $slew
+            set found [list $input $move]
+        }
+    }
+    if {$found eq ""} {
+        error "no move to take the slowest from"
+    }
+    return $found
+}
+
 # LOAD SEARCH
 # Bisection between a load whose slew lies under the limit and one whose slew
 # reaches it. Probe is a command prefix that takes a load in pF and returns a
@@ -414,37 +466,41 @@ proc greatest_slew {results output} {
     return [measure::greatest $slews]
 }
 
-# Greatest slew in ns of one output at one load in pF, over every input and
-# side state, each input driven at the given slew in ns. Each run gets its
-# own folder under folder.
-proc output_slew {corner netlist cell ports cell_row output slew folder jobs load} {
+# Slew in ns of one output at one load in pF for each of the moves, given
+# as a list of input and move, each input driven at the given slew in ns,
+# as a list of input, move and slew. Each run gets its own folder under
+# folder.
+proc move_slews {corner netlist cell ports cell_row output slew folder jobs moves load} {
     global corner_table
     set vdd [dict get $corner_table $corner vdd]
-    set inputs [dict get $cell_row inputs]
-    set outputs [dict get $cell_row outputs]
     set ramp [expr {[measure::ramp $slew] * 1e-9}]
     set farads [expr {$load * 1e-12}]
     set times [edge_times $ramp $farads [dict get $cell_row drive]]
     set runs {}
-    foreach input $inputs {
-        foreach side [logic::sensitising_states $outputs $inputs $input] {
-            set side_name [join [list $input {*}[lmap {pin level} $side {string cat $pin $level}]] _]
-            set run [file join $folder [format "%s_%.6f" $side_name $load]]
-            point_deck $run "$cell $input edges, slew $slew ns, load $load pF at $corner" \
-                $corner $netlist $cell $ports $cell_row $input $side $ramp $farads $times
-            lappend runs [list $input $side $run]
-        }
+    foreach {input move} $moves {
+        lassign $move side partner
+        set run [file join $folder [format "%s_%.6f" [move_name $input $side $partner] $load]]
+        point_deck $run "$cell $input edges, slew $slew ns, load $load pF at $corner" \
+            $corner $netlist $cell $ports $cell_row $input $side $ramp $farads $times $partner
+        lappend runs [list $input $move $run]
     }
     run_folders [lmap run $runs {lindex $run 2}] $jobs
-    set results {}
+    set slews {}
     foreach run $runs {
-        lassign $run input side path
-        if {[catch {measure_point [file join $path wave.txt] $cell_row $input $side $vdd $times} result]} {
+        lassign $run input move path
+        lassign $move side partner
+        if {[catch {measure_point [file join $path wave.txt] $cell_row $input $side $vdd $times $partner} result]} {
             error "$result (in $path)"
         }
-        lappend results $result
+        lappend slews $input $move [expr {[greatest_slew [list $result] $output] * 1e9}]
     }
-    return [expr {[greatest_slew $results $output] * 1e9}]
+    return $slews
+}
+
+# Greatest slew in ns of one output at one load in pF over the moves.
+proc output_slew {corner netlist cell ports cell_row output slew folder jobs moves load} {
+    set slews [move_slews $corner $netlist $cell $ports $cell_row $output $slew $folder $jobs $moves $load]
+    return [measure::greatest [lmap {input move value} $slews {set value}]]
 }
 
 # LIBERTY GROUPS
@@ -480,7 +536,7 @@ proc output_pin_group {output cell_row measured drive slews loads {max_capacitan
     set timings {}
     set powers {}
     foreach input $inputs {
-        set sense [logic::sense $outputs $inputs $input $output]
+        set sense [logic::sense $outputs $inputs $input $output [legal_of $cell_row]]
         if {$sense eq "none"} {
             continue
         }
@@ -558,15 +614,21 @@ proc characterise {options} {
     set loads [lmap load $load_index {expr {$load * $drive}}]
 
     # DECKS
-    set states [logic::states $inputs]
+    set states {}
+    foreach state [logic::states $inputs] {
+        if {[logic::allowed [legal_of $cell_row] $state]} {
+            lappend states $state
+        }
+    }
     set leakage_folder [file join $run leakage]
     leakage_deck $leakage_folder "$cell leakage at $corner" $corner $netlist $cell $ports $cell_row $states
     set folders [list $leakage_folder]
 
     set points {}
     foreach input $inputs {
-        foreach side [logic::sensitising_states $outputs $inputs $input] {
-            set side_name [join [list $input {*}[lmap {pin level} $side {string cat $pin $level}]] _]
+        foreach move [cell_moves $cell_row $input] {
+            lassign $move side partner
+            set side_name [move_name $input $side $partner]
             for {set s 0} {$s < [llength $slew_index]} {incr s} {
                 for {set l 0} {$l < [llength $loads]} {incr l} {
                     set slew [lindex $slew_index $s]
@@ -576,9 +638,9 @@ proc characterise {options} {
                     set times [edge_times $ramp $farads $drive]
                     set folder [file join $run ${side_name}_s${s}_l$l]
                     point_deck $folder "$cell $input edges, slew $slew ns, load $load pF at $corner" \
-                        $corner $netlist $cell $ports $cell_row $input $side $ramp $farads $times
+                        $corner $netlist $cell $ports $cell_row $input $side $ramp $farads $times $partner
                     lappend folders $folder
-                    lappend points [list $input $side $s $l $times $folder]
+                    lappend points [list $input $move $s $l $times $folder]
                 }
             }
         }
@@ -591,24 +653,36 @@ proc characterise {options} {
 
     set measured [dict create]
     foreach point $points {
-        lassign $point input side s l times folder
-        if {[catch {measure_point [file join $folder wave.txt] $cell_row $input $side $vdd $times} result]} {
+        lassign $point input move s l times folder
+        lassign $move side partner
+        if {[catch {measure_point [file join $folder wave.txt] $cell_row $input $side $vdd $times $partner} result]} {
             error "$result (in $folder)"
         }
-        dict set measured $input [list $side $s $l] $result
+        dict set measured $input [list $move $s $l] $result
     }
 
     # MAXIMUM CAPACITANCE
     set max_slew [lindex $slew_index end]
     set max_capacitance [dict create]
     set search_runs 0
+    set moves {}
+    foreach input $inputs {
+        foreach move [cell_moves $cell_row $input] {
+            lappend moves $input $move
+        }
+    }
     foreach output [dict keys $outputs] {
         set search [file join $run max_capacitance $output]
+        # every move at the top slew and load of the grid at the search's corner,
+        # so both corners search on the same move
+        set slowest [slowest_move [move_slews $capacitance_corner $netlist $cell $ports $cell_row $output \
+            $max_slew [file join $search moves] [dict get $options -jobs] $moves [lindex $loads end]]]
         set probe [list output_slew $capacitance_corner $netlist $cell $ports $cell_row $output \
-            $max_slew $search [dict get $options -jobs]]
+            $max_slew $search [dict get $options -jobs] $slowest]
         dict set max_capacitance $output \
             [load_search $probe [lindex $loads 0] [lindex $loads end] $max_slew $capacitance_steps]
-        incr search_runs [llength [glob -nocomplain -directory $search -type d *]]
+        # the moves folder holds one run a move
+        incr search_runs [expr {[llength [glob -nocomplain -directory $search -type d *]] - 1 + [llength $moves] / 2}]
     }
 
     set pins {}
@@ -655,18 +729,23 @@ proc main {arguments {worker characterise}} {
         [expr {([clock milliseconds] - $start) / 1000.0}] $runs [dict get $options -jobs]]
 }
 
+# A failed run removes its output and says which cell and corner failed.
+proc report_failure {arguments message} {
+    foreach {flag name} {-cell cell -corner corner -out out} {
+        set $name ?
+        if {[set i [lsearch -exact $arguments $flag]] >= 0} {
+            set $name [lindex $arguments $i+1]
+        }
+    }
+    if {$out ne "?"} {
+        file delete -force $out $out.partial
+    }
+    puts stderr "char: $cell at $corner: $message"
+    exit 1
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {main $argv} message]} {
-        foreach {flag name} {-cell cell -corner corner -out out} {
-            set $name ?
-            if {[set i [lsearch -exact $argv $flag]] >= 0} {
-                set $name [lindex $argv $i+1]
-            }
-        }
-        if {$out ne "?"} {
-            file delete -force $out $out.partial
-        }
-        puts stderr "char: $cell at $corner: $message"
-        exit 1
+        report_failure $argv $message
     }
 }

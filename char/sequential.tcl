@@ -265,6 +265,67 @@ proc sequential::seed {searches table ij} {
     return [expr {[dict get $searches ${table}${i}1 pass] + [dict get $searches ${table}1$j pass] - $middle}]
 }
 
+# CONSTRAINT TABLES
+# Each named table, with its kind, edge, data and mode, gets a search at
+# every point of the 3 by 3 grid of data and clock slews. The middle point
+# of each table goes first from a seed at the edge. The four points beside
+# it start from its result, and the four corners from the sum of their row
+# and column neighbours less the middle, each with a finer first step.
+# Returns the values of each table by name.
+proc sequential::constraint_tables {tables run corner netlist ports vdd jobs countName {space sequential}} {
+    upvar 1 $countName count
+    variable constraint_slews
+    variable far
+    variable neighbour_step
+    set searches [dict create]
+    dict for {table spec} $tables {
+        foreach data_slew $constraint_slews i {0 1 2} {
+            foreach clock_slew $constraint_slews j {0 1 2} {
+                dict set searches $table$i$j [dict merge $spec [dict create slews [list $data_slew $clock_slew] \
+                    reference "" offset [expr {[dict get $spec kind] eq "setup" ? -$far : $far}] seed 0.0]]
+            }
+        }
+    }
+    set folder [file join $run constraints]
+    foreach round {{11} {01 10 12 21} {00 02 20 22}} {
+        set batch [dict create]
+        foreach ij $round {
+            dict for {name search} $searches {
+                if {[string range $name end-1 end] ne $ij} {
+                    continue
+                }
+                if {$ij ne "11"} {
+                    dict set search seed [seed $searches [string range $name 0 end-2] $ij]
+                    dict set search first_step $neighbour_step
+                }
+                dict set batch $name $search
+            }
+        }
+        set searches [dict merge $searches [run_searches $batch $folder $corner $netlist $ports $vdd $jobs count $space]]
+    }
+    set values [dict create]
+    dict for {table spec} $tables {
+        set rows {}
+        foreach i {0 1 2} {
+            set line {}
+            foreach j {0 1 2} {
+                lappend line [constraint_value [dict get $searches $table$i$j]]
+            }
+            lappend rows $line
+        }
+        dict set values $table $rows
+    }
+    return $values
+}
+
+# CLK-to-Q of the first run, whose data is far from the edge.
+proc sequential::reference {search passed figures clock_time} {
+    if {!$passed || [dict get $figures last] eq ""} {
+        error "the cell does not work with the data far from the edge"
+    }
+    return [expr {[dict get $figures last] - $clock_time}]
+}
+
 # Liberty's figure: setup is the time before the edge that data must be
 # stable, so the latest passing change, negated; hold is the earliest passing
 # change after the edge.
@@ -279,8 +340,10 @@ proc sequential::constraint_value {search} {
 }
 
 # Runs every search in rounds: each round runs the next deck of every search
-# that is not done, at most jobs at a time, and counts the runs.
-proc sequential::run_searches {searches run corner netlist ports vdd jobs countName} {
+# that is not done, at most jobs at a time, and counts the runs. Space names
+# the namespace whose constraint_deck, constraint_result and reference serve
+# the cell.
+proc sequential::run_searches {searches run corner netlist ports vdd jobs countName {space sequential}} {
     upvar 1 $countName count
     set round 0
     while {1} {
@@ -292,7 +355,7 @@ proc sequential::run_searches {searches run corner netlist ports vdd jobs countN
             }
             set folder [file join $run $name]
             file delete -force $folder
-            constraint_deck $search $folder $corner $netlist $ports
+            ${space}::constraint_deck $search $folder $corner $netlist $ports
             lappend folders $folder
             lappend open $name
         }
@@ -304,16 +367,17 @@ proc sequential::run_searches {searches run corner netlist ports vdd jobs countN
         foreach name $open {
             set search [dict get $searches $name]
             set folder [file join $run $name]
-            if {[catch {constraint_result $search $folder $vdd} result]} {
+            if {[catch {${space}::constraint_result $search $folder $vdd} result]} {
                 error "$name: $result (in $folder)"
             }
             lassign $result passed figures clock_time
-            if {[dict get $search reference] eq ""} {
+            if {![dict exists $search started]} {
                 # the first run, with the data far away, must pass and gives the reference
-                if {!$passed || [dict get $figures last] eq ""} {
-                    error "$name: the cell does not work with the data far from the edge (in $folder)"
+                if {[catch {${space}::reference $search $passed $figures $clock_time} reference]} {
+                    error "$name: $reference (in $folder)"
                 }
-                dict set search reference [expr {[dict get $figures last] - $clock_time}]
+                dict set search reference $reference
+                dict set search started 1
                 dict set search offset [dict get $search seed]
             } elseif {[catch {advance $search $passed} search]} {
                 error "$name: $search"
@@ -509,12 +573,13 @@ proc sequential::capacitance_result {folder vdd windows} {
 }
 
 # LIBERTY
-proc sequential::condition {state} {
-    set terms {}
-    foreach {pin level} $state {
-        lappend terms [expr {$level ? $pin : "!$pin"}]
-    }
-    return [join $terms &]
+proc sequential::constraint_template {} {
+    variable constraint_slews
+    return [liberty::group lu_table_template constraint_3x3 [list \
+        [liberty::attribute variable_1 constrained_pin_transition] \
+        [liberty::attribute variable_2 related_pin_transition] \
+        [liberty::complex index_1 [list [liberty::number_list $constraint_slews]]] \
+        [liberty::complex index_2 [list [liberty::number_list $constraint_slews]]]]]
 }
 
 proc sequential::constraint_group {name slews table} {
@@ -567,31 +632,35 @@ proc sequential::max_load {run netlist ports jobs countName} {
 }
 
 # CELL
-proc sequential::characterise {options} {
+# Corner, supply, netlist ports and an empty run folder of one cell's
+# characterisation, as a dict of corner, netlist, jobs, vdd, ports and run.
+proc sequential::setup {options cell pins} {
     global corner_table
-    variable clock_slews
-    variable q_loads
-    variable constraint_slews
-    variable edges
-    variable far
-    variable neighbour_step
-
     set corner [dict get $options -corner]
     set netlist [dict get $options -netlist]
-    set jobs [dict get $options -jobs]
     if {![dict exists $corner_table $corner]} {
         error "no corner $corner in the corner table"
     }
-    set vdd [dict get $corner_table $corner vdd]
-    set ports [subcircuit_ports $netlist mfab_mmff_1]
-    foreach pin {D CLK MA MB Q VDD VSS} {
+    set ports [subcircuit_ports $netlist $cell]
+    foreach pin $pins {
         if {$pin ni $ports} {
-            error "pin $pin is not a port of mfab_mmff_1 in $netlist"
+            error "pin $pin is not a port of $cell in $netlist"
         }
     }
-    set run [file join [file dirname [file dirname [dict get $options -out]]] run $corner mfab_mmff_1]
+    set run [file join [file dirname [file dirname [dict get $options -out]]] run $corner $cell]
     file delete -force $run
     file mkdir $run
+    return [dict create corner $corner netlist $netlist jobs [dict get $options -jobs] \
+        vdd [dict get $corner_table $corner vdd] ports $ports run $run]
+}
+
+proc sequential::characterise {options} {
+    variable clock_slews
+    variable q_loads
+    variable edges
+
+    set setup [setup $options mfab_mmff_1 {D CLK MA MB Q VDD VSS}]
+    dict with setup {}
     set count 0
 
     # CLOCK TO Q, LEAKAGE, CAPACITANCE
@@ -642,43 +711,16 @@ proc sequential::characterise {options} {
     # CONSTRAINTS
     # Setup and hold of D for each capture edge, in the mode that enables that
     # edge alone, over data slew and clock slew.
-    set searches [dict create]
+    set tables [dict create]
     foreach {edge row} $edges {
-        set mode [lindex [dict get $row modes] 0]
         foreach kind {setup hold} {
             foreach data {rise fall} {
-                foreach data_slew $constraint_slews i {0 1 2} {
-                    foreach clock_slew $constraint_slews j {0 1 2} {
-                        dict set searches ${kind}_${edge}_${data}_$i$j [dict create \
-                            kind $kind edge $edge data $data slews [list $data_slew $clock_slew] mode $mode \
-                            reference "" offset [expr {$kind eq "setup" ? -$far : $far}] seed 0.0]
-                    }
-                }
+                dict set tables ${kind}_${edge}_${data}_ [dict create \
+                    kind $kind edge $edge data $data mode [lindex [dict get $row modes] 0]]
             }
         }
     }
-    # The middle point of each table goes first from a seed at the edge. The
-    # four points beside it start from its result, and the four corners from
-    # the sum of their row and column neighbours less the middle, each with a
-    # finer first step.
-    set folder [file join $run constraints]
-    foreach round {{11} {01 10 12 21} {00 02 20 22}} {
-        set batch [dict create]
-        foreach ij $round {
-            dict for {name search} $searches {
-                if {[string range $name end-1 end] ne $ij} {
-                    continue
-                }
-                set table [string range $name 0 end-2]
-                if {$ij ne "11"} {
-                    dict set search seed [seed $searches $table $ij]
-                    dict set search first_step $neighbour_step
-                }
-                dict set batch $name $search
-            }
-        }
-        set searches [dict merge $searches [run_searches $batch $folder $corner $netlist $ports $vdd $jobs count]]
-    }
+    set values [constraint_tables $tables $run $corner $netlist $ports $vdd $jobs count]
 
     # MINIMUM PULSE WIDTH
     # A high pulse follows a rising capture or leads into a falling one, and
@@ -696,20 +738,11 @@ proc sequential::characterise {options} {
     set max_load [max_load $run $netlist $ports $jobs count]
 
     # LIBERTY
-    set slews_ns $clock_slews
     set constraint_tables [dict create]
     foreach {edge row} $edges {
         foreach kind {setup hold} {
             foreach data {rise fall} {
-                set table {}
-                foreach i {0 1 2} {
-                    set line {}
-                    foreach j {0 1 2} {
-                        lappend line [constraint_value [dict get $searches ${kind}_${edge}_${data}_$i$j]]
-                    }
-                    lappend table $line
-                }
-                dict set constraint_tables $edge $kind $data $table
+                dict set constraint_tables $edge $kind $data [dict get $values ${kind}_${edge}_${data}_]
             }
         }
     }
@@ -718,6 +751,18 @@ proc sequential::characterise {options} {
     liberty::write [dict get $options -out] $library \
         "mfab_mmff_1 at $corner, written by char/sequential.tcl from $netlist"
     return $count
+}
+
+# CLK-to-Q of a full pulse, and the judgement of a narrower one against it.
+proc sequential::width_reference {figures clock_time} {
+    if {[dict get $figures last] eq ""} {
+        error "Q does not move"
+    }
+    return [expr {[dict get $figures last] - $clock_time}]
+}
+
+proc sequential::width_judge {figures vdd reference clock_time} {
+    return [judge $figures $vdd 1 $reference $clock_time]
 }
 
 # Smallest pulse after a capture edge that still captures on time, by the
@@ -729,7 +774,7 @@ proc sequential::width_trial {folder corner netlist ports edge mode place vdd wi
     return [width_result $folder $vdd $edge]
 }
 
-proc sequential::pulse_width {run corner netlist ports edge mode place vdd jobs countName} {
+proc sequential::pulse_width {run corner netlist ports edge mode place vdd jobs countName {space sequential}} {
     upvar 1 $countName count
     variable gap
     variable first_step
@@ -739,12 +784,12 @@ proc sequential::pulse_width {run corner netlist ports edge mode place vdd jobs 
     set folder [file join $run width_${place}_$edge]
     set arguments [list $folder $corner $netlist $ports $edge $mode $place $vdd]
     set width [expr {0.9 * $gap}]
-    lassign [width_trial {*}$arguments $width] figures clock_time
+    lassign [${space}::width_trial {*}$arguments $width] figures clock_time
     incr count
-    if {![judge $figures $vdd 1 "" $clock_time] || [dict get $figures last] eq ""} {
+    if {[catch {${space}::width_reference $figures $clock_time} reference]
+            || ![${space}::width_judge $figures $vdd $reference $clock_time]} {
         error "the cell does not capture with a full clock pulse (in $folder)"
     }
-    set reference [expr {[dict get $figures last] - $clock_time}]
     set pass $width
     set width 0.3e-9
     set step $first_step
@@ -752,14 +797,14 @@ proc sequential::pulse_width {run corner netlist ports edge mode place vdd jobs 
         if {$k == $step_limit} {
             error "no failing pulse width after $step_limit steps"
         }
-        lassign [width_trial {*}$arguments $width] figures clock_time
+        lassign [${space}::width_trial {*}$arguments $width] figures clock_time
         incr count
-        if {![judge $figures $vdd 1 $reference $clock_time]} {
+        if {![${space}::width_judge $figures $vdd $reference $clock_time]} {
             set fail $width
             break
         }
         set pass $width
-        set floor [width_ramp]
+        set floor [${space}::width_ramp]
         if {$width <= $floor} {
             error "the cell still captures with a pulse as narrow as its ramp"
         }
@@ -771,9 +816,9 @@ proc sequential::pulse_width {run corner netlist ports edge mode place vdd jobs 
             error "pulse width bisection did not close after $bisect_limit steps"
         }
         set width [expr {($pass + $fail) / 2}]
-        lassign [width_trial {*}$arguments $width] figures clock_time
+        lassign [${space}::width_trial {*}$arguments $width] figures clock_time
         incr count
-        if {[judge $figures $vdd 1 $reference $clock_time]} {
+        if {[${space}::width_judge $figures $vdd $reference $clock_time]} {
             set pass $width
         } else {
             set fail $width
@@ -783,7 +828,7 @@ proc sequential::pulse_width {run corner netlist ports edge mode place vdd jobs 
 }
 
 proc sequential::liberty_library {corner vdd clock constraints widths capacitance states leakages max_load} {
-    global corner_table template
+    global corner_table
     variable clock_slews
     variable q_loads
     variable constraint_slews
@@ -795,11 +840,7 @@ proc sequential::liberty_library {corner vdd clock constraints widths capacitanc
     set templates [list \
         [liberty::group lu_table_template delay_mmff $variables] \
         [liberty::group power_lut_template energy_mmff $variables] \
-        [liberty::group lu_table_template constraint_3x3 [list \
-            [liberty::attribute variable_1 constrained_pin_transition] \
-            [liberty::attribute variable_2 related_pin_transition] \
-            [liberty::complex index_1 [list [liberty::number_list $constraint_slews]]] \
-            [liberty::complex index_2 [list [liberty::number_list $constraint_slews]]]]]]
+        [constraint_template]]
 
     # PINS
     set max_slew [lindex $clock_slews end]
@@ -869,21 +910,8 @@ proc sequential::liberty_library {corner vdd clock constraints widths capacitanc
     lappend pins [liberty::group pin Q $q]
 
     # CELL
-    set picowatts [lmap watts $leakages {expr {$watts * 1e12}}]
-    set children [list \
-        [liberty::attribute area [liberty::number [expr {28 * $template(site_width) * $template(height)}]]] \
-        [liberty::attribute cell_leakage_power [liberty::number [expr {[tcl::mathop::+ {*}$picowatts] / [llength $picowatts]}]]]]
-    foreach state $states value $picowatts {
-        lappend children [liberty::group leakage_power {} [list \
-            [liberty::attribute value [liberty::number $value]] \
-            [liberty::attribute when [liberty::quote [condition $state]]]]]
-    }
-    lappend children \
-        [liberty::group pg_pin VDD [list [liberty::attribute voltage_name VDD] [liberty::attribute pg_type primary_power]]] \
-        [liberty::group pg_pin VSS [list [liberty::attribute voltage_name VSS] [liberty::attribute pg_type primary_ground]]] \
-        [statetable] {*}$pins
-    return [liberty::library mfab_mmff_1_$corner $corner $vdd [dict get $corner_table $corner temp] \
-        $templates [list [liberty::group cell mfab_mmff_1 $children]]]
+    set cell [::cell_group mfab_mmff_1 {sites 28 inputs {CLK D MA MB}} $states $leakages [concat [list [statetable]] $pins]]
+    return [liberty::library mfab_mmff_1_$corner $corner $vdd [dict get $corner_table $corner temp] $templates [list $cell]]
 }
 
 # MAIN
@@ -896,16 +924,6 @@ proc sequential::main {arguments} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {sequential::main $argv} message]} {
-        set out ?
-        set corner ?
-        if {[set i [lsearch -exact $argv -out]] >= 0} {
-            set out [lindex $argv $i+1]
-            file delete -force $out
-        }
-        if {[set i [lsearch -exact $argv -corner]] >= 0} {
-            set corner [lindex $argv $i+1]
-        }
-        puts stderr "char: mfab_mmff_1 at $corner: $message"
-        exit 1
+        report_failure $argv $message
     }
 }

@@ -126,6 +126,89 @@ proc sequential_paths {cell_group pin name} {
     return [list $paths $points]
 }
 
+# LATCH
+# A latch group's state, written while its enable is high.
+proc latch_model {cell_group} {
+    set groups [liberty::groups $cell_group latch]
+    if {[llength $groups] != 1} {
+        error "a latch needs one latch group"
+    }
+    set group [lindex $groups 0]
+    lassign [lmap name [lindex $group 2] {liberty::unquote $name}] node inverted
+    set enable [liberty::value $group enable]
+    set data [liberty::value $group data_in]
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $enable] || ![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $data]} {
+        error "the latch's enable '$enable' and data_in '$data' must be single pins"
+    }
+    return [dict create node $node inverted $inverted enable $enable data $data]
+}
+
+proc latch_state {latch} {
+    dict with latch {
+        set lines [list "  reg $node;" "  always @($enable or $data) if ($enable) $node = $data;"]
+        if {$inverted ne ""} {
+            lappend lines "  wire $inverted = ~$node;"
+        }
+    }
+    return $lines
+}
+
+# Paths of a combinational output or a latch's: level paths from each
+# related pin, and edge paths from the enable that carry the data pin.
+proc output_paths {pin name latch} {
+    set paths {}
+    set points {}
+    foreach timing [liberty::groups $pin timing] {
+        set related [liberty::value $timing related_pin]
+        set rise [middle_entry [lindex [liberty::groups $timing cell_rise] 0]]
+        set fall [middle_entry [lindex [liberty::groups $timing cell_fall] 0]]
+        set type combinational
+        catch {set type [liberty::value $timing timing_type]}
+        switch -- $type {
+            combinational {
+                set path "($related => $name)"
+            }
+            rising_edge - falling_edge {
+                if {$latch eq "" || $related ne [dict get $latch enable]} {
+                    error "$name has a $type arc from $related, which enables no latch"
+                }
+                set edge [dict get {rising_edge posedge falling_edge negedge} $type]
+                set path "($edge $related => ($name : [dict get $latch data]))"
+            }
+            default {
+                error "$name has a timing arc of type $type"
+            }
+        }
+        lappend paths "    $path = ([dict get $rise value], [dict get $fall value]);"
+        foreach entry [list $rise $fall] {
+            lappend points [list [dict get $entry slew] [dict get $entry load]]
+        }
+    }
+    return [list $paths $points]
+}
+
+# $width of each min_pulse_width group, on the edge that starts the pulse.
+proc width_checks {pin name} {
+    set checks {}
+    foreach timing [liberty::groups $pin timing] {
+        if {[liberty::value $timing timing_type] ne "min_pulse_width"} {
+            continue
+        }
+        foreach {direction edge} {rise posedge fall negedge} {
+            set groups [liberty::groups $timing ${direction}_constraint]
+            if {[llength $groups]} {
+                set values [liberty::arguments [lindex $groups 0] values]
+                if {[llength $values] != 1 || [llength [split [lindex $values 0] ,]] != 1} {
+                    error "the $direction pulse width of $name is not one number"
+                }
+                set width [string trim [lindex $values 0]]
+                lappend checks "    \$width($edge $name, $width);"
+            }
+        }
+    }
+    return $checks
+}
+
 # $setuphold from a pin's setup and hold groups, paired by related pin,
 # edge and when. The condition goes through &&& on the clock edge.
 proc setup_hold_checks {pin name} {
@@ -136,7 +219,8 @@ proc setup_hold_checks {pin name} {
             continue
         }
         set related [liberty::unquote [liberty::value $timing related_pin]]
-        set when [liberty::unquote [liberty::value $timing when]]
+        set when ""
+        catch {set when [liberty::unquote [liberty::value $timing when]]}
         foreach direction {rise fall} {
             set table [liberty::table [lindex [liberty::groups $timing ${direction}_constraint] 0]]
             set values [dict get $table values]
@@ -154,7 +238,10 @@ proc setup_hold_checks {pin name} {
         }
         set clock "[expr {$edge eq "rising" ? "posedge" : "negedge"}] $related"
         set data "[expr {$direction eq "rise" ? "posedge" : "negedge"}] $name"
-        lappend checks "    \$setuphold($clock &&& [string map {! ~} $when], $data, [dict get $values setup], [dict get $values hold]);"
+        if {$when ne ""} {
+            append clock " &&& [string map {! ~} $when]"
+        }
+        lappend checks "    \$setuphold($clock, $data, [dict get $values setup], [dict get $values hold]);"
     }
     return $checks
 }
@@ -173,6 +260,11 @@ proc cell_model {library_path cell} {
     set assignments {}
     set paths {}
     set points {}
+    set latch ""
+    if {[llength [liberty::groups $cell_group latch]]} {
+        set latch [latch_model $cell_group]
+        lappend assignments {*}[latch_state $latch]
+    }
     foreach pin [liberty::groups $cell_group pin] {
         set name [liberty::unquote [lindex $pin 2 0]]
         set direction [liberty::value $pin direction]
@@ -188,14 +280,10 @@ proc cell_model {library_path cell} {
             lappend points {*}$pin_points
         } elseif {$direction eq "output"} {
             lappend assignments "  assign $name = [logic::verilog [liberty::value $pin function]];"
-            foreach timing [liberty::groups $pin timing] {
-                set related [liberty::value $timing related_pin]
-                set rise [middle_entry [lindex [liberty::groups $timing cell_rise] 0]]
-                set fall [middle_entry [lindex [liberty::groups $timing cell_fall] 0]]
-                lappend paths "    ($related => $name) = ([dict get $rise value], [dict get $fall value]);"
-                foreach entry [list $rise $fall] {
-                    lappend points "slew [dict get $entry slew] ns and load [dict get $entry load] $load_unit"
-                }
+            lassign [output_paths $pin $name $latch] pin_paths pin_points
+            lappend paths {*}$pin_paths
+            foreach point $pin_points {
+                lappend points "slew [lindex $point 0] ns and load [lindex $point 1] $load_unit"
             }
         }
     }
@@ -204,7 +292,7 @@ proc cell_model {library_path cell} {
     set checks {}
     foreach pin [liberty::groups $cell_group pin] {
         set name [liberty::unquote [lindex $pin 2 0]]
-        lappend checks {*}[setup_hold_checks $pin $name]
+        lappend checks {*}[setup_hold_checks $pin $name] {*}[width_checks $pin $name]
     }
 
     if {![llength $ports]} {

@@ -228,3 +228,51 @@ Metal2 inside a cell, mfab_reg as the routed block, the mode bench's edge spacin
      - None needed.
 
 Checked and found sound in this round: a block of 12 mfab_mmff_1 and 23 mfab_inv_1 with crossing nets routed with no violation and passed signoff's routed check on a copy, the jumper ends keep 0.215 um from pdngen's rail vias, one mfab_inv_1 driving MA or MB of six cells left every mode capturing at tt, ss and ff, the mode bench's expected sequences tell the modes apart, and the fault entries are caught.
+
+Review of the configuration latch and routing mux
+-------------------------------------------------
+
+mfab_cfglat_1 and mfab_rmux4_1 added a latch characteriser, select arcs that move two pins, the ``cfg_hold`` bench, latch-driven mode pins in every mfab_mmff_1 bench and a mux path in mfab_reg, so one reviewer read the specification, the plan and the changed work, characterised the extracted latch at tt and ss and the mux at tt on a copy, ran probe decks in ngspice and OpenSTA on mfab_reg's netlist. It reported four faults and a stale list. The first three rows below came up while the work was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 33 24
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - With QN taken from the forward inverter inside the storage loop (the first drawing, 12 devices in 9 sites), Q is buffered from QN, so a load on QN slows Q and Liberty, which indexes each arc by its own load, cannot hold both.
+     - serious
+     - QN gets an inverter of its own from the storage node, and Q one from the forward inverter's output. The cell is 14 devices in 11 sites, under the locked 14. A run with 50 fF on QN left Q's delays at 146 and 161 ps.
+     - Signoff's arcs check of both outputs, and each arc deck, which loads one output and leaves the other open.
+   * - A hold run whose Q crosses half way and comes back passed, because the glitch limit is read only after Q's last crossing towards its end level.
+     - serious
+     - A run in which the outputs must stand still fails on any half-way crossing after G falls.
+     - tests/latch.test (a dip to 0.54 V fails, to 0.66 V passes).
+   * - mfab_reg's routed netlist leaves the latches' QN pins open, OpenRCX writes no net for them, and block/sta.tcl failed on the unannotated drivers.
+     - minor
+     - An output pin with no net may stay unannotated, as a port that reaches no cell already could. A pin on a net that the SPEF leaves out still fails.
+     - tests/sta.test (an open output passes with the hand period, the same pin on a net fails).
+   * - Latch hold times were 10 to 31 ps optimistic. The search judged Q alone with QN open, and QN, straight off the storage node, flips at the hold edge while Q, two stages on, looks still. At ss with D falling 88.1 ps before G, QN stayed above half for 0.49 ns. Signoff's arcs check failed the hold at the D 200 ps, G 20 ps point at both corners.
+     - serious
+     - Both outputs are judged in every constraint and pulse width run, and both are left open, the lightest load, where a glitch is largest. With 4 fF on each, signoff's arcs check, whose decks load each output with 1 fF, still found QN moving by 58 to 62% of its swing 5% past the hold.
+     - tests/latch.test (a QN glitch fails while Q stands, a QN stray short of half way passes, a setup with QN late fails), and signoff's arcs check of mfab_cfglat_1.
+   * - The G-related fall_power row at 0.025 ns went negative at large loads (-0.032 pJ at 100 fF, tt). D fell exactly at the start of the next energy window, where the leakage baseline is read, so 9.8 uA was taken for leakage over half a span.
+     - serious
+     - D falls a quarter span after G, well inside the quiet time, and the characteriser refuses a negative internal energy.
+     - tests/latch.test (energy by hand from a supply and a load triangle, and a negative energy that fails).
+   * - Characterisation on two cores comes to about 44 minutes with the mux and the latch, against the plan's 16. The mux's select arcs take six moves at 49 points, and the load search repeated all 28 moves at every step.
+     - serious
+     - The load search runs only on the move whose slew is the greatest at the grid's top slew and load, as the output stage sets the slew there, which saves 378 runs a corner. The select arcs keep every move, because signoff takes the slowest side state. The line is still crossed, and CI's printed step times give the figure.
+     - tests/char.test (the slowest move in both orders, and none at the top point), and CI's printed times.
+   * - The block's STA set the selects with case analysis, so only the A0 route through the mux was timed and the routes from stage0, stage4 and the port were never checked.
+     - minor
+     - The selects stay free in every mode, so every route through the mux is timed at once.
+     - ``make block``, whose report names the worst path of each mode.
+   * - The pending list still held the met rows of cfg_hold, the two area goals, both cells and the mode drive, so a latch that flips would have ended SIGNOFF OPEN. The block note and the README described the old mfab_reg.
+     - minor
+     - The rows are gone, and the notes describe the new block.
+     - ``signoff run``, which fails a pending row under which nothing fails.
+
+Checked and found sound in this round: the extracted latch against its CDL, ``cfg_hold`` at tt and ss (no flip, the stored node moves by 0.2% and 0.3% of the supply), the mfab_mmff_1 benches with latch-driven mode pins at ss, the latch's setup with QN loaded, the wider of the two pulse width cases, D to Q and A0 to Y against independent decks, holding unread data inputs low (A0 to Y identical with A1 to A3 high or low at ss), the mux path's hold in mfab_reg, case analysis on latch outputs, and the Verilog models.

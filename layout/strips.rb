@@ -5,6 +5,17 @@
 require_relative "draw"
 
 module Strips
+  # horizontal Metal1 levels between the diffusions, on Metal1 tracks 2 to 6
+  LEVELS = Template::PIN_TRACKS.each_with_index.to_h { |track, k| [k + 1, (track * Template::M1_PITCH).round(3)] }
+
+  # a contact column at the rail side of a node, one contact high
+  RAIL_CONTACTS = {
+    n: [Template::NMOS_BOTTOM + Template::ACTIVE_ENCLOSURE,
+        Template::NMOS_BOTTOM + Template::ACTIVE_ENCLOSURE + Template::CONTACT],
+    p: [Template::PMOS_TOP - Template::ACTIVE_ENCLOSURE - Template::CONTACT,
+        Template::PMOS_TOP - Template::ACTIVE_ENCLOSURE],
+  }.freeze
+
   Node = Struct.new(:side, :net, :x, :contacted, :bottom, :top)
   Gate = Struct.new(:side, :device, :x, :bottom, :top)
 
@@ -39,6 +50,26 @@ module Strips
     def node(side, net, index = 0)
       found = @nodes[side].select { |n| n.net == net }
       found[index] or raise "#{@name}: no #{side} node #{net} (#{index})"
+    end
+
+    # One contact at the rail side of every contacted node that the block
+    # keeps (every node without one), so the levels pass over the devices,
+    # in the form that draw takes.
+    def rail_side(&keep)
+      contacts = {}
+      @nodes.each do |side, list|
+        list.each_with_index do |n, i|
+          next unless n.contacted && (keep.nil? || keep.call(n))
+          index = list[0...i].count { |m| m.net == n.net }
+          contacts[[side, n.net, index]] = RAIL_CONTACTS[side]
+        end
+      end
+      contacts
+    end
+
+    # y of the middle of a rail side contact
+    def self.rail_contact_y(side)
+      (RAIL_CONTACTS[side].sum / 2.0).round(3)
     end
 
     # ACTIVE, GATES AND CONTACTS

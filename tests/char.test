@@ -301,9 +301,19 @@ test search-zero {a probe that gives a zero slew fails} -body {
 
 test search-ngspice-fails {a netlist whose models no kit holds fails in the search's ngspice run} -body {
     set probe [list output_slew ss [case nokit_inverter.spice] mfab_inv_1 {A Y VDD VSS} $inverter Y 0.6 \
-        [file join $scratch search] 1]
+        [file join $scratch search] 1 {A {{} {}}}]
     load_search $probe 0.001 0.1 0.6 12
 } -returnCodes error -match glob -result {ngspice failed in *search*A_0.001000*}
+
+# The move with the greatest slew, whichever order the moves come in.
+test slowest-move-orders {the load search takes the slowest move, in both orders} -body {
+    list [slowest_move {A0 {{S0 1} {}} 3e-10 S0 {{S1 1} S1} 4e-10}] \
+        [slowest_move {S0 {{S1 1} S1} 4e-10 A0 {{S0 1} {}} 3e-10}]
+} -result {{S0 {{S1 1} S1}} {S0 {{S1 1} S1}}}
+
+test slowest-move-none {no move to choose from fails} -body {
+    slowest_move {}
+} -returnCodes error -result {no move to take the slowest from}
 
 test slowest-edge-orders {the search takes the slowest edge over results and directions, in both orders} -body {
     set first {outputs {Y {rise {delay 1 slew 3e-10 energy 1} fall {delay 1 slew 2e-10 energy 1}}}}
@@ -359,12 +369,37 @@ test log-timestep {a transient that gives up fails} -body {
 # LOGIC
 test logic-senses {senses and side states of an inverter and an AND} -body {
     list [logic::sense {Y !A} A A Y] [logic::sense {X A&B} {A B} A X] \
-        [logic::sensitising_states {X A&B} {A B} A] [logic::condition {A 0 B 1}]
-} -result {negative_unate positive_unate {{B 1}} !A&B}
+        [logic::moves {X A&B} {A B} A] [logic::condition {A 0 B 1}]
+} -result {negative_unate positive_unate {{{B 1} {}}} !A&B}
 
-test logic-not-unate {an arc that is not unate fails} -body {
+test logic-not-unate {an exclusive OR is not unate} -body {
     logic::sense {X A^B} {A B} A X
-} -returnCodes error -result {A to X is not unate, and only unate arcs are characterised}
+} -result non_unate
+
+# One-hot selects of a two-input mux: a select moves only with its partner,
+# and the data input that no output reads is held low.
+set mux2 {Y (A0&S0)|(A1&S1)}
+set one_hot {(S0&!S1)|(!S0&S1)}
+
+test logic-one-hot-data {a data input moves under its own select only} -body {
+    logic::moves $mux2 {A0 A1 S0 S1} A0 $one_hot
+} -result {{{A1 0 S0 1 S1 0} {}}}
+
+test logic-one-hot-select {a select moves with its partner and is not unate} -body {
+    list [logic::moves $mux2 {A0 A1 S0 S1} S0 $one_hot] [logic::sense $mux2 {A0 A1 S0 S1} S0 Y $one_hot]
+} -result {{{{A0 0 A1 1 S1 1} S1} {{A0 1 A1 0 S1 1} S1}} non_unate}
+
+test logic-one-hot-ends {a move's ends keep one select high} -body {
+    list [logic::move_state {A0 1 A1 0 S1 1} S1 S0 0] [logic::move_state {A0 1 A1 0 S1 1} S1 S0 1]
+} -result {{A0 1 A1 0 S1 1 S0 0} {A0 1 A1 0 S1 0 S0 1}}
+
+test logic-one-hot-illegal {a state outside the legal set is refused} -body {
+    list [logic::allowed $one_hot {S0 1 S1 1}] [logic::allowed $one_hot {S0 0 S1 0}] [logic::allowed $one_hot {S0 0 S1 1}]
+} -result {0 0 1}
+
+test logic-ignored-pin-order {the stand-in is the low pin whichever order the pins come in} -body {
+    list [logic::moves {Y (A0&S0)|(A1&S1)} {A1 A0 S1 S0} A0 $one_hot] [logic::moves {Y (A1&S1)|(A0&S0)} {S0 S1 A0 A1} A0 $one_hot]
+} -result {{{{A1 0 S1 0 S0 1} {}}} {{{S0 1 S1 0 A1 0} {}}}}
 
 # LIBERTY READER
 test liberty-round-trip {a written library reads back as the same tree} -body {
@@ -496,5 +531,34 @@ test char-corner {a corner that the table lacks fails} -body {
     run_script char.tcl -corner ff -cell mfab_inv_1 -netlist [case nokit_inverter.spice] \
         -out [file join $scratch char ff mfab_inv_1.lib]
 } -result {1 {char: mfab_inv_1 at ff: no corner ff in the corner table}}
+
+# LEGAL INPUTS
+# The characteriser and signoff each hold the mux's one-hot rule, so the two
+# must allow exactly the same states.
+proc toml_legal {path cell} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp "\\\[\\\[cell\\\]\\\]\\s*name = \"$cell\"\[^\\\[\]*?legal = \"(\[^\"\]+)\"" $text -> legal]} {
+        error "$path gives $cell no legal expression"
+    }
+    return $legal
+}
+
+test legal-same-in-signoff {the mux's legal states agree with signoff's configuration} -body {
+    set ours [dict get $cell_table mfab_rmux4_1 legal]
+    set theirs [string map {" " ""} [toml_legal [file join $root signoff mfab.toml] mfab_rmux4_1]]
+    set differ {}
+    foreach state [logic::states {S0 S1 S2 S3}] {
+        if {[logic::allowed $ours $state] != [logic::allowed $theirs $state]} {
+            lappend differ $state
+        }
+    }
+    list [llength [lmap state [logic::states {S0 S1 S2 S3}] {expr {[logic::allowed $ours $state] ? 1 : [continue]}}]] $differ
+} -result {4 {}}
+
+test legal-missing {a cell without a legal expression in the configuration fails} -body {
+    toml_legal [file join $root signoff mfab.toml] mfab_inv_1
+} -returnCodes error -match glob -result {*gives mfab_inv_1 no legal expression}
 
 cleanupTests

@@ -382,6 +382,33 @@ test fault-no-cell {the setup_sign fault fails on a Liberty without mfab_mmff_1}
     run_script [file join $root tests faults setup_sign.tcl] $copy
 } -result {1 {setup_sign: no cell (mfab_mmff_1)}}
 
+test fault-flips-whole-table {with "all", every entry of the named cell's setup table flips and nothing else} -body {
+    set copy [file join $scratch flipped_all.lib]
+    file copy -force [case valid.lib] $copy
+    lassign [run_script [file join $root tests faults setup_sign.tcl] $copy mfab_mmff_1 setup_rising all] status output
+    set before [split [read_text [case valid.lib]] \n]
+    set after [split [read_text $copy] \n]
+    set changed {}
+    foreach old $before new $after {
+        if {$old ne $new} {
+            lappend changed [string trim $new " \\,"]
+        }
+    }
+    list $status $changed
+} -result {0 {{"-0.9, -0.9, -0.9"} {"-0.9, 0.111, -0.9"} {"-0.9, -0.9, -0.9"}}}
+
+test fault-bad-last-word {a last word other than "all" fails} -body {
+    set copy [file join $scratch fault_bad_word.lib]
+    file copy -force [case valid.lib] $copy
+    run_script [file join $root tests faults setup_sign.tcl] $copy mfab_mmff_1 setup_rising most
+} -result {1 {setup_sign: usage: tclsh tests/faults/setup_sign.tcl LIBERTY ?CELL TIMING_TYPE ?all??}}
+
+test fault-no-timing-type {a timing type the cell does not have fails} -body {
+    set copy [file join $scratch fault_no_type.lib]
+    file copy -force [case valid.lib] $copy
+    run_script [file join $root tests faults setup_sign.tcl] $copy mfab_mmff_1 recovery_rising all
+} -result {1 {setup_sign: no recovery_rising timings}}
+
 # BUILT LIBERTY
 # Each corner's library must hold mfab_mmff_1; the test fails when it does not.
 proc built_check {corner} {

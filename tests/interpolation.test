@@ -110,7 +110,7 @@ proc simulate_points {corner cell input output points netlist folder} {
     set cell_row [dict get $cell_table $cell]
     set ports [subcircuit_ports $netlist $cell]
     check_ports $ports $cell_row
-    set sides [logic::sensitising_states [dict get $cell_row outputs] [dict get $cell_row inputs] $input]
+    set sides [cell_moves $cell_row $input]
 
     file delete -force $folder
     set runs {}
@@ -120,10 +120,11 @@ proc simulate_points {corner cell input output points netlist folder} {
         set ramp [expr {[measure::ramp $slew] * 1e-9}]
         set farads [expr {$load * 1e-12}]
         set times [edge_times $ramp $farads [dict get $cell_row drive]]
-        foreach side $sides {
+        foreach move $sides {
+            lassign $move side partner
             set run [file join $folder point$k]
             point_deck $run "$cell $input edges, slew $slew ns, load $load pF at $corner" \
-                $corner $netlist $cell $ports $cell_row $input $side $ramp $farads $times
+                $corner $netlist $cell $ports $cell_row $input $side $ramp $farads $times $partner
             lappend runs [list $times $run]
             incr k
         }
@@ -139,9 +140,9 @@ proc simulate_points {corner cell input output points netlist folder} {
     set k 0
     foreach point $points {
         set per_side {}
-        foreach side $sides {
+        foreach move $sides {
             lassign [lindex $runs $k] times run
-            lappend per_side [point_figures $run $cell_row $input $side $vdd $times $output]
+            lappend per_side [point_figures $run $cell_row $input $move $vdd $times $output]
             incr k
         }
         set greatest [dict create]
@@ -153,9 +154,10 @@ proc simulate_points {corner cell input output points netlist folder} {
     return $figures
 }
 
-proc point_figures {run cell_row input side vdd times output} {
+proc point_figures {run cell_row input move vdd times output} {
     global table_figures
-    if {[catch {measure_point [file join $run wave.txt] $cell_row $input $side $vdd $times} result]} {
+    lassign $move side partner
+    if {[catch {measure_point [file join $run wave.txt] $cell_row $input $side $vdd $times $partner} result]} {
         error "$result (in $run)"
     }
     set figures [dict create]

@@ -329,6 +329,22 @@ test spef-unannotated {a SPEF that leaves out a net fails} -body {
     outcome [list SPEF $cases/unannotated.spef]
 } -result "1 sta.tcl: SPEF $cases/unannotated.spef leaves nets of two_flop without parasitics, driven by second/Q"
 
+test spef-open-output {an output pin left open needs no parasitics, and the period is the two flops' own} -body {
+    lassign [run_sta [list NETLIST $cases/open_output.v SPEF $cases/open_output.spef]] status lines
+    list $status [lsearch -all -inline $lines {worst *}]
+} -result {0 {{worst opposite 0.1200 ns toggle 8.333 GHz}}}
+
+test spef-open-output-connected {the same pin on a net the SPEF leaves out fails} -body {
+    set netlist [file join $scratch connected_output.v]
+    set channel [open $cases/open_output.v]
+    set text [read $channel]
+    close $channel
+    set channel [open $netlist w]
+    puts -nonewline $channel [string map {".Q());" ".Q(q_spare));" "wire q_second;" "wire q_second;\n  wire q_spare;"} $text]
+    close $channel
+    outcome [list NETLIST $netlist SPEF $cases/open_output.spef]
+} -result "1 sta.tcl: SPEF $cases/open_output.spef leaves nets of two_flop without parasitics, driven by spare/Q"
+
 test spef-partial {a SPEF that leaves out one load of a net fails} -body {
     outcome [list SPEF $cases/partial.spef]
 } -result "1 sta.tcl: SPEF $cases/partial.spef leaves nets of two_flop without parasitics, driven by first/Q"

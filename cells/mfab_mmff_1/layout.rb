@@ -36,20 +36,10 @@ row = Strips::Row.new(cell, netlist, columns, strips, space: { 2 => 0.04, 4 => 0
 # Every node has one contact at its rail side, so Metal1 passes over the
 # devices, and Metal2 jumpers join a node's NMOS and PMOS contacts and its
 # levels.
-level = { 1 => 0.84, 2 => 1.26, 3 => 1.68, 4 => 2.10, 5 => 2.52 }
-n_contact = [t::NMOS_BOTTOM + t::ACTIVE_ENCLOSURE, t::NMOS_BOTTOM + t::ACTIVE_ENCLOSURE + t::CONTACT]
-p_contact = [t::PMOS_TOP - t::ACTIVE_ENCLOSURE - t::CONTACT, t::PMOS_TOP - t::ACTIVE_ENCLOSURE]
-contacts = {}
-row.nodes.each do |side, list|
-  list.each_with_index do |n, i|
-    next unless n.contacted
-    index = list[0...i].count { |m| m.net == n.net }
-    contacts[[side, n.net, index]] = side == :n ? n_contact : p_contact
-  end
-end
-row.draw(contacts)
-n_y = (n_contact.sum / 2.0).round(3)
-p_y = (p_contact.sum / 2.0).round(3)
+level = Strips::LEVELS
+row.draw(row.rail_side)
+n_y = Strips::Row.rail_contact_y(:n)
+p_y = Strips::Row.rail_contact_y(:p)
 
 # SUPPLIES
 half = t::RAIL_WIDTH / 2.0

@@ -22,6 +22,8 @@ module mfab_mmff_1 (D, CLK, MA, MB, Q);
     $setuphold(posedge CLK &&& ~MA, negedge D, -0.049375, 0.416875);
     $setuphold(negedge CLK &&& ~MB, posedge D, -0.3, 0.554375);
     $setuphold(negedge CLK &&& ~MB, negedge D, -0.225, 0.571875);
+    $width(posedge CLK, 0.243125);
+    $width(negedge CLK, 0.28875);
   endspecify
 endmodule
 `endcelldefine

@@ -2,7 +2,7 @@
 
 mfab is a cell library for the fabric tile of an embedded FPGA on IHP SG13G2, together with the Tcl loop that sizes its storage element. The tile is limited by its flip-flops and routing muxes, so the library puts them on a row denser than the kit's sg13g2_stdcell. The row is 3.36 um high (eight Metal1 tracks of 0.42 um) and has its own site and tracks. The loop tunes the device widths of the multi-mode pulse-triggered flip-flop mfab_mmff_1 for the highest toggle rate after extraction, with energy per cycle and cell area as constraints. Xschem schematics are the source of every cell and layouts are drawn by scripts. The flow's scripts are Tcl, except the layout scripts, which are KLayout Ruby.
 
-The cells so far are mfab_inv_1, mfab_tap, mfab_fill_1 and mfab_mmff_1. Everything that is not built or not met yet is a row of signoff/pending.
+The cells so far are mfab_inv_1, mfab_tap, mfab_fill_1, mfab_mmff_1, the configuration latch mfab_cfglat_1 and the one-hot routing mux mfab_rmux4_1. Everything that is not built or not met yet is a row of signoff/pending.
 
 ## Running
 
@@ -45,7 +45,7 @@ Xschem 3.4.7, the 3.4 release installed here, stands for the requested 3.4. The 
 | template/ | the row template numbers for the layout scripts and the flow, the site LEF and the track script |
 | layout/ | code common to the layout scripts (CDL reader, drawing, diffusion strip placer) |
 | magic/ | Magic Tcl that writes LEF from the layout |
-| char/ | the characterisers, which write Liberty (char/sequential.tcl for mfab_mmff_1), the library joiner, the Verilog writer and our constraint test |
+| char/ | the characterisers, which write Liberty (char/sequential.tcl for mfab_mmff_1, char/latch.tcl for mfab_cfglat_1), the library joiner, the Verilog writer and our constraint test |
 | check/ | our own checks, such as the pin landing check and the row end check of a block |
 | block/ | the OpenROAD flow, the Magic merge, the OpenSTA script and the block netlists |
 | benches/ | ngspice benches that `signoff run` simulates |
@@ -55,13 +55,13 @@ Xschem 3.4.7, the 3.4 release installed here, stands for the requested 3.4. The 
 | tests/cases/ | test inputs that we write |
 | tests/fixtures/ | test inputs taken from elsewhere |
 | tests/faults/ | the patches of the specification's faults, which `signoff run` plants in a copy |
-| doc/ | engineering notes (row template, block flow, characterisation, mfab_mmff_1, design review) |
-| doc/cells/ | the comparison of each cell with its kit counterpart, written by char/compare_kit.tcl (`make comparison`) |
+| doc/ | engineering notes (row template, block flow, characterisation, mfab_mmff_1, mfab_cfglat_1, mfab_rmux4_1, design review) |
+| doc/cells/ | the comparison of each cell with its kit counterpart (`make comparison`), written by char/compare_kit.tcl from both Liberty files for mfab_mmff_1 and by char/compare_cells.tcl from ngspice runs on both extracted cells for mfab_cfglat_1 and mfab_rmux4_1, with our own notes from doc/cells/notes/ |
 | build/ | everything `make` builds, not committed |
 
 ## Blocks
 
-block/flow.tcl places and routes each block in OpenROAD from its structural Verilog netlist (block/NAME.v) and floorplan (block/NAME.tcl), with the built cell LEFs and the typical Liberty. It writes ODB, DEF, the routed netlist and OpenRCX parasitics into build/block/NAME/. block/merge.tcl writes the block GDS in Magic, check/row_ends.tcl checks that every row starts and ends with mfab_tap, and block/sta.tcl times the block in OpenSTA at each corner. mfab_chain, a chain of 64 mfab_inv_1 on four rows, is timed. mfab_reg, six mfab_mmff_1 with their mode inverters, uses every row cell and is the block that signoff's routed check judges. doc/block.md gives the flow's settings and results.
+block/flow.tcl places and routes each block in OpenROAD from its structural Verilog netlist (block/NAME.v) and floorplan (block/NAME.tcl), with the built cell LEFs and the typical Liberty. It writes ODB, DEF, the routed netlist and OpenRCX parasitics into build/block/NAME/. block/merge.tcl writes the block GDS in Magic, check/row_ends.tcl checks that every row starts and ends with mfab_tap, and block/sta.tcl times the block in OpenSTA at each corner. mfab_chain, a chain of 64 mfab_inv_1 on four rows, is timed. mfab_reg, six mfab_mmff_1 whose modes come from configuration latches, with a routing mux between two of them whose selects come from four more, uses every row cell and is the block that signoff's routed check judges. doc/block.md gives the flow's settings and results.
 
 ## Views
 

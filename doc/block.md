@@ -44,20 +44,21 @@ Signoff does not time the block, so tests/block_delay.test simulates the same ch
 
 ## mfab_reg
 
-mfab_reg is the block that signoff's routed check judges, because it uses every row cell. It is a chain of six mfab_mmff_1 from port `d` to port `q`, clocked from port `clk`, with MA and MB from two mfab_inv_1 driven by the ports `mode_a_n` and `mode_b_n`. Two mfab_inv_1 stand between each Q and the next D, because the cell holds its data longer than its own CLK-to-Q delay. It has four rows of 100 sites at a placement density of 0.7, and the same flow settings as mfab_chain.
+mfab_reg is the block that signoff's routed check judges, because it uses every row cell. It is a chain of six mfab_mmff_1 from port `d` to port `q`, clocked from port `clk`. Their MA and MB come from two mfab_cfglat_1, and between stage2 and stage3 an mfab_rmux4_1 chooses stage2's Q (A0), the port `d` (A1), stage4's Q (A2) or stage0's Q (A3), with its one-hot selects from four more mfab_cfglat_1. All six latches are written from their own ports `cfg_ma`, `cfg_mb` and `cfg_s0` to `cfg_s3` while `cfg_write` is high, and their QN pins are left open. The other stages have two mfab_inv_1 between Q and the next D, because the cell holds its data longer than its own CLK-to-Q delay, and the mux path, at 120 to 135 ps, is longer than the two inverters. It has four rows of 120 sites at a placement density of 0.7, and the same flow settings as mfab_chain.
 
-block/sta.tcl times it in each capturing mode, set by case analysis on the mode ports, with a propagated clock on `clk`. The period is the shortest at which neither setup slack nor the pulse width slack of the clock pins is negative, and hold is then checked.
+block/sta.tcl times it in each capturing mode, set by case analysis on the latch outputs `ma` and `mb`, with a propagated clock on `clk`. The selects are left free, so every route through the mux is timed in each mode, and the configuration ports have no clock, so the latches start no timed path. The period is the shortest at which neither setup slack nor the pulse width slack of the clock pins is negative, and hold is then checked. An output pin left open, such as an unused QN, has no net in the SPEF and needs none.
 
 | item | value |
 |---|---|
-| cells | 6 mfab_mmff_1, 2 mfab_inv_1, taps at both ends of every row (check/row_ends.tcl) and fill |
+| cells | 6 mfab_mmff_1, 6 mfab_cfglat_1, 1 mfab_rmux4_1, 8 mfab_inv_1, 17 mfab_tap (both ends of every row, check/row_ends.tcl) and fill |
+| routed load of the mux output `d3` | 1.22 fF of wire in the SPEF, and the 1.94 fF D pin of stage3 |
 | detailed route | 0 violations |
 | signoff routed | DRC (including LU.a and LU.b) and LVS pass |
 
 | mode (MA MB) | period, tt | hold slack, tt | period, ss | hold slack, ss |
 |---|---|---|---|---|
-| 00, both edges | 0.763 ns | 23 ps | 1.263 ns | 52 ps |
-| 01, rising edge | 0.578 ns | 23 ps | 0.936 ns | 52 ps |
-| 10, falling edge | 0.578 ns | 64 ps | 0.936 ns | 117 ps |
+| 00, both edges | 1.123 ns | 30 ps | 1.876 ns | 61 ps |
+| 01, rising edge | 0.578 ns | 30 ps | 0.936 ns | 61 ps |
+| 10, falling edge | 0.578 ns | 71 ps | 0.936 ns | 127 ps |
 
-The figures come from `make block` and `signoff run signoff/mfab.toml`, run on 2026-12-20. In the single-edge modes the period is set by the minimum pulse width of CLK, 0.289 ns low at tt and 0.468 ns at ss, and not by a path. In mode 00 a half period carries a path from one edge to the other. Without the two inverters between stages a Q wired straight to the next D races through mfab_mmff_1 at every corner (*Design review*, section Review of the mfab_mmff_1 changes), and the STA fails on the negative hold slack.
+The figures come from `make block` and `signoff run signoff/mfab.toml`, run on 2026-12-20. In the single-edge modes the period is set by the minimum pulse width of CLK, 0.289 ns low at tt and 0.468 ns at ss, and not by a path. In mode 00 a half period carries a path from one edge to the other, and the worst one now runs from stage4 on a falling edge through the mux's A2 to stage3 on the next rising edge (0.49 ns CLK-to-Q and 0.17 ns through the mux at tt). With only the A0 route timed the period at tt was 1.066 ns. Without the two inverters between stages a Q wired straight to the next D races through mfab_mmff_1 at every corner (*Design review*, section Review of the mfab_mmff_1 changes), and the STA fails on the negative hold slack.

@@ -1,6 +1,6 @@
 # Characterisation
 
-We write the library's Liberty from our own ngspice runs on the netlists that `signoff extract` writes, with the model sections, supply and temperature that signoff uses for each corner (tt at 1.20 V and 25 C, ss at 1.08 V and 125 C). Every run is one ngspice process with one thread in a folder of its own under build/char/run/. char/char.tcl characterises the combinational cells and the cells with no logic, char/sequential.tcl characterises mfab_mmff_1, char/library.tcl joins the cell files into one library per corner, and char/verilog.tcl writes each cell's Verilog model from the tt library.
+We write the library's Liberty from our own ngspice runs on the netlists that `signoff extract` writes, with the model sections, supply and temperature that signoff uses for each corner (tt at 1.20 V and 25 C, ss at 1.08 V and 125 C). Every run is one ngspice process with one thread in a folder of its own under build/char/run/. char/char.tcl characterises the combinational cells and the cells with no logic, char/sequential.tcl characterises mfab_mmff_1 and char/latch.tcl mfab_cfglat_1, char/library.tcl joins the cell files into one library per corner, and char/verilog.tcl writes each cell's Verilog model from the tt library.
 
 ## Tables
 
@@ -9,11 +9,32 @@ Delay, slew and energy tables are 7 by 7, as in the kit's own Liberty. Slews are
 | grid | values |
 |---|---|
 | input slew (ns) | 0.006, 0.025, 0.06, 0.12, 0.22, 0.38, 0.6 |
-| load of mfab_inv_1 (pF) | 0.001, 0.003, 0.007, 0.015, 0.03, 0.055, 0.1 |
+| load of mfab_inv_1, mfab_rmux4_1 and mfab_cfglat_1 (pF) | 0.001, 0.003, 0.007, 0.015, 0.03, 0.055, 0.1 |
 | load of mfab_mmff_1 Q (pF) | 0.0005, 0.002, 0.005, 0.01, 0.02, 0.035, 0.06 |
-| constraint slews, data and clock (ns) | 0.02, 0.2, 0.6 |
+| constraint slews, data and clock or G (ns) | 0.02, 0.2, 0.6 |
 
 Every input's max_transition is the top slew, 0.6 ns. Each output's max_capacitance is the load at which its slowest slew at ss reaches 0.6 ns, found by a search over load at ss, and the same figure goes into both libraries. mfab_inv_1 gets 89.2 fF and Q of mfab_mmff_1 37.7 fF. Between grid points the tables of mfab_inv_1 stay within 3.2% of ngspice at both corners (tests/interpolation.test).
+
+## mfab_rmux4_1
+
+The mux's selects are one-hot, which the cell row of char/cells.tcl states as a legal expression, the same set of states that signoff/mfab.toml declares for signoff (tests/char.test compares the two). A data input moves Y only under its own select. A select cannot move alone without leaving the legal states, so it moves together with a partner, the select that was high, which falls as it rises. Y then goes from one data input to another, so the select arcs are non_unate. Each table entry is the slowest over the moves. A pin that Y reads at neither end of a move (the two data inputs behind closed gates) is held low, and that move stands for the ones with the pin high, so a data arc has one side state and a select arc six (three partners, and the two data inputs in either order). Leakage is averaged over the 64 legal states only.
+
+## mfab_cfglat_1
+
+char/latch.tcl characterises the configuration latch. Its Liberty has a latch group (IQ and IQN, enabled by G, data D), D-to-Q and D-to-QN arcs while G is high, G-to-Q and G-to-QN arcs on the rising edge of G, setup and hold of D against the falling edge of G, and a minimum pulse width of G high. Every arc deck holds two latches on the same inputs, one with the load on Q and QN open and one the other way round, since Q and QN are buffered from the two storage nodes. The whole internal energy goes on Q's arcs, taken from the latch whose QN is open, and QN carries none, so an STA counts each event once.
+
+Setup and hold follow the definition of the flip-flop, applied to both outputs, each left open, the lightest load, under which a glitch is largest. For setup, D changes while G is high, and Q and QN must each take the new level with the last 50% crossing within 5% of their own D-to-Q and D-to-QN delays with the data far from the edge. For hold, the outputs stand still, so a run passes only when neither crosses half the swing after G falls, even where it comes back before the end. QN comes from the storage node itself and shows a failing hold that Q, two stages further on, can hide. The pulse width of G is the narrowest pulse that stores new data with both outputs on time against a full pulse.
+
+| figure | tt | ss |
+|---|---|---|
+| mfab_cfglat_1, minimum G high (ns) | 0.114 | 0.189 |
+| mfab_cfglat_1, setup of D at the middle point, rise and fall (ns) | 0.206, 0.268 | 0.202, 0.310 |
+| mfab_cfglat_1, hold of D at the middle point, rise and fall (ns) | -0.083, -0.174 | -0.094, -0.206 |
+| mfab_cfglat_1, mean leakage (pW) | 190 | 1051 |
+| mfab_rmux4_1, mean leakage over the legal states (pW) | 236 | 1475 |
+| ngspice runs, mfab_cfglat_1 and mfab_rmux4_1 | 563, 1415 | 568, 1415 |
+
+max_capacitance is 89.3 fF on Q and 89.1 fF on QN of mfab_cfglat_1, and 88.5 fF on Y of mfab_rmux4_1. The mux's load search first runs every move at the grid's top slew and load at ss and then searches on the slowest one alone, since the output stage sets the slew there. The figures come from char/latch.tcl and char/char.tcl run on 2026-12-20 with three and four workers, both corners side by side on an eight-core machine, in 222 s a corner for the latch and 361 to 366 s for the mux.
 
 ## mfab_mmff_1
 
@@ -31,7 +52,7 @@ The minimum pulse width of CLK is the wider of two cases for each polarity: the 
 | ngspice runs | 887 | 904 |
 | time (s) | 403 | 386 |
 
-The figures come from `make -j2 CHAR_JOBS=4 lib` on 2026-12-20, which characterised both corners side by side with four workers each on an eight-core machine, 39 minutes of processor time for the two. CI prints the runs and time of each cell and corner. The characterisation is the largest part of CI, and on a two-core machine it would take about 20 minutes.
+The figures come from `make -j2 CHAR_JOBS=4 lib` on 2026-12-20, which characterised both corners side by side with four workers each on an eight-core machine, 39 minutes of processor time for the two. CI prints the runs and time of each cell and corner. The characterisation is the largest part of CI. With mfab_rmux4_1 and mfab_cfglat_1 it comes to roughly 80 minutes of processor time for both corners, about 40 minutes on a two-core machine against the plan's 16, which is a pending row. CI has run only on eight cores so far.
 
 signoff does not simulate constraints of a cell whose function is a statetable, so char/constraint_test.tcl checks them with code of its own. At the middle point of each of the eight setup and hold tables the cell must work with the Liberty value plus 2 ps and be disturbed 30% short of it, and one setup point is compared with a sweep of data times in 1 ps steps (tests/constraints.test).
 

@@ -47,20 +47,20 @@ The pins are Metal1 with a Via1 landing on tracks 3 or 4: MA at (0.72, 1.68), CL
 
 ## Benches
 
-Both benches drive MA and MB from mfab_inv_1 through 10 fF, standing in for the output stage of mfab_cfglat_1 until it exists.
+Both benches drive MA and MB from the Q of an extracted mfab_cfglat_1 through 10 fF, written while its G is high at the start of the run (and again where mode 11 changes), as a configuration latch drives them in use. mmff_shared_mode drives the mode pins of four cells from one latch each through 40 fF.
 
 - mmff_modes runs four flip-flops, one per mode, through 16 clock edges 2 ns apart with data changing between edges. Each figure is 1 when Q is within 10% of the expected rail before every edge. Mode 11 loads a 1 and later a 0 in mode 00 and then holds each through edges with the other value on D. The 2 ns spacing leaves room for the pulse at ss, which is about 0.45 ns wide in the waveform of the mmff_modes run at ss. The toggle rate is measured by its own bench, not here.
-- mmff_pulse prints the lowest `pulse_n` over VDD after three rising and three falling edges in mode 00, the shallowest of each, for the latch-like drive and for a copy with MA and MB on ground.
+- mmff_pulse prints the lowest `pulse_n` over VDD after three rising and three falling edges in mode 00, the shallowest of each, for the latch drive and for a copy with MA and MB on ground.
 
 | figure | tt | ss | limit |
 |---|---|---|---|
 | capture_00, capture_01, capture_10, hold_11 | 1, 1, 1, 1 | 1, 1, 1, 1 | 1 |
-| depth_rise, inverter drive | 0.102 | 0.101 | at most 0.5 |
-| depth_fall, inverter drive | 0.111 | 0.114 | at most 0.5 |
+| depth_rise, latch drive | 0.102 | 0.101 | at most 0.5 |
+| depth_fall, latch drive | 0.111 | 0.114 | at most 0.5 |
 | depth_rise, ideal drive | 0.102 | 0.101 | |
 | depth_fall, ideal drive | 0.111 | 0.114 | |
 
-The figures come from `signoff sim signoff/mfab.toml mmff_modes` and `mmff_pulse` at each corner on the extracted netlist, run on 2026-12-20. The inverter drive and the ideal drive agree to 0.0001 of VDD, because the mode pins carry no pulse current.
+The figures come from `signoff run signoff/mfab.toml` on the extracted netlists, run on 2026-12-20 with the latch drive (the depths are those of the earlier inverter drive to 0.0001 of VDD). The latch drive and the ideal drive agree to 0.0001 of VDD, because the mode pins carry no pulse current.
 
 ## Open points
 
