@@ -395,20 +395,6 @@ proc latch::characterise {options} {
 }
 
 # LIBERTY
-proc latch::table {arcs kind output direction key} {
-    variable slews
-    variable loads
-    set table {}
-    foreach s [lsearch -all $slews *] {
-        set line {}
-        foreach l [lsearch -all $loads *] {
-            lappend line [dict get $arcs $kind $output $direction $key $s $l]
-        }
-        lappend table $line
-    }
-    return $table
-}
-
 proc latch::liberty_library {corner vdd arcs constraints width capacitance states leakages max_capacitance} {
     global corner_table
     variable cell
@@ -443,22 +429,18 @@ proc latch::liberty_library {corner vdd arcs constraints width capacitance state
             [liberty::attribute related_ground_pin VSS] \
             [liberty::attribute max_capacitance [liberty::number [dict get $max_capacitance $output]]]]
         foreach {kind related type arc_sense} [list through D combinational $sense open G rising_edge non_unate] {
-            set timing [list [liberty::attribute related_pin [liberty::quote $related]] \
+            lappend group [liberty::group timing {} [concat [list \
+                [liberty::attribute related_pin [liberty::quote $related]] \
                 [liberty::attribute timing_sense $arc_sense] \
-                [liberty::attribute timing_type $type]]
-            foreach {name key direction} {
-                cell_rise delay rise rise_transition slew rise cell_fall delay fall fall_transition slew fall
-            } {
-                lappend timing [table_group $name delay_x1 $slews $loads [table $arcs $kind $output $direction $key] 1e9]
-            }
-            lappend group [liberty::group timing {} $timing]
+                [liberty::attribute timing_type $type]] \
+                [sequential::delay_groups delay_x1 $slews $loads $arcs [list $kind $output]]]]
         }
         if {$output eq "Q"} {
             foreach {kind related} {through D open G} {
                 lappend group [liberty::group internal_power {} [list \
                     [liberty::attribute related_pin [liberty::quote $related]] \
-                    [table_group rise_power energy_x1 $slews $loads [table $arcs $kind Q rise energy] 1e12] \
-                    [table_group fall_power energy_x1 $slews $loads [table $arcs $kind Q fall energy] 1e12]]]
+                    [table_group rise_power energy_x1 $slews $loads [sequential::grid_table $arcs [list $kind Q rise energy] $slews $loads] 1e12] \
+                    [table_group fall_power energy_x1 $slews $loads [sequential::grid_table $arcs [list $kind Q fall energy] $slews $loads] 1e12]]]
             }
         }
         lappend pins [liberty::group pin $output $group]

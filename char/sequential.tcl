@@ -573,6 +573,32 @@ proc sequential::capacitance_result {folder vdd windows} {
 }
 
 # LIBERTY
+# A table over the slews and loads from a dict that holds each entry under
+# path, then the slew's index and the load's.
+proc sequential::grid_table {values path slews loads} {
+    set table {}
+    foreach s [lsearch -all $slews *] {
+        set line {}
+        foreach l [lsearch -all $loads *] {
+            lappend line [dict get $values {*}$path $s $l]
+        }
+        lappend table $line
+    }
+    return $table
+}
+
+# Delay and transition groups of one arc, whose entries the dict holds
+# under path, then direction, figure (delay or slew), slew and load.
+proc sequential::delay_groups {template slews loads values path} {
+    set groups {}
+    foreach {name key direction} {
+        cell_rise delay rise rise_transition slew rise cell_fall delay fall fall_transition slew fall
+    } {
+        lappend groups [table_group $name $template $slews $loads [grid_table $values [concat $path $direction $key] $slews $loads] 1e9]
+    }
+    return $groups
+}
+
 proc sequential::constraint_template {} {
     variable constraint_slews
     return [liberty::group lu_table_template constraint_3x3 [list \
@@ -875,37 +901,17 @@ proc sequential::liberty_library {corner vdd clock constraints widths capacitanc
         [liberty::attribute related_power_pin VDD] \
         [liberty::attribute related_ground_pin VSS] \
         [liberty::attribute max_capacitance [liberty::number $max_load]]]
-    set slews [llength $clock_slews]
-    set loads [llength $q_loads]
     foreach {edge row} $edges {
-        set tables [dict create]
-        foreach direction {rise fall} {
-            foreach key {delay slew energy} {
-                set table {}
-                for {set s 0} {$s < $slews} {incr s} {
-                    set line {}
-                    for {set l 0} {$l < $loads} {incr l} {
-                        lappend line [dict get $clock $edge $direction $key $s $l]
-                    }
-                    lappend table $line
-                }
-                dict set tables $direction $key $table
-            }
-        }
-        set timing [list [liberty::attribute related_pin [liberty::quote CLK]] \
+        set timing [concat [list [liberty::attribute related_pin [liberty::quote CLK]] \
             [liberty::attribute timing_type [expr {$edge eq "rise" ? "rising_edge" : "falling_edge"}]] \
-            [liberty::attribute when [liberty::quote [dict get $row when]]]]
-        foreach {name key direction} {
-            cell_rise delay rise rise_transition slew rise cell_fall delay fall fall_transition slew fall
-        } {
-            lappend timing [table_group $name delay_mmff $clock_slews $q_loads [dict get $tables $direction $key] 1e9]
-        }
+            [liberty::attribute when [liberty::quote [dict get $row when]]]] \
+            [delay_groups delay_mmff $clock_slews $q_loads $clock $edge]]
         lappend q [liberty::group timing {} $timing]
         lappend q [liberty::group internal_power {} [list \
             [liberty::attribute related_pin [liberty::quote CLK]] \
             [liberty::attribute when [liberty::quote [dict get $row when]]] \
-            [table_group rise_power energy_mmff $clock_slews $q_loads [dict get $tables rise energy] 1e12] \
-            [table_group fall_power energy_mmff $clock_slews $q_loads [dict get $tables fall energy] 1e12]]]
+            [table_group rise_power energy_mmff $clock_slews $q_loads [grid_table $clock [list $edge rise energy] $clock_slews $q_loads] 1e12] \
+            [table_group fall_power energy_mmff $clock_slews $q_loads [grid_table $clock [list $edge fall energy] $clock_slews $q_loads] 1e12]]]
     }
     lappend pins [liberty::group pin Q $q]
 

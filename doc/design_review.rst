@@ -244,7 +244,7 @@ mfab_cfglat_1 and mfab_rmux4_1 added a latch characteriser, select arcs that mov
      - Test or run that covers it
    * - With QN taken from the forward inverter inside the storage loop (the first drawing, 12 devices in 9 sites), Q is buffered from QN, so a load on QN slows Q and Liberty, which indexes each arc by its own load, cannot hold both.
      - serious
-     - QN gets an inverter of its own from the storage node, and Q one from the forward inverter's output. The cell is 14 devices in 11 sites, under the locked 14. A run with 50 fF on QN left Q's delays at 146 and 161 ps.
+     - QN gets an inverter of its own from the storage node, and Q one from the forward inverter's output. The cell is 14 devices in 11 sites, under the locked 14. A tt run of the extracted cell with 50 fF on QN, made while drawing it and not kept, left Q's delays at 146 and 161 ps.
      - Signoff's arcs check of both outputs, and each arc deck, which loads one output and leaves the other open.
    * - A hold run whose Q crosses half way and comes back passed, because the glitch limit is read only after Q's last crossing towards its end level.
      - serious

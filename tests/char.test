@@ -397,6 +397,14 @@ test logic-one-hot-illegal {a state outside the legal set is refused} -body {
     list [logic::allowed $one_hot {S0 1 S1 1}] [logic::allowed $one_hot {S0 0 S1 0}] [logic::allowed $one_hot {S0 0 S1 1}]
 } -result {0 0 1}
 
+test logic-legal-garbled {a legal expression with a character it cannot read fails} -body {
+    logic::moves $mux2 {A0 A1 S0 S1} S0 {(S0&!S1)|(!S0&S1)$}
+} -returnCodes error -match glob -result {cannot evaluate function*}
+
+test logic-legal-unknown-pin {a legal expression naming a pin the cell does not have fails} -body {
+    logic::allowed {S0&!S9} {S0 1 S1 0}
+} -returnCodes error -match glob -result {cannot evaluate function*}
+
 test logic-ignored-pin-order {the stand-in is the low pin whichever order the pins come in} -body {
     list [logic::moves {Y (A0&S0)|(A1&S1)} {A1 A0 S1 S0} A0 $one_hot] [logic::moves {Y (A1&S1)|(A0&S0)} {S0 S1 A0 A1} A0 $one_hot]
 } -result {{{{A1 0 S1 0 S0 1} {}}} {{{S0 1 S1 0 A1 0} {}}}}
