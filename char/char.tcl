@@ -28,10 +28,14 @@ set capacitance_point {1 0}
 # WINDOW
 # Each edge gets ten time constants of a drive resistance above the slow
 # corner's, so the output settles before the next edge. The measurement
-# refuses an edge that does not.
+# refuses an edge that does not. The largest step is a fiftieth of the input
+# ramp, which the crowbar energy of a slow edge needs, or a tenth of that time
+# constant, whichever is longer.
 set drive_resistance 10e3
 set self_capacitance 5e-15
 set lead_time 100e-12
+set ramp_share 50
+set constant_share 10
 
 # MAXIMUM CAPACITANCE
 # Each output's max_capacitance is the load at which its slowest edge at ss
@@ -181,57 +185,77 @@ proc leakage_deck {folder title corner netlist cell ports cell_row states} {
     write_deck $folder $lines
 }
 
-# One input rises and then falls at one slew and load, the other inputs held
-# but for a partner, which moves the other way at the same time. Each load
-# hangs on a zero-volt source that senses its current.
-proc point_deck {folder title corner netlist cell ports cell_row input state ramp load times {partner ""}} {
+# POINT RUNS
+# The fixture holds the cell with a source on every input and each load on
+# a zero-volt source that senses its current. In a run one input rises and
+# then falls at one slew and load, the other inputs held but for a partner,
+# which moves the other way at the same time.
+proc point_fixture {title corner netlist cell ports cell_row} {
     global corner_table transient_options abstol_per_volt
     set vdd [dict get $corner_table $corner vdd]
-    lassign $times rise fall stop step
     set lines [deck_header $title $corner $netlist]
     lappend lines "xdut [join $ports] $cell" "vvdd VDD 0 $vdd" "vvss VSS 0 0"
+    foreach pin [dict get $cell_row inputs] {
+        lappend lines "v$pin $pin 0 pwl(0 0 1 0)"
+    }
+    foreach output [dict keys [dict get $cell_row outputs]] {
+        lappend lines "vsense_$output $output load_$output 0" "cload_$output load_$output 0 1e-15"
+    }
+    lappend lines ".option $transient_options abstol=[expr {$abstol_per_volt * $vdd}]"
+    return $lines
+}
+
+proc point_run {name corner cell_row input state ramp load times {partner ""}} {
+    global corner_table
+    set vdd [dict get $corner_table $corner vdd]
+    lassign $times rise fall stop step
+    set sources [dict create]
     foreach {pin level} $state {
         if {$pin ne $partner} {
-            lappend lines "v$pin $pin 0 [expr {$level ? $vdd : 0}]"
+            dict set sources v$pin [list 0 [expr {$level ? $vdd : 0}]]
         }
     }
-    lappend lines [format "v%s %s 0 pwl(0 0 %.6g 0 %.6g %s %.6g %s %.6g 0)" $input $input \
-        $rise [expr {$rise + $ramp}] $vdd $fall $vdd [expr {$fall + $ramp}]]
+    dict set sources v$input [list 0 0 $rise 0 [expr {$rise + $ramp}] $vdd $fall $vdd [expr {$fall + $ramp}] 0]
     if {$partner ne ""} {
-        lappend lines [format "v%s %s 0 pwl(0 %s %.6g %s %.6g 0 %.6g 0 %.6g %s)" $partner $partner \
-            $vdd $rise $vdd [expr {$rise + $ramp}] $fall [expr {$fall + $ramp}] $vdd]
+        dict set sources v$partner [list 0 $vdd $rise $vdd [expr {$rise + $ramp}] 0 $fall 0 [expr {$fall + $ramp}] $vdd]
     }
+    set values [dict create]
     set vectors [list v($input)]
     foreach output [dict keys [dict get $cell_row outputs]] {
-        lappend lines "vsense_$output $output load_$output 0" "cload_$output load_$output 0 $load"
+        dict set values cload_$output $load
         lappend vectors v($output) i(vsense_$output)
     }
     lappend vectors i(vvdd) i(v$input)
-    lappend lines ".option $transient_options abstol=[expr {$abstol_per_volt * $vdd}]" \
-        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        [format "tran %.6g %.6g 0 %.6g" [expr {$step / 10}] $stop $step] \
-        "wrdata wave.txt [join $vectors]" "quit" ".endc" ".end"
-    write_deck $folder $lines
+    return [dict create name $name sources $sources values $values stop $stop step $step vectors $vectors]
+}
+
+# One point in a deck of its own, its waveform in wave.txt.
+proc point_deck {folder title corner netlist cell ports cell_row input state ramp load times {partner ""}} {
+    batch_deck $folder [point_fixture $title $corner $netlist $cell $ports $cell_row] \
+        [list [point_run wave $corner $cell_row $input $state $ramp $load $times $partner]]
 }
 
 # Times of the rising edge, the falling edge and the end, and the largest
 # step, rounded as the deck writes them.
 proc edge_times {ramp load drive} {
-    global drive_resistance self_capacitance lead_time
+    global drive_resistance self_capacitance lead_time ramp_share constant_share
     set constant [expr {$drive_resistance / $drive * ($load + $self_capacitance * $drive)}]
     set span [expr {$ramp + 10 * $constant + $lead_time}]
     set rise $lead_time
     set fall [expr {$rise + $span}]
     set stop [expr {$fall + $span}]
-    set step [expr {max($ramp, $constant) / 50}]
+    set step [expr {max($ramp / $ramp_share, $constant / $constant_share)}]
     return [lmap time [list $rise $fall $stop $step] {expr {double([format %.6g $time])}}]
 }
 
 # RUNNER
-# At most workers ngspice runs at a time, each in its own folder. No new run
-# starts after the first failure.
+# At most workers ngspice processes at a time, each in its own folder. No new
+# one starts after the first failure.
+set run_count [dict create processes 0 transients 0]
+set runs_a_deck 4
+
 proc run_folders {folders workers} {
-    global runner
+    global runner run_count
     array unset runner
     set runner(finished) 0
     set runner(failures) {}
@@ -244,6 +268,7 @@ proc run_folders {folders workers} {
         }
         vwait runner(finished)
     }
+    dict incr run_count processes $started
     if {[llength $runner(failures)]} {
         error [lindex $runner(failures) 0]
     }
@@ -279,6 +304,102 @@ proc collect_run {channel log folder} {
         }
     }
     incr runner(finished)
+}
+
+# BATCHES
+# A fixture is the circuit of a deck, whose sources and loads each run sets
+# with alter before its transient, so that one ngspice process reads the
+# kit's models once for many runs. A run is a dict of name, sources (each
+# source's pwl corners as a flat list of times and volts), values (devices
+# and their values), stop, step and vectors, and writes name.txt. Runs with
+# parameters, which set initial conditions, go in their order so that the
+# circuit is built again only where they change.
+proc control_lines {runs} {
+    set lines [list .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames"]
+    set parameters ""
+    foreach run [lsort -command compare_parameters $runs] {
+        # a parameter takes effect only when the circuit is built again
+        if {[dict exists $run parameters] && [dict get $run parameters] ne $parameters} {
+            set parameters [dict get $run parameters]
+            dict for {name value} $parameters {
+                lappend lines [format "alterparam %s=%.9g" $name $value]
+            }
+            lappend lines reset
+        }
+        dict for {source corners} [dict get $run sources] {
+            lappend lines "alter @$source\[pwl\] = \[ [join [lmap value $corners {format %.9g $value}]] \]"
+        }
+        if {[dict exists $run values]} {
+            dict for {device value} [dict get $run values] {
+                lappend lines [format "alter %s = %.9g" $device $value]
+            }
+        }
+        set step [dict get $run step]
+        lappend lines [format "tran %.6g %.6g 0 %.6g" [expr {$step / 10}] [dict get $run stop] $step] \
+            "wrdata [dict get $run name].txt [join [dict get $run vectors]]" "destroy all"
+    }
+    lappend lines quit .endc .end
+    return $lines
+}
+
+proc compare_parameters {first second} {
+    set one [expr {[dict exists $first parameters] ? [dict get $first parameters] : ""}]
+    set other [expr {[dict exists $second parameters] ? [dict get $second parameters] : ""}]
+    return [string compare $one $other]
+}
+
+proc batch_deck {folder fixture runs} {
+    write_deck $folder [concat $fixture [control_lines $runs]]
+}
+
+# Runs share at most twice as many decks as there are workers, at least
+# four runs a deck where there are that many, since reading the kit's models
+# costs about as much as a short transient. The longest run goes first onto
+# the lightest deck by a run's count of largest steps. Returns each run's
+# waveform file by name.
+proc run_batches {folder fixture runs jobs} {
+    global run_count runs_a_deck
+    file delete -force $folder
+    if {![llength $runs]} {
+        error "no runs for [file tail $folder]"
+    }
+    set count [expr {max(1, min(2 * $jobs, [llength $runs] / $runs_a_deck))}]
+    set loads [lrepeat $count 0.0]
+    set members [lrepeat $count {}]
+    set sized [lmap run $runs {list [expr {[dict get $run stop] / [dict get $run step] + 100}] $run}]
+    foreach pair [lsort -real -decreasing -index 0 $sized] {
+        lassign $pair cost run
+        set lightest 0
+        foreach k [lsearch -all $loads *] {
+            if {[lindex $loads $k] < [lindex $loads $lightest]} {
+                set lightest $k
+            }
+        }
+        lset loads $lightest [expr {[lindex $loads $lightest] + $cost}]
+        lset members $lightest [concat [lindex $members $lightest] [list $run]]
+    }
+    set folders {}
+    set waves [dict create]
+    foreach batch $members k [lsearch -all $members *] {
+        set deck [file join $folder batch$k]
+        batch_deck $deck $fixture $batch
+        lappend folders $deck
+        foreach run $batch {
+            set name [dict get $run name]
+            if {[dict exists $waves $name]} {
+                error "two runs are named $name"
+            }
+            dict set waves $name [file join $deck $name.txt]
+        }
+    }
+    run_folders $folders $jobs
+    dict incr run_count transients [llength $runs]
+    dict for {name path} $waves {
+        if {![file exists $path]} {
+            error "ngspice wrote no waveform for $name (in [file dirname $path])"
+        }
+    }
+    return $waves
 }
 
 # MEASUREMENT
@@ -468,8 +589,7 @@ proc greatest_slew {results output} {
 
 # Slew in ns of one output at one load in pF for each of the moves, given
 # as a list of input and move, each input driven at the given slew in ns,
-# as a list of input, move and slew. Each run gets its own folder under
-# folder.
+# as a list of input, move and slew. The runs share decks under folder.
 proc move_slews {corner netlist cell ports cell_row output slew folder jobs moves load} {
     global corner_table
     set vdd [dict get $corner_table $corner vdd]
@@ -477,19 +597,20 @@ proc move_slews {corner netlist cell ports cell_row output slew folder jobs move
     set farads [expr {$load * 1e-12}]
     set times [edge_times $ramp $farads [dict get $cell_row drive]]
     set runs {}
+    set names {}
     foreach {input move} $moves {
         lassign $move side partner
-        set run [file join $folder [format "%s_%.6f" [move_name $input $side $partner] $load]]
-        point_deck $run "$cell $input edges, slew $slew ns, load $load pF at $corner" \
-            $corner $netlist $cell $ports $cell_row $input $side $ramp $farads $times $partner
-        lappend runs [list $input $move $run]
+        set name [move_name $input $side $partner]
+        lappend runs [point_run $name $corner $cell_row $input $side $ramp $farads $times $partner]
+        lappend names $input $move $name
     }
-    run_folders [lmap run $runs {lindex $run 2}] $jobs
+    set fixture [point_fixture "$cell edges, slew $slew ns, load $load pF at $corner" $corner $netlist $cell $ports $cell_row]
+    set waves [run_batches [file join $folder [format %.6f $load]] $fixture $runs $jobs]
     set slews {}
-    foreach run $runs {
-        lassign $run input move path
+    foreach {input move name} $names {
         lassign $move side partner
-        if {[catch {measure_point [file join $path wave.txt] $cell_row $input $side $vdd $times $partner} result]} {
+        set path [dict get $waves $name]
+        if {[catch {measure_point $path $cell_row $input $side $vdd $times $partner} result]} {
             error "$result (in $path)"
         }
         lappend slews $input $move [expr {[greatest_slew [list $result] $output] * 1e9}]
@@ -622,8 +743,9 @@ proc characterise {options} {
     }
     set leakage_folder [file join $run leakage]
     leakage_deck $leakage_folder "$cell leakage at $corner" $corner $netlist $cell $ports $cell_row $states
-    set folders [list $leakage_folder]
+    run_folders [list $leakage_folder] 1
 
+    set runs {}
     set points {}
     foreach input $inputs {
         foreach move [cell_moves $cell_row $input] {
@@ -631,32 +753,32 @@ proc characterise {options} {
             set side_name [move_name $input $side $partner]
             for {set s 0} {$s < [llength $slew_index]} {incr s} {
                 for {set l 0} {$l < [llength $loads]} {incr l} {
-                    set slew [lindex $slew_index $s]
-                    set load [lindex $loads $l]
-                    set ramp [expr {[measure::ramp $slew] * 1e-9}]
-                    set farads [expr {$load * 1e-12}]
+                    set ramp [expr {[measure::ramp [lindex $slew_index $s]] * 1e-9}]
+                    set farads [expr {[lindex $loads $l] * 1e-12}]
                     set times [edge_times $ramp $farads $drive]
-                    set folder [file join $run ${side_name}_s${s}_l$l]
-                    point_deck $folder "$cell $input edges, slew $slew ns, load $load pF at $corner" \
-                        $corner $netlist $cell $ports $cell_row $input $side $ramp $farads $times $partner
-                    lappend folders $folder
-                    lappend points [list $input $move $s $l $times $folder]
+                    set name ${side_name}_s${s}_l$l
+                    lappend runs [point_run $name $corner $cell_row $input $side $ramp $farads $times $partner]
+                    lappend points [list $input $move $s $l $times $name]
                 }
             }
         }
     }
-
-    run_folders $folders [dict get $options -jobs]
+    set waves {}
+    if {[llength $runs]} {
+        set waves [run_batches [file join $run points] \
+            [point_fixture "$cell edges at $corner" $corner $netlist $cell $ports $cell_row] $runs [dict get $options -jobs]]
+    }
 
     # RESULTS
     set leakages [read_leakage [file join $leakage_folder deck.log] [llength $states]]
 
     set measured [dict create]
     foreach point $points {
-        lassign $point input move s l times folder
+        lassign $point input move s l times name
         lassign $move side partner
-        if {[catch {measure_point [file join $folder wave.txt] $cell_row $input $side $vdd $times $partner} result]} {
-            error "$result (in $folder)"
+        set path [dict get $waves $name]
+        if {[catch {measure_point $path $cell_row $input $side $vdd $times $partner} result]} {
+            error "$result (in $path)"
         }
         dict set measured $input [list $move $s $l] $result
     }
@@ -664,7 +786,6 @@ proc characterise {options} {
     # MAXIMUM CAPACITANCE
     set max_slew [lindex $slew_index end]
     set max_capacitance [dict create]
-    set search_runs 0
     set moves {}
     foreach input $inputs {
         foreach move [cell_moves $cell_row $input] {
@@ -681,8 +802,6 @@ proc characterise {options} {
             $max_slew $search [dict get $options -jobs] $slowest]
         dict set max_capacitance $output \
             [load_search $probe [lindex $loads 0] [lindex $loads end] $max_slew $capacitance_steps]
-        # the moves folder holds one run a move
-        incr search_runs [expr {[llength [glob -nocomplain -directory $search -type d *]] - 1 + [llength $moves] / 2}]
     }
 
     set pins {}
@@ -702,7 +821,6 @@ proc characterise {options} {
         $templates [list [cell_group $cell $cell_row $states $leakages $pins]]]
     liberty::write [dict get $options -out] $library \
         "$cell at $corner, written by char/char.tcl from $netlist"
-    return [expr {[llength $folders] + $search_runs}]
 }
 
 # MAIN
@@ -717,16 +835,35 @@ proc kit_environment {} {
 }
 
 proc main {arguments {worker characterise}} {
+    global run_count
     set options [read_options $arguments]
     kit_environment
     file delete -force [dict get $options -out]
     file mkdir [file dirname [dict get $options -out]]
 
     set start [clock milliseconds]
-    set runs [$worker $options]
-    puts [format "char: %s at %s in %.1f s, %d ngspice runs on %d workers" \
+    $worker $options
+    puts [format "char: %s at %s in %.1f s, %d ngspice processes, %d transients, %.1f s of processor time on %d workers" \
         [dict get $options -cell] [dict get $options -corner] \
-        [expr {([clock milliseconds] - $start) / 1000.0}] $runs [dict get $options -jobs]]
+        [expr {([clock milliseconds] - $start) / 1000.0}] [dict get $run_count processes] \
+        [dict get $run_count transients] [processor_time] [dict get $options -jobs]]
+}
+
+# User and system time in seconds of this process and of every child it
+# has waited for, ngspice included, from the kernel's count in clock ticks.
+proc processor_time {} {
+    set channel [open /proc/self/stat]
+    set stat [read $channel]
+    close $channel
+    set fields [string range $stat [expr {[string last ")" $stat] + 2}] end]
+    if {[llength $fields] < 15} {
+        error "/proc/self/stat holds too few fields"
+    }
+    set ticks [exec getconf CLK_TCK]
+    if {![string is integer -strict $ticks] || $ticks <= 0} {
+        error "getconf CLK_TCK gave '$ticks'"
+    }
+    return [expr {([tcl::mathop::+ {*}[lrange $fields 11 14]]) / double($ticks)}]
 }
 
 # A failed run removes its output and says which cell and corner failed.

@@ -25,20 +25,36 @@ namespace eval constraint {
     variable timing_types {setup_rising hold_rising setup_falling hold_falling}
     variable constraints {rise_constraint fall_constraint}
     variable edges {
-        rising  {clock rise when !MA mode {MA 0 MB 1}}
-        falling {clock fall when !MB mode {MA 1 MB 0}}
+        rising  {clock rise when !MA mode 01}
+        falling {clock fall when !MB mode 10}
     }
     variable cell mfab_mmff_1
     variable pins {D CLK MA MB Q VDD VSS}
 
+    # MODES
+    # Each point runs in the single-edge mode of its edge and in mode 00, on
+    # two flip-flops that share CLK and D. A table entry is the worse of the
+    # two, so it must work in both and be disturbed short of it in one.
+    variable modes {
+        00 {MA 0 MB 0}
+        01 {MA 0 MB 1}
+        10 {MA 1 MB 0}
+    }
+    variable dual 00
+
     # TIMING OF A RUN (s)
     # Capture edges at first and a period later, each followed half a period
-    # later by the disabled edge, which must capture nothing. The load is the
-    # one the constraint tables are characterised with.
+    # later by the other edge, which must capture nothing in the single-edge
+    # mode. The load is the one the constraint tables are characterised with.
+    # Data far from an edge is 1.6 ns away, past the longest hold at ss
+    # (about 1.24 ns at the slowest slews).
     variable first 1e-9
     variable half_period 3e-9
-    variable far 2e-9
+    variable far 1.6e-9
     variable settle 1e-9
+    # The other edge before the judged capture captures in mode 00, so every
+    # change of D keeps this far behind it, past the longest hold at ss.
+    variable clear 1.3e-9
     variable load 2e-15
     variable max_step 10e-12
 
@@ -393,6 +409,24 @@ proc constraint::data_changes {run} {
     return [dict create start $new changes [list [expr {$second - $far}] $old $change $new] before $new wanted $old]
 }
 
+# the single-edge mode of an edge, then mode 00
+proc constraint::run_modes {edge} {
+    variable edges
+    variable dual
+    return [list [dict get $edges $edge mode] $dual]
+}
+
+# End of each mode's judging window. The single-edge flip-flop is judged past
+# the other edge after the capture. That edge captures D again in mode 00, so
+# the mode 00 flip-flop is judged up to the start of its ramp.
+proc constraint::ends {run} {
+    variable half_period
+    set times [times]
+    lassign [run_modes [dict get $run edge]] single dual
+    set close [expr {[dict get $times second] + $half_period - [ramp [dict get $run clock_slew]] / 2}]
+    return [dict create $single [dict get $times stop] $dual $close]
+}
+
 # A run is a dict: kind (setup or hold), edge (rising or falling), data
 # (rise or fall, the direction of the timed change of D), data_slew and
 # clock_slew (20% to 80%), and offset, the time from the clock's 50% crossing
@@ -400,7 +434,9 @@ proc constraint::data_changes {run} {
 proc constraint::deck {folder corner netlist ports run} {
     global corner_table transient_options abstol_per_volt env
     variable edges
+    variable modes
     variable half_period
+    variable clear
     variable load
     variable max_step
     set vdd [dict get $corner_table $corner vdd]
@@ -420,40 +456,55 @@ proc constraint::deck {folder corner netlist ports run} {
         lappend clock $time [expr {1 - $start}] [expr {$time + $half_period}] $start
     }
     set data [data_changes $run]
-    # the data changes must fall between the disabled edges around the capture
-    set earliest [expr {$first + $half_period + ($clock_ramp + $data_ramp) / 2}]
+    # the data changes must fall between the other edges around the capture
+    set before [expr {$first + $half_period}]
+    set earliest [expr {$before + ($clock_ramp + $data_ramp) / 2}]
     set latest [expr {$second + $half_period - ($clock_ramp + $data_ramp) / 2}]
     foreach {time level} [dict get $data changes] {
         if {$time <= $earliest || $time >= $latest} {
             error [format "an offset of %.4g ns puts a change of D outside the run" [expr {[dict get $run offset] * 1e9}]]
         }
+        if {$time - $before < $clear} {
+            error [format "a change of D %.4g ns after the edge before the capture lies within %.4g ns of it, where mode 00 may still capture it" \
+                [expr {($time - $before) * 1e9}] [expr {$clear * 1e9}]]
+        }
     }
 
     set lines [deck_header [dict get $run title] $corner $netlist]
-    lappend lines "xdut [join $ports] mfab_mmff_1" "vvdd VDD 0 $vdd" "vvss VSS 0 0"
-    foreach {pin level} [dict get $edge mode] {
-        lappend lines "v$pin $pin 0 [expr {$level ? $vdd : 0}]"
+    lappend lines "vvdd VDD 0 $vdd" "vvss VSS 0 0"
+    foreach mode [run_modes [dict get $run edge]] {
+        set nodes [dict create D D CLK CLK MA ma_$mode MB mb_$mode Q q_$mode VDD VDD VSS VSS]
+        lappend lines "xflop_$mode [join [lmap port $ports {dict get $nodes $port}]] mfab_mmff_1" \
+            "cload_$mode q_$mode 0 $load"
+        foreach {pin level} [dict get $modes $mode] {
+            set node [string tolower $pin]_$mode
+            lappend lines "v$node $node 0 [expr {$level ? $vdd : 0}]"
+        }
     }
     set window [expr {$second - $half_period / 2}]
     set step [expr {min($max_step, min($clock_ramp, $data_ramp) / 10)}]
-    # A meas that fails leaves its vector as it was, so q_last stays 0 when Q
-    # never crosses its middle, and the glitch is then taken from the edge.
     lappend lines \
         "vCLK CLK 0 pwl([pwl $start $clock $clock_ramp $vdd])" \
         "vD D 0 pwl([pwl [dict get $data start] [dict get $data changes] $data_ramp $vdd])" \
-        "cload Q 0 $load" \
         ".option $transient_options abstol=[expr {$abstol_per_volt * $vdd}]" \
         ".control" "set num_threads=1" \
         [format "tran %.6g %.9g 0 %.6g" [expr {$step / 10}] $stop $step] \
-        [format "meas tran clock_time when v(clk)=%g %s=1 from=%.9g to=%.9g" $middle $capture $window [expr {$second + $half_period / 2}]] \
-        [format "meas tran q_before find v(q) at=%.9g" [expr {$second - $clock_ramp / 2}]] \
-        [format "meas tran q_end find v(q) at=%.9g" $stop] \
-        "let q_last = 0" \
-        [format "meas tran q_last when v(q)=%g cross=last from=%.9g to=%.9g" $middle $window $stop] \
-        "let glitch_from = q_last" "if q_last = 0" "let glitch_from = clock_time" "end" "print glitch_from" \
-        [format "meas tran q_low min v(q) from=\$&glitch_from to=%.9g" $stop] \
-        [format "meas tran q_high max v(q) from=\$&glitch_from to=%.9g" $stop] \
-        "quit" ".endc" ".end"
+        [format "meas tran clock_time when v(clk)=%g %s=1 from=%.9g to=%.9g" $middle $capture $window [expr {$second + $half_period / 2}]]
+    # A meas that fails leaves its vector as it was, so q_last stays 0 when Q
+    # never crosses its middle, and the glitch is then taken from the edge.
+    dict for {mode end} [ends $run] {
+        set q v(q_$mode)
+        lappend lines \
+            [format "meas tran q_before_%s find %s at=%.9g" $mode $q [expr {$second - $clock_ramp / 2}]] \
+            [format "meas tran q_end_%s find %s at=%.9g" $mode $q $end] \
+            "let q_last_$mode = 0" \
+            [format "meas tran q_last_%s when %s=%g cross=last from=%.9g to=%.9g" $mode $q $middle $window $end] \
+            "let glitch_from_$mode = q_last_$mode" "if q_last_$mode = 0" "let glitch_from_$mode = clock_time" "end" \
+            "print glitch_from_$mode" \
+            [format "meas tran q_low_%s min %s from=\$&glitch_from_%s to=%.9g" $mode $q $mode $end] \
+            [format "meas tran q_high_%s max %s from=\$&glitch_from_%s to=%.9g" $mode $q $mode $end]
+    }
+    lappend lines "quit" ".endc" ".end"
 
     file delete -force $folder
     file mkdir $folder
@@ -513,46 +564,54 @@ proc constraint::collect_deck {channel log folder} {
 }
 
 # MEASUREMENT
-# A q_last that ngspice could not find, since Q never crosses its middle in
-# the window, reads as empty. Any other error or missing figure fails.
-proc constraint::read_figures {path} {
+# The figures of one flip-flop, named with its mode after an underscore, and
+# the shared clock_time. Without a mode the names are bare. A q_last that
+# ngspice could not find, since Q never crosses its middle in the window,
+# reads as empty. Any other error or missing figure fails.
+proc constraint::read_figures {path {mode ""}} {
     if {![file exists $path]} {
         error "there is no ngspice log $path"
     }
     set channel [open $path]
     set text [read $channel]
     close $channel
-    set names {clock_time q_before q_end q_last glitch_from q_low q_high}
+    set suffix [expr {$mode eq "" ? "" : "_$mode"}]
+    set keys [dict create clock_time clock_time]
+    foreach key {q_before q_end q_last glitch_from q_low q_high} {
+        dict set keys $key$suffix $key
+    }
     set figures [dict create]
     set missing 0
     foreach line [split $text \n] {
-        if {[regexp {^\s*([a-z_]+)\s*=\s*(\S+)} $line -> name value] && $name in $names} {
+        if {[regexp {^\s*([a-z0-9_]+)\s*=\s*(\S+)} $line -> name value] && [dict exists $keys $name]} {
             if {![is_number $value]} {
                 error "ngspice printed '$value' for $name, which is not a number"
             }
-            if {[dict exists $figures $name]} {
+            set key [dict get $keys $name]
+            if {[dict exists $figures $key]} {
                 error "ngspice printed $name twice"
             }
-            dict set figures $name [expr {double($value)}]
+            dict set figures $key [expr {double($value)}]
         } elseif {[regexp {^\s*meas tran (\S+) .* failed!\s*$} $line -> name]} {
-            if {$name ne "q_last"} {
+            if {$name eq "q_last$suffix"} {
+                incr missing
+            } elseif {![regexp {^q_last_[0-9]+$} $name]} {
                 error "ngspice could not measure $name"
             }
-            incr missing
-        } elseif {[regexp {^Error: measure\s+q_last\s+when\(WHEN\) : out of interval\s*$} $line]} {
+        } elseif {[regexp {^Error: measure\s+q_last(_[0-9]+)?\s+when\(WHEN\) : out of interval\s*$} $line]} {
             continue
         } elseif {[regexp -nocase {^\s*(error|fatal)|\merror:|timestep too small|aborted|singular matrix|too many iterations|no convergence} $line]} {
             error "ngspice: [string trim $line]"
         }
     }
     if {$missing && [dict exists $figures q_last]} {
-        error "ngspice printed q_last and also failed to measure it"
+        error "ngspice printed q_last$suffix and also failed to measure it"
     }
     if {$missing} {
         dict set figures q_last ""
     }
-    foreach name $names {
-        if {![dict exists $figures $name]} {
+    dict for {name key} $keys {
+        if {![dict exists $figures $key]} {
             error "ngspice printed no $name"
         }
     }
@@ -626,25 +685,47 @@ proc constraint::table_run {type constraint entry offset title} {
         title "mfab_mmff_1 $type $constraint, $title, D at [format %+.4g [expr {$offset * 1e9}]] ns"]
 }
 
-# figures and disturbances of one run
-proc constraint::outcome {folder vdd run reference} {
+# figures and disturbances of one flip-flop in one run
+proc constraint::outcome {folder vdd run mode reference} {
     if {[catch {
-        set figures [read_figures [file join $folder deck.log]]
+        set figures [read_figures [file join $folder deck.log] $mode]
         set data [data_changes $run]
         check_before $figures $vdd [dict get $data before]
         set disturbances [judge $figures $vdd [dict get $data wanted] $reference]
     } message]} {
-        error "$message (in $folder)"
+        error "$message (in $folder, mode $mode)"
     }
     return [list $figures $disturbances]
 }
 
-proc constraint::reference_delay {folder vdd run} {
-    lassign [outcome $folder $vdd $run ""] figures disturbances
+proc constraint::reference_delay {folder vdd run mode} {
+    lassign [outcome $folder $vdd $run $mode ""] figures disturbances
     if {[llength $disturbances]} {
-        error "the cell does not work with the data far from the edge: [join $disturbances {, }] (in $folder)"
+        error "the cell does not work in mode $mode with the data far from the edge: [join $disturbances {, }] (in $folder)"
     }
     return [expr {[dict get $figures q_last] - [dict get $figures clock_time]}]
+}
+
+# Problems of a point from the disturbances of each mode at the safe and the
+# short offset, given as mode {works LIST short LIST}.
+proc constraint::problems {outcomes} {
+    if {![dict size $outcomes]} {
+        error "no mode was judged"
+    }
+    set problems {}
+    set disturbed 0
+    dict for {mode outcome} $outcomes {
+        if {[llength [dict get $outcome works]]} {
+            lappend problems "disturbed 2 ps on the safe side of the Liberty value in mode $mode"
+        }
+        if {[llength [dict get $outcome short]]} {
+            incr disturbed
+        }
+    }
+    if {!$disturbed} {
+        lappend problems "not disturbed 30% short of the Liberty value in either mode"
+    }
+    return $problems
 }
 
 proc constraint::describe {figures disturbances reference} {
@@ -658,7 +739,8 @@ proc constraint::describe {figures disturbances reference} {
     return "works (CLK-to-Q $percent% late)"
 }
 
-proc constraint::check_tables {liberty corner netlist work jobs} {
+# every table, or only the given {type constraint} pairs
+proc constraint::check_tables {liberty corner netlist work jobs {only {}}} {
     global corner_table
     variable timing_types
     variable constraints
@@ -673,6 +755,9 @@ proc constraint::check_tables {liberty corner netlist work jobs} {
     set plans {}
     foreach type $timing_types {
         foreach constraint $constraints {
+            if {[llength $only] && [list $type $constraint] ni $only} {
+                continue
+            }
             set entry [dict get $library tables $type $constraint]
             set kind [lindex [split $type _] 0]
             lassign [offsets $kind [dict get $entry value]] works disturbed
@@ -696,31 +781,32 @@ proc constraint::check_tables {liberty corner netlist work jobs} {
     foreach plan $plans {
         lassign $plan type constraint entry runs
         set reference_run [dict get $runs reference]
-        set reference [reference_delay [dict get $reference_run folder] $vdd $reference_run]
-        set results {}
-        foreach name {works short} {
-            set run [dict get $runs $name]
-            lappend results {*}[outcome [dict get $run folder] $vdd $run $reference]
+        set outcomes [dict create]
+        set parts {}
+        foreach mode [run_modes [lindex [split $type _] 1]] {
+            set reference [reference_delay [dict get $reference_run folder] $vdd $reference_run $mode]
+            set results {}
+            foreach name {works short} {
+                set run [dict get $runs $name]
+                lappend results {*}[outcome [dict get $run folder] $vdd $run $mode $reference]
+            }
+            lassign $results works_figures works_disturbances short_figures short_disturbances
+            dict set outcomes $mode [dict create works $works_disturbances short $short_disturbances]
+            lappend parts [format "mode %s CLK-to-Q %.1f ps, 2 ps safe %s, %d%% short %s" \
+                $mode [expr {$reference * 1e12}] [describe $works_figures $works_disturbances $reference] \
+                [expr {round($short * 100)}] [describe $short_figures $short_disturbances $reference]]
         }
-        lassign $results works_figures works_disturbances short_figures short_disturbances
-        set problems {}
-        if {[llength $works_disturbances]} {
-            lappend problems "disturbed 2 ps on the safe side of the Liberty value"
-        }
-        if {![llength $short_disturbances]} {
-            lappend problems "not disturbed 30% short of the Liberty value"
-        }
+        set problems [problems $outcomes]
         if {[llength $problems]} {
             incr failed
             set verdict "FAIL, [join $problems {, }]"
         } else {
             set verdict pass
         }
-        lappend lines [format "%s %s %.6g ns (D %.3g ns, CLK %.3g ns, CLK-to-Q %.1f ps): 2 ps safe %s; %d%% short %s: %s" \
+        lappend lines [format "%s %s %.6g ns (D %.3g ns, CLK %.3g ns): %s: %s" \
             $type $constraint [expr {[dict get $entry value] * 1e9}] \
-            [expr {[dict get $entry data_slew] * 1e9}] [expr {[dict get $entry clock_slew] * 1e9}] [expr {$reference * 1e12}] \
-            [describe $works_figures $works_disturbances $reference] [expr {round($short * 100)}] \
-            [describe $short_figures $short_disturbances $reference] $verdict]
+            [expr {[dict get $entry data_slew] * 1e9}] [expr {[dict get $entry clock_slew] * 1e9}] \
+            [join $parts "; "] $verdict]
     }
     return [dict create lines $lines failed $failed runs [llength $folders]]
 }
@@ -738,6 +824,20 @@ proc constraint::latest_pass {results} {
         error "no change in the sweep passes"
     }
     return $latest
+}
+
+# The entry is the worse of the modes, so the sweep keeps the earliest of
+# their latest passing changes.
+proc constraint::worse_latest {latests} {
+    if {![dict size $latests]} {
+        error "no mode was swept"
+    }
+    dict for {mode latest} $latests {
+        if {![string is double -strict $latest]} {
+            error "the latest passing change of mode $mode is '$latest', not a number"
+        }
+    }
+    return [tcl::mathfunc::min {*}[dict values $latests]]
 }
 
 # The femtosecond covers rounding of the 1 ps steps.
@@ -775,19 +875,28 @@ proc constraint::sweep {liberty corner netlist work jobs} {
     }
     run_decks $folders $jobs
 
-    set reference [reference_delay $reference_folder $vdd $reference_run]
-    set results {}
-    set pattern ""
-    foreach item $runs {
-        lassign $item offset run folder
-        lassign [outcome $folder $vdd $run $reference] figures disturbances
-        set passed [expr {![llength $disturbances]}]
-        lappend results $offset $passed
-        append pattern [expr {$passed ? "+" : "-"}]
+    set latests [dict create]
+    set patterns [dict create]
+    foreach mode [run_modes [lindex [split $type _] 1]] {
+        set reference [reference_delay $reference_folder $vdd $reference_run $mode]
+        set results {}
+        set pattern ""
+        foreach item $runs {
+            lassign $item offset run folder
+            lassign [outcome $folder $vdd $run $mode $reference] figures disturbances
+            set passed [expr {![llength $disturbances]}]
+            lappend results $offset $passed
+            append pattern [expr {$passed ? "+" : "-"}]
+        }
+        if {[catch {latest_pass $results} latest]} {
+            error "mode $mode: $latest"
+        }
+        dict set latests $mode $latest
+        dict set patterns $mode $pattern
     }
-    set latest [latest_pass $results]
-    return [dict create type $type constraint $constraint value $value latest $latest \
-        pattern $pattern pass [compare_sweep $latest $value] runs [llength $folders] entry $entry]
+    set latest [worse_latest $latests]
+    return [dict create type $type constraint $constraint value $value latest $latest latests $latests \
+        patterns $patterns pass [compare_sweep $latest $value] runs [llength $folders] entry $entry]
 }
 
 # MAIN
@@ -839,10 +948,14 @@ proc constraint::main {arguments} {
         set result [sweep {*}$arguments]
         set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
         set entry [dict get $result entry]
-        puts [format "sweep of %s %s at %s (D %.3g ns, CLK %.3g ns): %s" \
+        puts [format "sweep of %s %s at %s (D %.3g ns, CLK %.3g ns)" \
             [dict get $result type] [dict get $result constraint] $corner \
-            [expr {[dict get $entry data_slew] * 1e9}] [expr {[dict get $entry clock_slew] * 1e9}] [dict get $result pattern]]
-        puts [format "constraint_test: latest passing change %+.6g ns, setup %.6g ns against Liberty's %.6g ns, %.1f ps apart: %s (%d ngspice runs, %.1f s)" \
+            [expr {[dict get $entry data_slew] * 1e9}] [expr {[dict get $entry clock_slew] * 1e9}]]
+        dict for {mode pattern} [dict get $result patterns] {
+            puts [format "mode %s: %s, latest passing change %+.6g ns" $mode $pattern \
+                [expr {[dict get $result latests $mode] * 1e9}]]
+        }
+        puts [format "constraint_test: latest passing change of the worse mode %+.6g ns, setup %.6g ns against Liberty's %.6g ns, %.1f ps apart: %s (%d ngspice runs, %.1f s)" \
             [expr {[dict get $result latest] * 1e9}] [expr {-[dict get $result latest] * 1e9}] \
             [expr {[dict get $result value] * 1e9}] \
             [expr {abs(-[dict get $result latest] - [dict get $result value]) * 1e12}] \

@@ -13,73 +13,65 @@ namespace eval latch {
     variable constraint_slews $sequential::constraint_slews
 
     # TIMING OF A RUN (s)
-    # G falls at t2, two gaps in, and data far from the edge comes as far as
-    # the flip-flop's.
+    # Data far from the edge comes as far as the flip-flop's. Both outputs
+    # are left open in the constraint and pulse width runs, the lightest
+    # load, under which QN shows a glitch at its largest.
     variable gap 2e-9
     variable data_ramp 50e-12
-
-    # Both outputs are left open in the constraint and pulse width runs, the
-    # lightest load, under which QN shows a glitch at its largest.
-    variable output_load 0
 }
 
-proc latch::t2 {} {
-    variable gap
-    return [expr {2 * $gap}]
-}
-
-# DECKS
-# Instances is a list of {name load_on_Q load_on_QN}, each cell on its own
-# supply, and an output with no load is left open.
-proc latch::deck {folder title corner netlist ports gate data instances stop step} {
+# FIXTURE
+# Latches named in instances share G and D, each on its own supply, with a
+# zero-volt sense source and a load on each output that a name in loaded
+# lists, the other outputs left open.
+proc latch::fixture {title corner netlist ports instances loaded} {
     global corner_table transient_options abstol_per_volt
     variable cell
     set vdd [dict get $corner_table $corner vdd]
     set lines [deck_header $title $corner $netlist]
-    lappend lines "vG G 0 pwl([sequential::pwl $gate $vdd])" "vD D 0 pwl([sequential::pwl $data $vdd])"
-    set vectors {v(G) v(D) i(vG) i(vD)}
-    foreach instance $instances {
-        lassign $instance name q_load qn_load
+    lappend lines "vG G 0 pwl(0 0 1 0)" "vD D 0 pwl(0 0 1 0)"
+    foreach name $instances {
         set map [dict create D D G G Q q_$name QN qn_$name VDD vdd_$name VSS 0]
         lappend lines "x$name [join [lmap port $ports {dict get $map $port}]] $cell" "vvdd_$name vdd_$name 0 $vdd"
-        lappend vectors i(vvdd_$name)
-        foreach {output load} [list Q $q_load QN $qn_load] {
-            set node [string tolower $output]_$name
-            lappend vectors v($node)
-            if {$load > 0} {
-                lappend lines "vsense_$node $node load_$node 0" "cload_$node load_$node 0 $load"
-                lappend vectors i(vsense_$node)
-            }
-        }
     }
-    lappend lines ".option $transient_options abstol=[expr {$abstol_per_volt * $vdd}]" \
-        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        [format "tran %.6g %.6g 0 %.6g" [expr {$step / 10}] $stop $step] \
-        "wrdata wave.txt [join $vectors]" "quit" ".endc" ".end"
-    write_deck $folder $lines
+    foreach node $loaded {
+        lappend lines "vsense_$node $node load_$node 0" "cload_$node load_$node 0 1e-15"
+    }
+    lappend lines ".option $transient_options abstol=[expr {$abstol_per_volt * $vdd}]"
+    return $lines
 }
 
-# ARC DECKS
-# Two cells share the inputs: one loads Q and leaves QN open, the other the
-# other way round. Q is buffered from the same node as QN, so each table
-# holds with the other output unloaded.
+proc latch::run {name vdd gate data loads stop step vectors} {
+    return [dict create name $name sources [dict create vG [sequential::pwl $gate $vdd] vD [sequential::pwl $data $vdd]] \
+        values $loads stop $stop step $step vectors $vectors]
+}
+
+# ARC RUNS
+# Two cells share the inputs: q loads Q and leaves QN open, qn the other
+# way round. Q is buffered from the same node as QN, so each table holds
+# with the other output unloaded.
 # Through: G stays high and D rises at t1 and falls at t2.
 # Open: D changes while G is low, and G rises at t1 and t2, so Q rises and
 # then falls behind G.
-proc latch::arc_deck {folder corner netlist ports kind slew load} {
+proc latch::arc_fixture {title corner netlist ports} {
+    return [fixture $title $corner $netlist $ports {q qn} {q_q qn_qn}]
+}
+
+proc latch::arc_times {kind slew load} {
     global drive_resistance self_capacitance
-    variable data_ramp
     set ramp [sequential::ramp $slew]
     set settle [expr {10 * $drive_resistance * ($load * 1e-12 + $self_capacitance)}]
     set span [expr {max(1e-9, $ramp + $settle)}]
-    set t1 [expr {2 * $span}]
-    set t2 [expr {4 * $span}]
-    set stop [expr {5 * $span}]
-    set instances [list [list q [expr {$load * 1e-12}] 0] [list qn 0 [expr {$load * 1e-12}]]]
+    set moving [expr {$kind eq "through" ? "D" : "G"}]
+    return [list $moving [expr {2 * $span}] [expr {4 * $span}] $span $ramp $settle]
+}
+
+proc latch::arc_run {name vdd kind slew load} {
+    variable data_ramp
+    lassign [arc_times $kind $slew $load] moving t1 t2 span ramp settle
     if {$kind eq "through"} {
         set gate {1}
         set data [list 0 [expr {$t1 - $ramp / 2}] 1 $ramp [expr {$t2 - $ramp / 2}] 0 $ramp]
-        set moving D
     } else {
         set gate [list 1 [expr {$span / 2}] 0 $data_ramp [expr {$t1 - $ramp / 2}] 1 $ramp \
             [expr {$t1 + $span}] 0 $data_ramp [expr {$t2 - $ramp / 2}] 1 $ramp]
@@ -87,20 +79,20 @@ proc latch::arc_deck {folder corner netlist ports kind slew load} {
         # window of the next rising edge, whose leakage baseline is read at
         # its start
         set data [list 0 $span 1 $data_ramp [expr {$t1 + 1.25 * $span}] 0 $data_ramp]
-        set moving G
     }
-    deck $folder "mfab_cfglat_1 $moving to Q and QN, slew $slew ns, load $load pF at $corner" \
-        $corner $netlist $ports $gate $data $instances $stop [expr {max($ramp, $settle / 10) / 10}]
-    return [list $moving $t1 $t2 $span]
+    set farads [expr {$load * 1e-12}]
+    return [run $name $vdd $gate $data [dict create cload_q_q $farads cload_qn_qn $farads] [expr {5 * $span}] \
+        [expr {max($ramp, $settle / 10) / 10}] \
+        {v(G) v(D) v(q_q) v(qn_q) v(q_qn) v(qn_qn) i(vvdd_q) i(vsense_q_q) i(vsense_qn_qn)}]
 }
 
 # Delay, slew and energy of Q (its cell's QN open) and QN (its cell's Q
 # open) at t1 and t2. Energy is taken from the cell with Q loaded, which
 # holds the whole cell's internal energy, so QN carries none.
-proc latch::arc_result {folder vdd times} {
-    lassign $times moving t1 t2 span
+proc latch::arc_result {path vdd kind slew load} {
+    lassign [arc_times $kind $slew $load] moving t1 t2 span
     set input [string tolower $moving]
-    set wave [measure::read_wave [file join $folder wave.txt]]
+    set wave [measure::read_wave $path]
     set result [dict create]
     foreach {output instance} {Q q QN qn} {
         set node [string tolower $output]_$instance
@@ -132,12 +124,17 @@ proc latch::arc_result {folder vdd times} {
 }
 
 # CONSTRAINT SEARCH
-# G is high from the start, so Q follows D, and falls at t2. D starts at the
-# old level and takes the new one at t2 plus the offset. Setup wants the new
-# level stored and Q on time after D, hold the old one stored with no glitch.
-proc latch::constraint_deck {search folder corner netlist ports} {
+# One latch with both outputs open. G is high from the start, so Q follows
+# D, and falls at t2, late enough for data far before it. D starts at the
+# old level and takes the new one at t2 plus the offset. Setup wants the
+# new level stored and Q on time after D, hold the old one stored with no
+# glitch.
+proc latch::t2 {} {
+    return [expr {$::sequential::lead + $::sequential::far + [sequential::ramp [lindex $latch::constraint_slews end]]}]
+}
+
+proc latch::search_run {search name vdd} {
     variable gap
-    variable output_load
     lassign [dict get $search slews] data_slew gate_slew
     set gate_ramp [sequential::ramp $gate_slew]
     set data_ramp [sequential::ramp $data_slew]
@@ -145,20 +142,16 @@ proc latch::constraint_deck {search folder corner netlist ports} {
     set new [expr {[dict get $search data] eq "rise" ? 1 : 0}]
     set gate [list 1 [expr {$t2 - $gate_ramp / 2}] 0 $gate_ramp]
     set data [list [expr {1 - $new}] [expr {$t2 + [dict get $search offset] - $data_ramp / 2}] $new $data_ramp]
-    set stop [expr {$t2 + $gap}]
-    deck $folder "mfab_cfglat_1 [dict get $search kind] [dict get $search data] at G fall, offset [format %.4g [dict get $search offset]]" \
-        $corner $netlist $ports $gate $data [list [list dut $output_load $output_load]] $stop \
-        [expr {min($gate_ramp, $data_ramp, 20e-12)}]
-    return $stop
+    return [run $name $vdd $gate $data {} [expr {$t2 + $gap}] [expr {min($gate_ramp, $data_ramp, 20e-12)}] \
+        {v(G) v(D) v(q_dut) v(qn_dut)}]
 }
 
-# Figures of both outputs of the single loaded cell, each read as
+# Figures of both outputs of the single cell, each read as
 # sequential::after_edge reads Q, after a time.
 proc latch::output_figures {wave vdd from until} {
     set figures [dict create]
     foreach output {Q QN} {
-        dict set wave v(q) [measure::column $wave v([string tolower $output]_dut)]
-        dict set figures $output [sequential::after_edge $wave $vdd $from $until]
+        dict set figures $output [sequential::after_edge $wave $vdd $from $until v([string tolower $output]_dut)]
     }
     return $figures
 }
@@ -183,9 +176,27 @@ proc latch::judge_outputs {figures vdd q_level reference from {still 0}} {
     return 1
 }
 
-proc latch::constraint_result {search folder vdd} {
+# Margin of a run: for outputs that move, the worse lateness against their
+# bound; for outputs that stand still, the worse stray against half the
+# swing, empty once either crosses.
+proc latch::margin_outputs {figures vdd q_level reference from still} {
+    set margin -Inf
+    foreach {output level} [list Q $q_level QN [expr {1 - $q_level}]] {
+        set own [dict get $figures $output]
+        if {$still} {
+            set own_margin [expr {[dict get $own last] eq "" ? [dict get $own stray] - $sequential::glitch_limit : ""}]
+        } else {
+            set delay [expr {$reference eq "" ? "" : [dict get $reference $output]}]
+            set own_margin [sequential::margin $own $vdd $level $delay $from]
+        }
+        set margin [sequential::worse_margin $margin $own_margin]
+    }
+    return $margin
+}
+
+proc latch::search_result {search path vdd} {
     variable gap
-    set wave [measure::read_wave [file join $folder wave.txt]]
+    set wave [measure::read_wave $path]
     set times [measure::column $wave time]
     set t2 [t2]
     set gate_time [measure::crossing $times [measure::column $wave v(g)] [expr {0.5 * $vdd}] fall \
@@ -194,17 +205,21 @@ proc latch::constraint_result {search folder vdd} {
     set until [expr {$t2 + 0.95 * $gap}]
     set data_time [measure::crossing $times [measure::column $wave v(d)] [expr {0.5 * $vdd}] $data 0 $until]
     set new [expr {$data eq "rise" ? 1 : 0}]
+    set reference [expr {[dict exists $search reference] ? [dict get $search reference] : ""}]
     if {[dict get $search kind] eq "setup"} {
         set figures [output_figures $wave $vdd $data_time $until]
-        return [list [judge_outputs $figures $vdd $new [dict get $search reference] $data_time] $figures $data_time]
+        return [list [judge_outputs $figures $vdd $new $reference $data_time] \
+            [margin_outputs $figures $vdd $new $reference $data_time 0] [list $figures $data_time]]
     }
     set figures [output_figures $wave $vdd $gate_time $until]
-    return [list [judge_outputs $figures $vdd [expr {1 - $new}] "" $gate_time 1] $figures $gate_time]
+    return [list [judge_outputs $figures $vdd [expr {1 - $new}] "" $gate_time 1] \
+        [margin_outputs $figures $vdd [expr {1 - $new}] "" $gate_time 1] [list $figures $gate_time]]
 }
 
 # Setup takes D to Q and D to QN with the data far before the edge as its
 # reference. Hold has none, since the outputs stand still.
-proc latch::reference {search passed figures clock_time} {
+proc latch::reference {search passed result} {
+    lassign $result figures clock_time
     if {!$passed} {
         error "the cell does not work with the data far from the edge"
     }
@@ -228,35 +243,40 @@ proc latch::delays {figures from} {
 
 # MINIMUM PULSE WIDTH OF G
 # The latch holds low from a first opening, D rises while G is low, and a
-# G pulse of the given width from t2 must store the new level on time.
-proc latch::width_ramp {} {
-    return [sequential::width_ramp]
-}
+# G pulse of the given width from t2 must store the new level on time. The
+# search's offset is the width.
+namespace eval latch::width {}
 
-proc latch::width_reference {figures clock_time} {
-    return [delays $figures $clock_time]
-}
-
-proc latch::width_judge {figures vdd reference clock_time} {
-    return [judge_outputs $figures $vdd 1 $reference $clock_time]
-}
-
-proc latch::width_trial {folder corner netlist ports edge mode place vdd width} {
-    variable gap
-    variable output_load
-    file delete -force $folder
-    set ramp [width_ramp]
-    set t2 [t2]
+proc latch::width::search_run {search name vdd} {
+    set ramp [sequential::width_ramp]
+    set gap $latch::gap
+    set t2 [expr {2 * $gap}]
+    set width [dict get $search offset]
     set gate [list 1 [expr {$gap / 2}] 0 $ramp [expr {$t2 - $ramp / 2}] 1 $ramp [expr {$t2 + $width - $ramp / 2}] 0 $ramp]
     set data [list 0 $gap 1 50e-12]
-    deck $folder "mfab_cfglat_1 G pulse of [format %.4g $width] s" $corner $netlist $ports $gate $data \
-        [list [list dut $output_load $output_load]] [expr {$t2 + $gap}] [expr {min($ramp, 20e-12)}]
-    run_folders [list $folder] 1
-    set wave [measure::read_wave [file join $folder wave.txt]]
+    return [latch::run $name $vdd $gate $data {} [expr {$t2 + $gap}] [expr {min($ramp, 20e-12)}] \
+        {v(G) v(D) v(q_dut) v(qn_dut)}]
+}
+
+proc latch::width::search_result {search path vdd} {
+    set gap $latch::gap
+    set t2 [expr {2 * $gap}]
+    set wave [measure::read_wave $path]
     set times [measure::column $wave time]
     set gate_time [measure::crossing $times [measure::column $wave v(g)] [expr {0.5 * $vdd}] rise \
         [expr {$t2 - $gap / 4}] [expr {$t2 + $gap / 4}]]
-    return [list [output_figures $wave $vdd $gate_time [expr {$t2 + 0.95 * $gap}]] $gate_time]
+    set figures [latch::output_figures $wave $vdd $gate_time [expr {$t2 + 0.95 * $gap}]]
+    set reference [expr {[dict exists $search reference] ? [dict get $search reference] : ""}]
+    return [list [latch::judge_outputs $figures $vdd 1 $reference $gate_time] \
+        [latch::margin_outputs $figures $vdd 1 $reference $gate_time 0] [list $figures $gate_time]]
+}
+
+proc latch::width::reference {search passed result} {
+    lassign $result figures gate_time
+    if {!$passed} {
+        error "the cell does not store with a full G pulse"
+    }
+    return [latch::delays $figures $gate_time]
 }
 
 # PIN CAPACITANCE
@@ -266,8 +286,9 @@ proc latch::capacitance_deck {folder corner netlist ports} {
     set ramp [sequential::ramp 0.07]
     set gate [list 1 5e-9 0 $ramp 7e-9 1 $ramp]
     set data [list 0 1e-9 1 $ramp 3e-9 0 $ramp]
-    deck $folder "mfab_cfglat_1 pin capacitance at $corner" $corner $netlist $ports $gate $data \
-        {{dut 0 0}} 9e-9 5e-12
+    set vdd [dict get $::corner_table $corner vdd]
+    batch_deck $folder [fixture "mfab_cfglat_1 pin capacitance at $corner" $corner $netlist $ports {dut} {}] \
+        [list [run wave $vdd $gate $data {} 9e-9 5e-12 {v(G) v(D) i(vG) i(vD)}]]
     return {D 1e-9 3e-9 G 7e-9 5e-9}
 }
 
@@ -292,16 +313,15 @@ proc latch::output_slew {netlist ports output folder jobs load} {
     global corner_table capacitance_corner
     variable slews
     set vdd [dict get $corner_table $capacitance_corner vdd]
-    set runs {}
-    foreach kind {through open} {
-        set run [file join $folder [format "%s_%.6f" $kind $load]]
-        lappend runs $run [arc_deck $run $capacitance_corner $netlist $ports $kind [lindex $slews end] $load]
-    }
-    run_folders [dict keys $runs] $jobs
+    set slew [lindex $slews end]
+    set runs [lmap kind {through open} {arc_run $kind $vdd $kind $slew $load}]
+    set fixture [arc_fixture "mfab_cfglat_1 load search at $capacitance_corner" $capacitance_corner $netlist $ports]
+    set waves [run_batches [file join $folder [format %.6f $load]] $fixture $runs $jobs]
     set found {}
-    dict for {run times} $runs {
-        if {[catch {arc_result $run $vdd $times} result]} {
-            error "$result (in $run)"
+    foreach kind {through open} {
+        set path [dict get $waves $kind]
+        if {[catch {arc_result $path $vdd $kind $slew $load} result]} {
+            error "$result (in $path)"
         }
         foreach direction {rise fall} {
             lappend found [expr {[dict get $result $output $direction slew] * 1e9}]
@@ -317,58 +337,62 @@ proc latch::characterise {options} {
     variable outputs
     variable slews
     variable loads
+    variable gap
 
     set setup [sequential::setup $options $cell {D G Q QN VDD VSS}]
     dict with setup {}
-    set count 0
 
-    # ARCS, LEAKAGE, CAPACITANCE
-    set folders {}
-    set points {}
-    foreach kind {through open} {
-        foreach slew $slews s [lsearch -all $slews *] {
-            foreach load $loads l [lsearch -all $loads *] {
-                set folder [file join $run ${kind}_s${s}_l$l]
-                lappend folders $folder
-                lappend points [list $kind $s $l $folder [arc_deck $folder $corner $netlist $ports $kind $slew $load]]
-            }
-        }
-    }
+    # LEAKAGE AND CAPACITANCE
     set leakage_folder [file join $run leakage]
     set states [logic::states {D G}]
     ::leakage_deck $leakage_folder "$cell leakage at $corner" $corner $netlist $cell $ports {outputs {}} $states
     set capacitance_folder [file join $run capacitance]
     set windows [capacitance_deck $capacitance_folder $corner $netlist $ports]
-    lappend folders $leakage_folder $capacitance_folder
-    run_folders $folders $jobs
-    incr count [llength $folders]
+    run_folders [list $leakage_folder $capacitance_folder] $jobs
+    dict incr ::run_count transients
+    set leakages [read_leakage [file join $leakage_folder deck.log] [llength $states]]
+    set capacitance [capacitance_result $capacitance_folder $vdd $windows]
 
-    set arcs [dict create]
-    foreach point $points {
-        lassign $point kind s l folder times
-        if {[catch {arc_result $folder $vdd $times} result]} {
-            error "$result (in $folder)"
+    # ARCS
+    set runs {}
+    foreach kind {through open} {
+        foreach slew $slews s [lsearch -all $slews *] {
+            foreach load $loads l [lsearch -all $loads *] {
+                lappend runs [arc_run ${kind}_s${s}_l$l $vdd $kind $slew $load]
+            }
         }
-        dict for {output edges} $result {
-            dict for {direction figures} $edges {
-                dict for {key value} $figures {
-                    dict set arcs $kind $output $direction $key $s $l $value
+    }
+    set waves [run_batches [file join $run arcs] [arc_fixture "$cell arcs at $corner" $corner $netlist $ports] \
+        $runs $jobs]
+    set arcs [dict create]
+    foreach kind {through open} {
+        foreach slew $slews s [lsearch -all $slews *] {
+            foreach load $loads l [lsearch -all $loads *] {
+                set path [dict get $waves ${kind}_s${s}_l$l]
+                if {[catch {arc_result $path $vdd $kind $slew $load} result]} {
+                    error "$result (in $path)"
+                }
+                dict for {output edges} $result {
+                    dict for {direction figures} $edges {
+                        dict for {key value} $figures {
+                            dict set arcs $kind $output $direction $key $s $l $value
+                        }
+                    }
                 }
             }
         }
     }
-    set leakages [read_leakage [file join $leakage_folder deck.log] [llength $states]]
-    set capacitance [capacitance_result $capacitance_folder $vdd $windows]
 
     # CONSTRAINTS
     # Setup and hold of D against G falling, over data slew and G slew.
+    set single [fixture "$cell at $corner" $corner $netlist $ports {dut} {}]
     set tables [dict create]
     foreach kind {setup hold} {
         foreach data {rise fall} {
-            dict set tables ${kind}_${data}_ [dict create kind $kind edge fall data $data mode {}]
+            dict set tables ${kind}_${data}_ [dict create kind $kind edge fall data $data]
         }
     }
-    set values [sequential::constraint_tables $tables $run $corner $netlist $ports $vdd $jobs count latch]
+    set values [sequential::constraint_tables $tables [file join $run constraints] $single $vdd $jobs latch]
     set constraints [dict create]
     foreach kind {setup hold} {
         foreach data {rise fall} {
@@ -377,7 +401,10 @@ proc latch::characterise {options} {
     }
 
     # MINIMUM PULSE WIDTH OF G HIGH
-    set width [sequential::pulse_width $run $corner $netlist $ports rise {} after $vdd $jobs count latch]
+    set searches [dict create width [dict create kind width offset [expr {0.9 * $gap}] seed 0.3e-9 \
+        first_step $sequential::first_step floor [sequential::width_ramp]]]
+    set searches [sequential::run_searches $searches [file join $run width] $single $vdd $jobs latch::width]
+    set width [dict get $searches width pass]
 
     # MAXIMUM CAPACITANCE
     set max_capacitance [dict create]
@@ -386,12 +413,10 @@ proc latch::characterise {options} {
         set probe [list latch::output_slew $netlist $ports $output $search $jobs]
         dict set max_capacitance $output \
             [load_search $probe [lindex $loads 0] [lindex $loads end] [lindex $slews end] $capacitance_steps]
-        incr count [llength [glob -nocomplain -directory $search -type d *]]
     }
 
     set library [liberty_library $corner $vdd $arcs $constraints $width $capacitance $states $leakages $max_capacitance]
     liberty::write [dict get $options -out] $library "$cell at $corner, written by char/latch.tcl from $netlist"
-    return $count
 }
 
 # LIBERTY

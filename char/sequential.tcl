@@ -25,9 +25,11 @@ namespace eval sequential {
     variable late_limit 0.05
 
     # SEARCH
-    # A stepped pass from the seed doubles its step until the result turns,
-    # then bisection halves the bracket to the resolution. Both are limited by
-    # count.
+    # A stepped pass from the seed doubles its step until the result turns.
+    # Inside the bracket a secant step on the margin of CLK-to-Q against its
+    # bound estimates the boundary, and two probes half the resolution either
+    # side of it close the bracket. Bisection takes over where no margin was
+    # measured or the bracket shrinks too slowly. Both are limited by count.
     variable first_step 20e-12
     variable neighbour_step 5e-12
     variable step_limit 10
@@ -42,39 +44,67 @@ namespace eval sequential {
     variable gap 2e-9
     variable far 1.6e-9
     variable far_margin 0.1e-9
+    variable lead 0.2e-9
+
+    # Largest step in the constraint and pulse width runs, and the load of Q
+    # there
+    variable largest_step 50e-12
+    variable constraint_load 2e-15
+
+    # The storage node of the extracted cell, which every run starts at a
+    # set level instead of spending two clock edges on a first capture. A Q
+    # that is not at that level before the timed edge fails the run.
+    variable storage_node store
 }
 
-# DECKS
-# One flip-flop with its mode pins on fixed sources, D and CLK as
-# piecewise-linear ramps, Q on a load behind a zero-volt sense source.
-proc sequential::deck {folder title corner netlist ports mode clock data load stop step {vectors {v(CLK) v(D) v(Q) i(vvdd) i(vsense_Q) i(vCLK) i(vD)}}} {
+# FIXTURE
+# Flip-flops named in flops share CLK and D, each with its own mode sources,
+# supply and load on Q behind a zero-volt sense source. Every source is a
+# pwl that a run sets with alter.
+proc sequential::fixture {title corner netlist ports flops} {
     global corner_table transient_options abstol_per_volt
+    variable storage_node
     set vdd [dict get $corner_table $corner vdd]
     set lines [deck_header $title $corner $netlist]
-    lappend lines "xdut [join $ports] mfab_mmff_1" "vvdd VDD 0 $vdd" "vvss VSS 0 0"
-    foreach {pin level} $mode {
-        lappend lines "v$pin $pin 0 [expr {$level ? $vdd : 0}]"
+    lappend lines "vCLK CLK 0 pwl(0 0 1 0)" "vD D 0 pwl(0 0 1 0)"
+    foreach name $flops {
+        set map [dict create D D CLK CLK MA ma_$name MB mb_$name Q q_$name VDD vdd_$name VSS 0]
+        lappend lines "x$name [join [lmap port $ports {dict get $map $port}]] mfab_mmff_1" \
+            "vvdd_$name vdd_$name 0 $vdd" "vma_$name ma_$name 0 pwl(0 0 1 0)" "vmb_$name mb_$name 0 pwl(0 0 1 0)" \
+            "vsense_$name q_$name load_$name 0" "cload_$name load_$name 0 1e-15" \
+            ".param start_$name=0" ".ic v(x$name.$storage_node)={start_$name}"
     }
-    lappend lines "vCLK CLK 0 pwl([pwl $clock $vdd])" "vD D 0 pwl([pwl $data $vdd])" \
-        "vsense_Q Q load_Q 0" "cload_Q load_Q 0 $load" \
-        ".option $transient_options abstol=[expr {$abstol_per_volt * $vdd}]" \
-        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        [format "tran %.6g %.6g 0 %.6g" [expr {$step / 10}] $stop $step] \
-        "wrdata wave.txt [join $vectors]" "quit" ".endc" ".end"
-    write_deck $folder $lines
+    lappend lines ".option $transient_options abstol=[expr {$abstol_per_volt * $vdd}]"
+    return $lines
+}
+
+# A run on the fixture: CLK and D waveforms, the mode of each flip-flop,
+# the load on every Q and the level that every Q starts at.
+proc sequential::run {name vdd clock data modes load start stop step vectors} {
+    set sources [dict create vCLK [pwl $clock $vdd] vD [pwl $data $vdd]]
+    set values [dict create]
+    set parameters [dict create]
+    dict for {flop mode} $modes {
+        foreach {pin level} $mode {
+            dict set sources v[string tolower $pin]_$flop [list 0 [expr {$level ? $vdd : 0}]]
+        }
+        dict set values cload_$flop $load
+        dict set parameters start_$flop [expr {$start ? $vdd : 0}]
+    }
+    return [dict create name $name sources $sources values $values parameters $parameters \
+        stop $stop step $step vectors $vectors]
 }
 
 # Corners of a waveform from {start level} and a list of {time level ramp}
-# changes, in volts.
+# changes, as a flat list of times and volts.
 proc sequential::pwl {wave vdd} {
     set points [list 0 [expr {[lindex $wave 0] * $vdd}]]
     set level [lindex $wave 0]
     foreach {time new ramp} [lrange $wave 1 end] {
-        lappend points [format %.6g $time] [expr {$level * $vdd}] \
-            [format %.6g [expr {$time + $ramp}]] [expr {$new * $vdd}]
+        lappend points $time [expr {$level * $vdd}] [expr {$time + $ramp}] [expr {$new * $vdd}]
         set level $new
     }
-    return [join $points]
+    return $points
 }
 
 # Full-swing ramp of a 20% to 80% slew.
@@ -82,38 +112,42 @@ proc sequential::ramp {slew} {
     return [measure::ramp [expr {$slew * 1e-9}]]
 }
 
-# EDGE SEQUENCE
-# Three capture edges of one kind at t1, t2 and t3 with the other clock edges
-# half way between. D is low before t1, high from half way to t2, and low
-# from half way to t3, so Q rises at t2 and falls at t3. A data change to be
-# timed replaces the change before t3.
-proc sequential::clock_wave {edge ramp} {
-    variable gap
-    set start [expr {$edge eq "rise" ? 0 : 1}]
-    set wave [list $start]
-    set level $start
-    foreach k {1 2 3} {
-        set capture [expr {$k * 2 * $gap}]
-        set level [expr {1 - $level}]
-        lappend wave [expr {$capture - $ramp / 2}] $level $ramp
-        set level [expr {1 - $level}]
-        lappend wave [expr {$capture + $gap - $ramp / 2}] $level $ramp
-    }
-    return $wave
+# The mode that enables an edge alone, and mode 00.
+proc sequential::edge_modes {edge} {
+    variable edges
+    return [dict create a [lindex [dict get $edges $edge modes] 0] b {MA 0 MB 0}]
 }
 
-proc sequential::capture_time {k} {
-    variable gap
-    return [expr {$k * 2 * $gap}]
+# CONSTRAINT TIMING
+# Q starts at its old level, and CLK stands until the timed edge at t2, late
+# enough for data far before it.
+proc sequential::capture_time {clock_ramp data_ramp} {
+    variable lead
+    variable far
+    return [expr {$lead + $far + max($clock_ramp, $data_ramp) / 2}]
+}
+
+proc sequential::constraint_clock {edge clock_ramp t2} {
+    set start [expr {$edge eq "rise" ? 0 : 1}]
+    return [list $start [expr {$t2 - $clock_ramp / 2}] [expr {1 - $start}] $clock_ramp]
+}
+
+# Q must stand at its starting level before the timed edge.
+proc sequential::check_start {wave vdd vector level before} {
+    variable end_margin
+    set start [measure::value_at [measure::column $wave time] [measure::column $wave $vector] $before]
+    if {abs($start - $level * $vdd) > $end_margin * $vdd} {
+        error [format "%s is at %.3g V before the edge, not at its starting level" $vector $start]
+    }
 }
 
 # WAVEFORM FIGURES
 # Q's behaviour after a capture edge: its level at the end, its last 50%
 # crossing towards that level after the clock's 50% crossing, and the
 # farthest it strays towards the other rail after that crossing.
-proc sequential::after_edge {wave vdd clock_time until} {
+proc sequential::after_edge {wave vdd clock_time until {vector v(q)}} {
     set times [measure::column $wave time]
-    set q [measure::column $wave v(q)]
+    set q [measure::column $wave $vector]
     set end [measure::value_at $times $q $until]
     set high [expr {$end > 0.5 * $vdd}]
     set middle [expr {0.5 * $vdd}]
@@ -169,65 +203,138 @@ proc sequential::judge {figures vdd wanted reference clock_time} {
     return 1
 }
 
+# How far CLK-to-Q lies past its bound, as a share of the reference:
+# negative on time, positive late. Empty where Q did not take the wanted
+# value, so no margin was measured.
+proc sequential::margin {figures vdd wanted reference clock_time} {
+    variable end_margin
+    variable late_limit
+    set rail [expr {$wanted ? $vdd : 0.0}]
+    if {$reference eq "" || [dict get $figures last] eq ""
+            || abs([dict get $figures level] - $rail) > $end_margin * $vdd} {
+        return ""
+    }
+    return [expr {([dict get $figures last] - $clock_time) / $reference - 1 - $late_limit}]
+}
+
+# The greater of two margins, empty where either is.
+proc sequential::worse_margin {first second} {
+    if {$first eq "" || $second eq ""} {
+        return ""
+    }
+    return [expr {max($first, $second)}]
+}
+
 # CONSTRAINT SEARCH
 # A search is a dict: kind (setup or hold), edge, data (rise or fall of D),
-# slews, mode, reference CLK-to-Q, the offset of the data change from the
-# capture edge, and the bracket found so far. Offsets are in seconds, later
-# is positive. Setup passes early and fails late, hold the other way.
-proc sequential::constraint_deck {search folder corner netlist ports} {
+# slews, modes of the flip-flops, reference CLK-to-Q of each, the offset of
+# the data change from the capture edge, and the bracket found so far.
+# Offsets are in seconds, later is positive. Setup passes early and fails
+# late, hold the other way.
+proc sequential::search_run {search name vdd} {
     variable gap
     variable far
+    variable largest_step
+    variable constraint_load
     lassign [dict get $search slews] data_slew clock_slew
     set clock_ramp [ramp $clock_slew]
     set data_ramp [ramp $data_slew]
-    set edge [dict get $search edge]
-    set clock [clock_wave $edge $clock_ramp]
-    set t2 [capture_time 2]
+    set t2 [capture_time $clock_ramp $data_ramp]
     set new [expr {[dict get $search data] eq "rise" ? 1 : 0}]
     set old [expr {1 - $new}]
     set offset [dict get $search offset]
     if {[dict get $search kind] eq "setup"} {
-        # Q holds old after t1, and D goes new near t2
+        # Q holds old, and D goes new near t2
+        set start $old
         set data [list $old [expr {$t2 + $offset - $data_ramp / 2}] $new $data_ramp]
     } else {
-        # Q holds new after t1, D goes old well before t2, and new again near t2
+        # Q holds new, D goes old well before t2, and new again near t2
+        set start $new
         set data [list $new [expr {$t2 - $far - $data_ramp / 2}] $old $data_ramp \
             [expr {$t2 + $offset - $data_ramp / 2}] $new $data_ramp]
     }
-    set stop [expr {$t2 + $gap}]
-    deck $folder "mfab_mmff_1 [dict get $search kind] [dict get $search data] at CLK [dict get $search edge], offset [format %.4g $offset]" \
-        $corner $netlist $ports [dict get $search mode] $clock $data 2e-15 $stop [expr {min($clock_ramp, 20e-12)}]
-    return $stop
+    set step [expr {min($largest_step, max($clock_ramp, $data_ramp) / 2)}]
+    set vectors {v(CLK) v(D)}
+    foreach flop [dict keys [dict get $search modes]] {
+        lappend vectors v(q_$flop)
+    }
+    return [run $name $vdd [constraint_clock [dict get $search edge] $clock_ramp $t2] $data \
+        [dict get $search modes] $constraint_load $start [expr {$t2 + $gap}] $step $vectors]
 }
 
-proc sequential::constraint_result {search folder vdd} {
+# Passed, margin and the figures of each flip-flop with the clock time.
+# The run passes when every flip-flop does, and its margin is the worst.
+proc sequential::search_result {search path vdd} {
     variable gap
-    set wave [measure::read_wave [file join $folder wave.txt]]
+    set wave [measure::read_wave $path]
     set times [measure::column $wave time]
+    lassign [dict get $search slews] data_slew clock_slew
+    set clock_ramp [ramp $clock_slew]
+    set t2 [capture_time $clock_ramp [ramp $data_slew]]
     set clock_time [measure::crossing $times [measure::column $wave v(clk)] [expr {0.5 * $vdd}] \
-        [dict get $search edge] [expr {[capture_time 2] - $gap / 2}] [expr {[capture_time 2] + $gap / 4}]]
+        [dict get $search edge] [expr {$t2 - $gap / 4}] [expr {$t2 + $gap / 4}]]
     set new [expr {[dict get $search data] eq "rise" ? 1 : 0}]
     set wanted [expr {[dict get $search kind] eq "setup" ? $new : 1 - $new}]
-    set figures [after_edge $wave $vdd $clock_time [expr {[capture_time 2] + $gap * 0.95}]]
-    return [list [judge $figures $vdd $wanted [dict get $search reference] $clock_time] $figures $clock_time]
+    set passed 1
+    set margin -Inf
+    set figures [dict create]
+    foreach flop [dict keys [dict get $search modes]] {
+        check_start $wave $vdd v(q_$flop) [expr {1 - $wanted}] [expr {$t2 - $clock_ramp / 2}]
+        set own [after_edge $wave $vdd $clock_time [expr {$t2 + $gap * 0.95}] v(q_$flop)]
+        set reference [expr {[dict exists $search reference $flop] ? [dict get $search reference $flop] : ""}]
+        if {![judge $own $vdd $wanted $reference $clock_time]} {
+            set passed 0
+        }
+        set margin [worse_margin $margin [margin $own $vdd $wanted $reference $clock_time]]
+        dict set figures $flop $own
+    }
+    return [list $passed $margin [list $figures $clock_time]]
+}
+
+# CLK-to-Q of each flip-flop in the first run, whose data is far from the
+# edge.
+proc sequential::reference {search passed result} {
+    lassign $result figures clock_time
+    if {!$passed} {
+        error "the cell does not work with the data far from the edge"
+    }
+    set references [dict create]
+    dict for {flop own} $figures {
+        if {[dict get $own last] eq ""} {
+            error "Q of flip-flop $flop does not move with the data far from the edge"
+        }
+        dict set references $flop [expr {[dict get $own last] - $clock_time}]
+    }
+    return $references
+}
+
+# The side of the boundary on which a search passes: earlier for setup,
+# later for hold and for a pulse width.
+proc sequential::good_side {search} {
+    return [expr {[dict get $search kind] eq "setup" ? -1 : 1}]
 }
 
 # One step of a search from the result of its last run. Returns the search
 # with its next offset, or with done set.
-proc sequential::advance {search passed} {
+proc sequential::advance {search passed {margin ""}} {
     variable first_step
     variable step_limit
     variable resolution
     variable bisect_limit
-    set kind [dict get $search kind]
     set offset [dict get $search offset]
-    # a pass lies on the early side for setup and the late side for hold
-    set good_side [expr {$kind eq "setup" ? -1 : 1}]
-    if {$passed} {
-        dict set search pass $offset
-    } else {
-        dict set search fail $offset
+    set good_side [good_side $search]
+    set side [expr {$passed ? "pass" : "fail"}]
+    set other [expr {$passed ? "fail" : "pass"}]
+    # Illinois: an end that stands twice has its margin halved
+    if {[dict exists $search last_side] && [dict get $search last_side] eq $side
+            && [dict exists $search ${other}_margin] && [dict get $search ${other}_margin] ne ""} {
+        dict set search ${other}_margin [expr {[dict get $search ${other}_margin] / 2.0}]
     }
+    set previous [expr {[dict exists $search last] ? [dict get $search last] : ""}]
+    dict set search $side $offset
+    dict set search ${side}_margin $margin
+    dict set search last_side $side
+    dict set search last [list $offset $passed $margin]
     if {![dict exists $search pass] || ![dict exists $search fail]} {
         dict incr search steps
         if {[dict get $search steps] > $step_limit} {
@@ -237,43 +344,115 @@ proc sequential::advance {search passed} {
         set step [expr {$start * 2 ** ([dict get $search steps] - 1)}]
         # towards a fail from a pass, towards a pass from a fail
         set direction [expr {$passed ? -$good_side : $good_side}]
-        dict set search offset [expr {$offset + $direction * $step}]
+        set step [extrapolated_step $previous $offset $passed $margin $direction $step]
+        set next [expr {$offset + $direction * $step}]
+        if {[dict exists $search floor] && $next < [dict get $search floor]} {
+            if {$offset <= [dict get $search floor]} {
+                error "it still passes at its floor of [format %.4g [dict get $search floor]] s"
+            }
+            set next [dict get $search floor]
+        }
+        dict set search offset $next
         return $search
     }
     set pass [dict get $search pass]
     set fail [dict get $search fail]
-    if {abs($pass - $fail) <= $resolution} {
+    set width [expr {abs($pass - $fail)}]
+    if {$width <= $resolution} {
         dict set search done 1
         return $search
     }
     dict incr search bisections
     if {[dict get $search bisections] > $bisect_limit} {
-        error "bisection left [format %.4g $pass] to [format %.4g $fail] after $bisect_limit steps"
+        error "the search left [format %.4g $pass] to [format %.4g $fail] after $bisect_limit steps"
     }
-    dict set search offset [expr {($pass + $fail) / 2}]
+    dict set search offset [next_probe $search]
+    dict lappend search widths $width
     return $search
 }
 
+# Step before a bracket: where the last two runs fell on the same side with
+# margins that moved, the secant through them sets the step, half a
+# resolution past the boundary it predicts, within a quarter and four times
+# the doubling step.
+proc sequential::extrapolated_step {previous offset passed margin direction step} {
+    variable resolution
+    if {$previous eq "" || $margin eq ""} {
+        return $step
+    }
+    lassign $previous last_offset last_passed last_margin
+    if {$last_margin eq "" || $last_passed != $passed || $last_offset == $offset || $last_margin == $margin} {
+        return $step
+    }
+    set slope [expr {($margin - $last_margin) / ($offset - $last_offset)}]
+    set distance [expr {(-$margin / $slope) * $direction + 0.5 * $resolution}]
+    if {$distance <= 0} {
+        return $step
+    }
+    return [expr {min(max($distance, $step / 4.0), 4.0 * $step)}]
+}
+
+# Next offset inside the bracket. A secant step between the margins of its
+# ends estimates the boundary, and the probe goes half a resolution from
+# that estimate towards the end farther from it, so that two probes that
+# land on their expected sides close the bracket. Bisection serves where an
+# end has no margin, where the estimate lies outside the bracket, where the
+# bracket is within twice the resolution, and where the last two steps did
+# not halve it.
+proc sequential::next_probe {search} {
+    variable resolution
+    set pass [dict get $search pass]
+    set fail [dict get $search fail]
+    set middle [expr {($pass + $fail) / 2.0}]
+    set width [expr {abs($pass - $fail)}]
+    set pass_margin [expr {[dict exists $search pass_margin] ? [dict get $search pass_margin] : ""}]
+    set fail_margin [expr {[dict exists $search fail_margin] ? [dict get $search fail_margin] : ""}]
+    if {$width <= 2 * $resolution || $pass_margin eq "" || $fail_margin eq "" || $fail_margin <= $pass_margin} {
+        return $middle
+    }
+    if {[dict exists $search widths] && [llength [dict get $search widths]] >= 2
+            && $width > [lindex [dict get $search widths] end-1] / 2.0} {
+        return $middle
+    }
+    set estimate [expr {$pass + ($fail - $pass) * (0 - $pass_margin) / ($fail_margin - $pass_margin)}]
+    set towards_pass [expr {abs($estimate - $pass) > abs($fail - $estimate)}]
+    set direction [expr {($towards_pass ? $pass : $fail) > $estimate ? 1 : -1}]
+    set probe [expr {$estimate + $direction * $resolution * 0.45}]
+    set low [expr {min($pass, $fail) + $resolution * 0.1}]
+    set high [expr {max($pass, $fail) - $resolution * 0.1}]
+    if {$probe < $low || $probe > $high} {
+        return $middle
+    }
+    return $probe
+}
+
 # Seed of a point from the points already found in its table: the middle
-# for a point beside it, and row plus column less the middle for a corner.
+# for the points before and left of it, the line through the middle and the
+# point opposite for those after and right of it, and row plus column less
+# the middle for a corner.
 proc sequential::seed {searches table ij} {
     lassign [split $ij ""] i j
     set middle [dict get $searches ${table}11 pass]
-    if {$i == 1 || $j == 1} {
+    if {$ij in {01 10}} {
         return $middle
+    }
+    if {$ij eq "21"} {
+        return [expr {2 * $middle - [dict get $searches ${table}01 pass]}]
+    }
+    if {$ij eq "12"} {
+        return [expr {2 * $middle - [dict get $searches ${table}10 pass]}]
     }
     return [expr {[dict get $searches ${table}${i}1 pass] + [dict get $searches ${table}1$j pass] - $middle}]
 }
 
 # CONSTRAINT TABLES
-# Each named table, with its kind, edge, data and mode, gets a search at
+# Each named table, with its kind, edge, data and modes, gets a search at
 # every point of the 3 by 3 grid of data and clock slews. The middle point
-# of each table goes first from a seed at the edge. The four points beside
-# it start from its result, and the four corners from the sum of their row
-# and column neighbours less the middle, each with a finer first step.
+# of each table goes first from a seed at the edge, then the points beside
+# it in two waves and the four corners, each seeded from the points found
+# before it with a finer first step.
 # Returns the values of each table by name.
-proc sequential::constraint_tables {tables run corner netlist ports vdd jobs countName {space sequential}} {
-    upvar 1 $countName count
+proc sequential::constraint_tables {tables folder fixture vdd jobs {space sequential}} {
     variable constraint_slews
     variable far
     variable neighbour_step
@@ -282,12 +461,11 @@ proc sequential::constraint_tables {tables run corner netlist ports vdd jobs cou
         foreach data_slew $constraint_slews i {0 1 2} {
             foreach clock_slew $constraint_slews j {0 1 2} {
                 dict set searches $table$i$j [dict merge $spec [dict create slews [list $data_slew $clock_slew] \
-                    reference "" offset [expr {[dict get $spec kind] eq "setup" ? -$far : $far}] seed 0.0]]
+                    offset [expr {[dict get $spec kind] eq "setup" ? -$far : $far}] seed 0.0]]
             }
         }
     }
-    set folder [file join $run constraints]
-    foreach round {{11} {01 10 12 21} {00 02 20 22}} {
+    foreach round {{11} {01 10} {21 12} {00 02 20 22}} wave {middle before after corner} {
         set batch [dict create]
         foreach ij $round {
             dict for {name search} $searches {
@@ -301,7 +479,7 @@ proc sequential::constraint_tables {tables run corner netlist ports vdd jobs cou
                 dict set batch $name $search
             }
         }
-        set searches [dict merge $searches [run_searches $batch $folder $corner $netlist $ports $vdd $jobs count $space]]
+        set searches [dict merge $searches [run_searches $batch [file join $folder $wave] $fixture $vdd $jobs $space]]
     }
     set values [dict create]
     dict for {table spec} $tables {
@@ -318,14 +496,6 @@ proc sequential::constraint_tables {tables run corner netlist ports vdd jobs cou
     return $values
 }
 
-# CLK-to-Q of the first run, whose data is far from the edge.
-proc sequential::reference {search passed figures clock_time} {
-    if {!$passed || [dict get $figures last] eq ""} {
-        error "the cell does not work with the data far from the edge"
-    }
-    return [expr {[dict get $figures last] - $clock_time}]
-}
-
 # Liberty's figure: setup is the time before the edge that data must be
 # stable, so the latest passing change, negated; hold is the earliest passing
 # change after the edge.
@@ -339,47 +509,42 @@ proc sequential::constraint_value {search} {
     return [expr {[dict get $search kind] eq "setup" ? -$pass : $pass}]
 }
 
-# Runs every search in rounds: each round runs the next deck of every search
-# that is not done, at most jobs at a time, and counts the runs. Space names
-# the namespace whose constraint_deck, constraint_result and reference serve
-# the cell.
-proc sequential::run_searches {searches run corner netlist ports vdd jobs countName {space sequential}} {
-    upvar 1 $countName count
+# Runs every search in rounds on one fixture: each round runs the next
+# transient of every search that is not done, all in a few decks. The first
+# run of a search, at its starting offset, gives the reference. Space names
+# the namespace whose search_run, search_result and reference serve the
+# cell.
+proc sequential::run_searches {searches folder fixture vdd jobs {space sequential}} {
     set round 0
     while {1} {
-        set folders {}
+        set runs {}
         set open {}
         dict for {name search} $searches {
             if {[dict exists $search done]} {
                 continue
             }
-            set folder [file join $run $name]
-            file delete -force $folder
-            ${space}::constraint_deck $search $folder $corner $netlist $ports
-            lappend folders $folder
+            lappend runs [${space}::search_run $search $name $vdd]
             lappend open $name
         }
         if {![llength $open]} {
             break
         }
-        run_folders $folders $jobs
-        incr count [llength $folders]
+        set waves [run_batches [file join $folder $round] $fixture $runs $jobs]
         foreach name $open {
             set search [dict get $searches $name]
-            set folder [file join $run $name]
-            if {[catch {${space}::constraint_result $search $folder $vdd} result]} {
-                error "$name: $result (in $folder)"
+            set path [dict get $waves $name]
+            if {[catch {${space}::search_result $search $path $vdd} result]} {
+                error "$name: $result (in $path)"
             }
-            lassign $result passed figures clock_time
+            lassign $result passed margin figures
             if {![dict exists $search started]} {
-                # the first run, with the data far away, must pass and gives the reference
-                if {[catch {${space}::reference $search $passed $figures $clock_time} reference]} {
-                    error "$name: $reference (in $folder)"
+                if {[catch {${space}::reference $search $passed $figures} reference]} {
+                    error "$name: $reference (in $path)"
                 }
                 dict set search reference $reference
                 dict set search started 1
                 dict set search offset [dict get $search seed]
-            } elseif {[catch {advance $search $passed} search]} {
+            } elseif {[catch {advance $search $passed $margin} search]} {
                 error "$name: $search"
             }
             dict set searches $name $search
@@ -390,60 +555,34 @@ proc sequential::run_searches {searches run corner netlist ports vdd jobs countN
 }
 
 # CLK TO Q
-# One deck holds a flip-flop for every capture edge in every mode that its
-# when condition allows, each on its own supply and load. Each edge kind has
-# its own clock with three capture edges at t1, t2 and t3. D goes high half a
-# span before t2 and low half a span before t3, after the other clock edge,
-# so Q rises at t2 and falls at t3 in either mode.
-proc sequential::clock_deck {folder corner netlist ports slew load} {
-    global corner_table transient_options abstol_per_volt drive_resistance self_capacitance
+# Each run times one capture edge on the fixture's two flip-flops, one in
+# the mode that enables that edge alone and one in mode 00, the modes that
+# its when condition allows. Q starts low and D high, CLK captures at t2 and
+# t3 with the other edge half way between, and D goes low half a span
+# before t3, so Q rises at t2 and falls at t3 in either mode. Each edge's
+# window ends half a ramp before the next clock edge starts, so that edge's
+# current stays out of the energy.
+proc sequential::clock_times {slew load} {
+    global drive_resistance self_capacitance
     variable gap
-    variable edges
-    set vdd [dict get $corner_table $corner vdd]
     set ramp [ramp $slew]
-    set farads [expr {$load * 1e-12}]
-    set settle [expr {10 * $drive_resistance * ($farads + $self_capacitance)}]
-    set span [expr {max($gap, $ramp + $settle)}]
-    set captures [lmap k {1 2 3} {expr {$k * 2 * $span}}]
-    lassign $captures t1 t2 t3
-    set lines [deck_header "mfab_mmff_1 CLK to Q, slew $slew ns, load $load pF at $corner" $corner $netlist]
-    set vectors {}
-    foreach {edge row} $edges {
-        set level [expr {$edge eq "rise" ? 0 : 1}]
-        set clock [list $level]
-        foreach capture $captures {
-            set level [expr {1 - $level}]
-            lappend clock [expr {$capture - $ramp / 2}] $level $ramp
-            set level [expr {1 - $level}]
-            lappend clock [expr {$capture + $span - $ramp / 2}] $level $ramp
-        }
-        lappend lines "vclk_$edge clk_$edge 0 pwl([pwl $clock $vdd])"
-        lappend vectors v(clk_$edge)
-    }
-    lappend lines "vD D 0 pwl([pwl [list 0 [expr {$t2 - $span / 2}] 1 50e-12 [expr {$t3 - $span / 2}] 0 50e-12] $vdd])"
-    set flops {}
-    set k 0
-    foreach {edge row} $edges {
-        foreach mode [dict get $row modes] {
-            set map [dict create D D CLK clk_$edge MA ma$k MB mb$k Q q$k VDD vdd$k VSS 0]
-            lappend lines "x$k [join [lmap port $ports {dict get $map $port}]] mfab_mmff_1" \
-                "vvdd$k vdd$k 0 $vdd" "vsense$k q$k load$k 0" "cload$k load$k 0 $farads"
-            foreach {pin level} $mode {
-                lappend lines "v[string tolower $pin]$k [string tolower $pin]$k 0 [expr {$level ? $vdd : 0}]"
-            }
-            lappend vectors v(q$k) i(vvdd$k) i(vsense$k)
-            lappend flops [list $edge $mode $k]
-            incr k
-        }
-    }
-    set stop [expr {$t3 + $span}]
+    set settle [expr {10 * $drive_resistance * ($load * 1e-12 + $self_capacitance)}]
+    set span [expr {max($gap, $ramp + $settle) + $ramp}]
+    set t2 [expr {$span / 2}]
+    return [list $t2 [expr {$t2 + 2 * $span}] $span $ramp $settle]
+}
+
+proc sequential::clock_run {name vdd edge slew load} {
+    lassign [clock_times $slew $load] t2 t3 span ramp settle
+    set level [expr {$edge eq "rise" ? 0 : 1}]
+    set clock [list $level \
+        [expr {$t2 - $ramp / 2}] [expr {1 - $level}] $ramp \
+        [expr {$t2 + $span - $ramp / 2}] $level $ramp \
+        [expr {$t3 - $ramp / 2}] [expr {1 - $level}] $ramp]
+    set data [list 1 [expr {$t3 - $span / 2}] 0 50e-12]
     set step [expr {max($ramp, $settle / 10) / 10}]
-    lappend lines ".option $transient_options abstol=[expr {$abstol_per_volt * $vdd}]" \
-        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        [format "tran %.6g %.6g 0 %.6g" [expr {$step / 10}] $stop $step] \
-        "wrdata wave.txt [join $vectors]" "quit" ".endc" ".end"
-    write_deck $folder $lines
-    return [list $flops [list $t2 $t3 $span]]
+    return [run $name $vdd $clock $data [edge_modes $edge] [expr {$load * 1e-12}] 0 [expr {$t3 + $span}] $step \
+        {v(CLK) v(q_a) v(q_b) i(vvdd_a) i(vvdd_b) i(vsense_a) i(vsense_b)}]
 }
 
 # A table entry keeps the greater of the modes that its when condition
@@ -459,24 +598,23 @@ proc sequential::keep_greater {tables path value} {
 }
 
 # Delay, slew and energy of each flip-flop's Q at t2 (rise) and t3 (fall).
-proc sequential::clock_result {folder vdd flops times} {
-    lassign $times t2 t3 span
-    set wave [measure::read_wave [file join $folder wave.txt]]
+proc sequential::clock_result {path vdd edge slew load} {
+    lassign [clock_times $slew $load] t2 t3 span ramp
+    set wave [measure::read_wave $path]
     set results {}
-    foreach flop $flops {
-        lassign $flop edge mode k
+    foreach flop {a b} {
         set result [dict create]
         foreach {direction capture} [list rise $t2 fall $t3] {
             set from [expr {$capture - $span / 2 + 0.1e-9}]
-            set to [expr {$capture + $span * 0.95}]
-            set measured [measure::edge $wave clk_$edge q$k $vdd $from $to]
+            set to [expr {$capture + $span - $ramp}]
+            set measured [measure::edge $wave clk q_$flop $vdd $from $to]
             if {[dict get $measured direction] ne $direction} {
-                error "Q of the $edge capture in mode $mode moves the wrong way at the $direction capture"
+                error "Q of flip-flop $flop moves the wrong way at the $direction capture"
             }
             set middle [dict get $measured input_time]
-            set supply [measure::charge $wave vvdd$k $from $to $middle]
+            set supply [measure::charge $wave vvdd_$flop $from $to $middle]
             if {$direction eq "rise"} {
-                set supply [expr {$supply - [measure::load_charge $wave vsense$k $from $to]}]
+                set supply [expr {$supply - [measure::load_charge $wave vsense_$flop $from $to]}]
             }
             dict set result $direction [dict create delay [dict get $measured delay] \
                 slew [dict get $measured slew] energy [expr {$supply * $vdd}]]
@@ -492,41 +630,77 @@ proc sequential::clock_result {folder vdd flops times} {
 # rising capture, during which the clock chain must recover), and the cell
 # must still capture new data on time. The reference is a pulse 0.9 of a gap
 # wide. The clock takes the fastest constraint slew, and a pulse is never
-# narrower than its own ramp.
+# narrower than its own ramp. The search's offset is the width. Q starts
+# low and D high, and CLK captures at t2.
 proc sequential::width_ramp {} {
     return [ramp [lindex $sequential::constraint_slews 0]]
 }
 
-proc sequential::width_deck {folder corner netlist ports edge mode place width} {
+proc sequential::width_time {} {
     variable gap
-    set ramp [width_ramp]
-    set start [expr {$edge eq "rise" ? 0 : 1}]
-    set t1 [capture_time 1]
-    set t2 [capture_time 2]
-    if {$place eq "after"} {
-        set clock [list $start [expr {$t1 - $ramp / 2}] [expr {1 - $start}] $ramp \
-            [expr {$t1 + $gap - $ramp / 2}] $start $ramp \
-            [expr {$t2 - $ramp / 2}] [expr {1 - $start}] $ramp \
-            [expr {$t2 + $width - $ramp / 2}] $start $ramp]
-    } else {
-        set clock [list $start [expr {$t1 - $ramp / 2}] [expr {1 - $start}] $ramp \
-            [expr {$t2 - $width - $ramp / 2}] $start $ramp \
-            [expr {$t2 - $ramp / 2}] [expr {1 - $start}] $ramp]
-    }
-    set data [list 0 [expr {$t1 + $gap / 2}] 1 50e-12]
-    set stop [expr {$t2 + $gap}]
-    deck $folder "mfab_mmff_1 CLK pulse of [format %.4g $width] s $place a $edge capture edge" \
-        $corner $netlist $ports $mode $clock $data 2e-15 $stop [expr {min($ramp, 20e-12)}]
+    variable lead
+    return [expr {$lead + 0.9 * $gap + 1.5 * [width_ramp]}]
 }
 
-proc sequential::width_result {folder vdd edge} {
+proc sequential::width_search {edge place} {
     variable gap
-    set wave [measure::read_wave [file join $folder wave.txt]]
+    variable first_step
+    return [dict create kind width edge $edge place $place modes [dict create a [dict get [edge_modes $edge] a]] \
+        offset [expr {0.9 * $gap}] seed 0.3e-9 first_step $first_step floor [width_ramp]]
+}
+
+proc sequential::width_run {search name vdd} {
+    variable gap
+    variable largest_step
+    variable constraint_load
+    set ramp [width_ramp]
+    set width [dict get $search offset]
+    set start [expr {[dict get $search edge] eq "rise" ? 0 : 1}]
+    set t2 [width_time]
+    if {[dict get $search place] eq "after"} {
+        set clock [list $start [expr {$t2 - $ramp / 2}] [expr {1 - $start}] $ramp \
+            [expr {$t2 + $width - $ramp / 2}] $start $ramp]
+    } else {
+        set clock [list [expr {1 - $start}] [expr {$t2 - $width - $ramp / 2}] $start $ramp \
+            [expr {$t2 - $ramp / 2}] [expr {1 - $start}] $ramp]
+    }
+    return [run $name $vdd $clock {1} [dict get $search modes] $constraint_load 0 [expr {$t2 + $gap}] \
+        [expr {min($ramp, $largest_step)}] {v(CLK) v(q_a)}]
+}
+
+proc sequential::width_result {search path vdd} {
+    variable gap
+    set wave [measure::read_wave $path]
     set times [measure::column $wave time]
-    set t2 [capture_time 2]
-    set clock_time [measure::crossing $times [measure::column $wave v(clk)] [expr {0.5 * $vdd}] $edge \
-        [expr {$t2 - $gap / 4}] [expr {$t2 + $gap / 4}]]
-    return [list [after_edge $wave $vdd $clock_time [expr {$t2 + 0.95 * $gap}]] $clock_time]
+    set t2 [width_time]
+    check_start $wave $vdd v(q_a) 0 [expr {$t2 - [width_ramp] / 2}]
+    set clock_time [measure::crossing $times [measure::column $wave v(clk)] [expr {0.5 * $vdd}] \
+        [dict get $search edge] [expr {$t2 - $gap / 4}] [expr {$t2 + $gap / 4}]]
+    set figures [after_edge $wave $vdd $clock_time [expr {$t2 + 0.95 * $gap}] v(q_a)]
+    set reference [expr {[dict exists $search reference] ? [dict get $search reference] : ""}]
+    return [list [judge $figures $vdd 1 $reference $clock_time] [margin $figures $vdd 1 $reference $clock_time] \
+        [list $figures $clock_time]]
+}
+
+# CLK-to-Q of the full pulse.
+proc sequential::width_reference {search passed result} {
+    lassign $result figures clock_time
+    if {!$passed || [dict get $figures last] eq ""} {
+        error "the cell does not capture with a full clock pulse"
+    }
+    return [expr {[dict get $figures last] - $clock_time}]
+}
+
+# The namespace that serves pulse width searches to run_searches.
+namespace eval sequential::width {}
+proc sequential::width::search_run {search name vdd} {
+    return [sequential::width_run $search $name $vdd]
+}
+proc sequential::width::search_result {search path vdd} {
+    return [sequential::width_result $search $path $vdd]
+}
+proc sequential::width::reference {search passed result} {
+    return [sequential::width_reference $search $passed $result]
 }
 
 # PIN CAPACITANCE
@@ -625,25 +799,24 @@ proc sequential::statetable {} {
 # The load at which Q's slowest slew at ss, over both edges and every mode,
 # reaches the inputs' max_transition, by bisection on a log scale at the
 # middle clock slew.
-proc sequential::max_load {run netlist ports jobs countName} {
-    upvar 1 $countName count
+proc sequential::max_load {run netlist ports jobs} {
     global corner_table
     variable clock_slews
     set limit [lindex $clock_slews end]
     set slew [lindex $clock_slews 3]
     set vdd [dict get $corner_table ss vdd]
+    set fixture [fixture "mfab_mmff_1 load search at ss" ss $netlist $ports {a b}]
     set low 0.001
     set high 1.0
     foreach step {1 2 3 4 5 6 7 8 9 10 11 12} {
         set load [expr {sqrt($low * $high)}]
-        set folder [file join $run max_load]
-        file delete -force $folder
-        lassign [clock_deck $folder ss $netlist $ports $slew $load] flops times
-        run_folders [list $folder] 1
-        incr count
+        set runs [lmap edge {rise fall} {clock_run $edge $vdd $edge $slew $load}]
+        set waves [run_batches [file join $run max_load $step] $fixture $runs 1]
         set worst 0
-        foreach {flop result} [clock_result $folder $vdd $flops $times] {
-            set worst [expr {max($worst, [dict get $result rise slew] * 1e9, [dict get $result fall slew] * 1e9)}]
+        foreach edge {rise fall} {
+            foreach {flop result} [clock_result [dict get $waves $edge] $vdd $edge $slew $load] {
+                set worst [expr {max($worst, [dict get $result rise slew] * 1e9, [dict get $result fall slew] * 1e9)}]
+            }
         }
         if {$worst > $limit} {
             set high $load
@@ -687,19 +860,9 @@ proc sequential::characterise {options} {
 
     set setup [setup $options mfab_mmff_1 {D CLK MA MB Q VDD VSS}]
     dict with setup {}
-    set count 0
+    set pair [fixture "mfab_mmff_1 at $corner" $corner $netlist $ports {a b}]
 
-    # CLOCK TO Q, LEAKAGE, CAPACITANCE
-    set folders {}
-    set points {}
-    foreach slew $clock_slews s [lsearch -all $clock_slews *] {
-        foreach load $q_loads l [lsearch -all $q_loads *] {
-            set folder [file join $run clock_s${s}_l$l]
-            lassign [clock_deck $folder $corner $netlist $ports $slew $load] flops times
-            lappend folders $folder
-            lappend points [list $s $l $flops $times $folder]
-        }
-    }
+    # LEAKAGE AND CAPACITANCE
     # Leakage per input state from one operating point. The latch settles
     # into a stored value of its own choosing whatever its nodeset, and a
     # transient from set values takes tens of nanoseconds to settle its
@@ -711,57 +874,74 @@ proc sequential::characterise {options} {
         {outputs {}} $states
     set capacitance_folder [file join $run capacitance]
     set windows [capacitance_deck $capacitance_folder $corner $netlist $ports]
-    lappend folders $leakage_folder $capacitance_folder
-    run_folders $folders $jobs
-    incr count [llength $folders]
+    run_folders [list $leakage_folder $capacitance_folder] $jobs
+    dict incr ::run_count transients
+    set leakages [read_leakage [file join $leakage_folder deck.log] [llength $states]]
+    set capacitance [capacitance_result $capacitance_folder $vdd $windows]
 
-    set clock [dict create]
-    foreach point $points {
-        lassign $point s l flops times folder
-        if {[catch {clock_result $folder $vdd $flops $times} results]} {
-            error "$results (in $folder)"
+    # CLOCK TO Q
+    set runs {}
+    foreach slew $clock_slews s [lsearch -all $clock_slews *] {
+        foreach load $q_loads l [lsearch -all $q_loads *] {
+            foreach edge {rise fall} {
+                lappend runs [clock_run ${edge}_s${s}_l$l $vdd $edge $slew $load]
+            }
         }
-        foreach {flop result} $results {
-            set edge [lindex $flop 0]
-            foreach direction {rise fall} {
-                foreach key {delay slew energy} {
-                    set clock [keep_greater $clock [list $edge $direction $key $s $l] [dict get $result $direction $key]]
+    }
+    set waves [run_batches [file join $run clock] $pair $runs $jobs]
+    set clock [dict create]
+    foreach slew $clock_slews s [lsearch -all $clock_slews *] {
+        foreach load $q_loads l [lsearch -all $q_loads *] {
+            foreach edge {rise fall} {
+                set path [dict get $waves ${edge}_s${s}_l$l]
+                if {[catch {clock_result $path $vdd $edge $slew $load} results]} {
+                    error "$results (in $path)"
+                }
+                foreach {flop result} $results {
+                    foreach direction {rise fall} {
+                        foreach key {delay slew energy} {
+                            set clock [keep_greater $clock [list $edge $direction $key $s $l] [dict get $result $direction $key]]
+                        }
+                    }
                 }
             }
         }
     }
 
-    set leakages [read_leakage [file join $leakage_folder deck.log] [llength $states]]
-    set capacitance [capacitance_result $capacitance_folder $vdd $windows]
-
     # CONSTRAINTS
-    # Setup and hold of D for each capture edge, in the mode that enables that
-    # edge alone, over data slew and clock slew.
+    # Setup and hold of D for each capture edge over data slew and clock
+    # slew, each run on a flip-flop in the mode that enables that edge alone
+    # and one in mode 00, so that each entry is the worse of the two.
     set tables [dict create]
     foreach {edge row} $edges {
         foreach kind {setup hold} {
             foreach data {rise fall} {
                 dict set tables ${kind}_${edge}_${data}_ [dict create \
-                    kind $kind edge $edge data $data mode [lindex [dict get $row modes] 0]]
+                    kind $kind edge $edge data $data modes [edge_modes $edge]]
             }
         }
     }
-    set values [constraint_tables $tables $run $corner $netlist $ports $vdd $jobs count]
+    set values [constraint_tables $tables [file join $run constraints] $pair $vdd $jobs]
 
     # MINIMUM PULSE WIDTH
     # A high pulse follows a rising capture or leads into a falling one, and
     # a low pulse the other way round. Each width is the wider of its two.
+    set searches [dict create]
+    foreach {edge row} $edges {
+        foreach place {after before} {
+            dict set searches ${place}_$edge [width_search $edge $place]
+        }
+    }
+    set single [fixture "mfab_mmff_1 pulse width at $corner" $corner $netlist $ports {a}]
+    set searches [run_searches $searches [file join $run width] $single $vdd $jobs sequential::width]
     set widths [dict create rise 0 fall 0]
     foreach {edge row} $edges {
-        set mode [lindex [dict get $row modes] 0]
         set other [expr {$edge eq "rise" ? "fall" : "rise"}]
-        set after [pulse_width $run $corner $netlist $ports $edge $mode after $vdd $jobs count]
-        set before [pulse_width $run $corner $netlist $ports $edge $mode before $vdd $jobs count]
-        dict set widths $edge [expr {max([dict get $widths $edge], $after)}]
-        dict set widths $other [expr {max([dict get $widths $other], $before)}]
+        dict set widths $edge [expr {max([dict get $widths $edge], [dict get $searches after_$edge pass])}]
+        dict set widths $other [expr {max([dict get $widths $other], [dict get $searches before_$edge pass])}]
     }
 
-    set max_load [max_load $run $netlist $ports $jobs count]
+    set max_load [max_load $run $netlist $ports $jobs]
 
     # LIBERTY
     set constraint_tables [dict create]
@@ -776,81 +956,6 @@ proc sequential::characterise {options} {
         $leakages $max_load]
     liberty::write [dict get $options -out] $library \
         "mfab_mmff_1 at $corner, written by char/sequential.tcl from $netlist"
-    return $count
-}
-
-# CLK-to-Q of a full pulse, and the judgement of a narrower one against it.
-proc sequential::width_reference {figures clock_time} {
-    if {[dict get $figures last] eq ""} {
-        error "Q does not move"
-    }
-    return [expr {[dict get $figures last] - $clock_time}]
-}
-
-proc sequential::width_judge {figures vdd reference clock_time} {
-    return [judge $figures $vdd 1 $reference $clock_time]
-}
-
-# Smallest pulse after a capture edge that still captures on time, by the
-# same stepped search and bisection as the constraints, from the full pulse.
-proc sequential::width_trial {folder corner netlist ports edge mode place vdd width} {
-    file delete -force $folder
-    width_deck $folder $corner $netlist $ports $edge $mode $place $width
-    run_folders [list $folder] 1
-    return [width_result $folder $vdd $edge]
-}
-
-proc sequential::pulse_width {run corner netlist ports edge mode place vdd jobs countName {space sequential}} {
-    upvar 1 $countName count
-    variable gap
-    variable first_step
-    variable step_limit
-    variable resolution
-    variable bisect_limit
-    set folder [file join $run width_${place}_$edge]
-    set arguments [list $folder $corner $netlist $ports $edge $mode $place $vdd]
-    set width [expr {0.9 * $gap}]
-    lassign [${space}::width_trial {*}$arguments $width] figures clock_time
-    incr count
-    if {[catch {${space}::width_reference $figures $clock_time} reference]
-            || ![${space}::width_judge $figures $vdd $reference $clock_time]} {
-        error "the cell does not capture with a full clock pulse (in $folder)"
-    }
-    set pass $width
-    set width 0.3e-9
-    set step $first_step
-    for {set k 0} {1} {incr k} {
-        if {$k == $step_limit} {
-            error "no failing pulse width after $step_limit steps"
-        }
-        lassign [${space}::width_trial {*}$arguments $width] figures clock_time
-        incr count
-        if {![${space}::width_judge $figures $vdd $reference $clock_time]} {
-            set fail $width
-            break
-        }
-        set pass $width
-        set floor [${space}::width_ramp]
-        if {$width <= $floor} {
-            error "the cell still captures with a pulse as narrow as its ramp"
-        }
-        set width [expr {max($width - $step, $floor)}]
-        set step [expr {2 * $step}]
-    }
-    for {set k 0} {$pass - $fail > $resolution} {incr k} {
-        if {$k == $bisect_limit} {
-            error "pulse width bisection did not close after $bisect_limit steps"
-        }
-        set width [expr {($pass + $fail) / 2}]
-        lassign [${space}::width_trial {*}$arguments $width] figures clock_time
-        incr count
-        if {[${space}::width_judge $figures $vdd $reference $clock_time]} {
-            set pass $width
-        } else {
-            set fail $width
-        }
-    }
-    return $pass
 }
 
 proc sequential::liberty_library {corner vdd clock constraints widths capacitance states leakages max_load} {

@@ -276,3 +276,29 @@ mfab_cfglat_1 and mfab_rmux4_1 added a latch characteriser, select arcs that mov
      - ``signoff run``, which fails a pending row under which nothing fails.
 
 Checked and found sound in this round: the extracted latch against its CDL, ``cfg_hold`` at tt and ss (no flip, the stored node moves by 0.2% and 0.3% of the supply), the mfab_mmff_1 benches with latch-driven mode pins at ss, the latch's setup with QN loaded, the wider of the two pulse width cases, D to Q and A0 to Y against independent decks, holding unread data inputs low (A0 to Y identical with A1 to A3 high or low at ss), the mux path's hold in mfab_reg, case analysis on latch outputs, and the Verilog models.
+
+Review of the characterisation speed-up
+---------------------------------------
+
+The plan's third round asked for characterisation within 20 minutes of processor time for the six cells at both corners (rows 19 and 31 of *Design review of the plan*), so the characterisers moved to shared ngspice processes, runs that start from a set storage level, a secant search and mode 00 constraints. The rows below are that work's own findings and the plan's two rows as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 33 24
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - One ngspice process a grid point, side state or constraint step made 887, 1,415 and 563 processes a corner for mfab_mmff_1, mfab_rmux4_1 and mfab_cfglat_1, each reading the kit's models for about 0.25 s, and roughly 80 minutes of processor time for both corners.
+     - blocking
+     - Runs share a fixture deck and set its sources and loads with ``alter``, so a table takes a few processes. The combinational runs take a fiftieth of the ramp or a tenth of the load's time constant as their largest step. The flip-flop's runs start from a set storage level, which saves two clock edges a run, and its constraint search takes a secant step on the CLK-to-Q margin. The budget of 20 minutes is still not met, so ci:two_cores stays on the pending list with the measured time.
+     - CI's printed processes, transients and processor time for every cell and corner, and tests/char.test and tests/sequential.test for the batches, the probe and the steps.
+   * - Setup and hold of mfab_mmff_1 were measured in the single-edge modes only. Mode 00 samples later on the falling edge, so its hold came out 10.7 ps longer than the committed table at the fastest slews at tt.
+     - serious
+     - Every constraint run holds a flip-flop in the single-edge mode and one in mode 00 on the same CLK and D, and passes only when both do, so each entry is the worse of the two. Our constraint test checks its points in both modes.
+     - The Liberty comparison in the characterisation note, and tests/constraints.test (mode-00-short-hold).
+   * - The flip-flop's clock-to-Q energy window ran to 0.95 of a span after the capture edge, while the next clock edge of the deck began half a ramp before the span's end. At slow clock slews the window took part of that edge, and its current at the window's end was taken as leakage for half the span, so the committed CLK fall_power at 0.6 ns and 60 fF was 0.022 pJ against 0.038 pJ without the edge.
+     - serious
+     - Each window ends half a ramp before the next clock edge starts, and the span grows by a ramp so that Q still settles.
+     - The Liberty comparison in the characterisation note, which lists every energy entry that moved past 2% with this cause.

@@ -248,8 +248,8 @@ test deck-ramp {the input ramp of a point deck takes the slew from 20% to 80%} -
     set ramp [expr {[measure::ramp 0.12] * 1e-9}]
     point_deck $folder "ramp" tt [case nokit_inverter.spice] mfab_inv_1 {A Y VDD VSS} $inverter A {} \
         $ramp 1e-15 [edge_times $ramp 1e-15 1]
-    set line [lsearch -inline [split [read_text [file join $folder deck.sp]] \n] {vA A 0 pwl*}]
-    regexp {pwl\(0 0 (\S+) 0 (\S+) 1.2} $line -> start end
+    set line [lsearch -inline [split [read_text [file join $folder deck.sp]] \n] {alter @vA\[pwl\]*}]
+    regexp {= \[ 0 0 (\S+) 0 (\S+) 1.2} $line -> start end
     near [expr {($end - $start) * 0.6}] 0.12e-9
 } -result 1
 
@@ -303,7 +303,7 @@ test search-ngspice-fails {a netlist whose models no kit holds fails in the sear
     set probe [list output_slew ss [case nokit_inverter.spice] mfab_inv_1 {A Y VDD VSS} $inverter Y 0.6 \
         [file join $scratch search] 1 {A {{} {}}}]
     load_search $probe 0.001 0.1 0.6 12
-} -returnCodes error -match glob -result {ngspice failed in *search*A_0.001000*}
+} -returnCodes error -match glob -result {ngspice failed in *search*0.001000*batch0*}
 
 # The move with the greatest slew, whichever order the moves come in.
 test slowest-move-orders {the load search takes the slowest move, in both orders} -body {
@@ -335,6 +335,60 @@ test output-limit {an output pin takes the searched max_capacitance, not the las
 test output-no-limit {an output pin without a searched max_capacitance fails} -body {
     output_pin_group Y $inverter $one_point 1 {0.006} {0.1}
 } -returnCodes error -result {no max_capacitance of Y}
+
+# BATCHES
+proc batch_run {name stop step {parameters {}}} {
+    set run [dict create name $name sources [dict create vA {0 0 1e-9 1.2}] values [dict create cload_Y 2e-15] \
+        stop $stop step $step vectors {v(A) v(Y)}]
+    if {[llength $parameters]} {
+        dict set run parameters $parameters
+    }
+    return $run
+}
+
+test control-alters {a run sets its sources and loads with alter before its transient} -body {
+    lrange [control_lines [list [batch_run one 1e-9 1e-11]]] 4 end
+} -result {{alter @vA[pwl] = [ 0 0 1e-09 1.2 ]} {alter cload_Y = 2e-15} {tran 1e-12 1e-09 0 1e-11} {wrdata one.txt v(A) v(Y)} {destroy all} quit .endc .end}
+
+test control-parameters {runs are ordered by their parameters, and the circuit is built again only where they change} -body {
+    set runs [list [batch_run a 1e-9 1e-11 {start 1.2}] [batch_run b 1e-9 1e-11 {start 0}] \
+        [batch_run c 1e-9 1e-11 {start 1.2}]]
+    lsearch -all -inline -regexp [control_lines $runs] {^(alterparam|reset|wrdata)}
+} -result {{alterparam start=0} reset {wrdata b.txt v(A) v(Y)} {alterparam start=1.2} reset {wrdata a.txt v(A) v(Y)} {wrdata c.txt v(A) v(Y)}}
+
+test batches-spread {runs spread over at most twice the workers, at least four a deck, longest first} -body {
+    set runs {}
+    foreach k {0 1 2 3 4 5 6 7 8 9} {
+        lappend runs [batch_run run$k [expr {($k + 1) * 1e-9}] 1e-11]
+    }
+    set folder [file join $scratch batches]
+    catch {run_batches $folder {{* fixture}} $runs 4}
+    lmap deck [lsort [glob -directory $folder batch*]] {
+        llength [lsearch -all [split [read_text [file join $deck deck.sp]] \n] wrdata*]
+    }
+} -result {5 5}
+
+test batches-twice {two runs of one name fail} -body {
+    run_batches [file join $scratch twice] {{* fixture}} [list [batch_run same 1e-9 1e-11] [batch_run same 1e-9 1e-11]] 1
+} -returnCodes error -result {two runs are named same}
+
+test batches-none {an empty list of runs fails} -body {
+    run_batches [file join $scratch none] {{* fixture}} {} 1
+} -returnCodes error -result {no runs for none}
+
+test batches-no-wave {a deck that cannot write a run's waveform fails} -body {
+    set run [batch_run lost 1e-10 1e-11]
+    dict set run vectors {v(nowhere)}
+    dict set run sources {}
+    dict set run values {}
+    set fixture [list "* resistor and capacitor" "vA A 0 0" "r1 A Y 1k" "c1 Y 0 1f"]
+    run_batches [file join $scratch lost] $fixture [list $run] 1
+} -returnCodes error -match glob -result {ngspice: Error: no such vector nowhere (in *lost*batch0)}
+
+test processor-time {the processor time of this process is a positive number of seconds} -body {
+    set seconds [processor_time]
+    expr {[string is double -strict $seconds] && $seconds > 0}
+} -result 1
 
 # LEAKAGE
 test leakage-read {leakage of each state from an ngspice log} -body {

@@ -162,6 +162,39 @@ test figures-other-failed-quiet {a failed measurement other than q_last fails wi
     figures other_failed_quiet.log
 } -returnCodes error -result {ngspice could not measure q_low}
 
+# FIGURES BY MODE
+# Hand-written logs of two flip-flops: mode 01 captures and mode 00 does not.
+test figures-mode-single {the single-edge flip-flop's figures read apart from mode 00's} -body {
+    set read [constraint::read_figures [case two_modes.log] 01]
+    list [dict get $read clock_time] [dict get $read q_end] [dict get $read q_last] [dict get $read q_low]
+} -result {7e-9 1.2 7.1e-9 1.19}
+
+test figures-mode-00 {mode 00's figures read apart, its missing crossing empty} -body {
+    set read [constraint::read_figures [case two_modes.log] 00]
+    list [dict get $read clock_time] [dict get $read q_end] [dict get $read q_last] [dict get $read q_high]
+} -result {7e-9 0.005 {} 0.00086}
+
+test figures-mode-other-crossing {a missing crossing of the single-edge flip-flop leaves mode 00's crossing} -body {
+    list [dict get [constraint::read_figures [case two_modes_other.log] 10] q_last] \
+        [dict get [constraint::read_figures [case two_modes_other.log] 00] q_last]
+} -result {{} 7.12e-9}
+
+test figures-mode-missing {a figure of mode 00 that ngspice did not print fails} -body {
+    constraint::read_figures [case two_modes_missing.log] 00
+} -returnCodes error -result {ngspice printed no q_high_00}
+
+test figures-mode-garbled {a garbled figure of mode 00 fails} -body {
+    constraint::read_figures [case two_modes_garbled.log] 00
+} -returnCodes error -result {ngspice printed '5.0O0000e-03' for q_end_00, which is not a number}
+
+test figures-mode-absent {a mode the log does not hold fails} -body {
+    constraint::read_figures [case two_modes.log] 10
+} -returnCodes error -result {ngspice printed no q_before_10}
+
+test figures-mode-bare {the bare names of a single flip-flop are not read as a mode's} -body {
+    constraint::read_figures [case works.log] 01
+} -returnCodes error -result {ngspice printed no q_before_01}
+
 # CHECK POINTS
 test offsets-setup-negative {a setup of -100 ps works at 98 ps after the edge and is disturbed at 130 ps} -body {
     lmap offset [constraint::offsets setup -100e-12] {ns $offset}
@@ -179,6 +212,51 @@ test offsets-hold-negative {a hold of -50 ps works at -48 ps and is disturbed at
     lmap offset [constraint::offsets hold -50e-12] {ns $offset}
 } -result {-0.048 -0.065}
 
+# JUDGING A POINT
+# The safe side must work in both modes and the short side disturb at least
+# one of them.
+proc point {works_single short_single works_dual short_dual} {
+    constraint::problems [dict create \
+        01 [dict create works $works_single short $short_single] \
+        00 [dict create works $works_dual short $short_dual]]
+}
+
+test point-both-disturbed {works in both modes and disturbed short in both passes} -body {
+    point {} {{no 50% crossing of Q}} {} {{no 50% crossing of Q}}
+} -result {}
+
+test point-single-disturbed {works in both modes and disturbed short in the single-edge mode only passes} -body {
+    point {} {{CLK-to-Q 7.1% late}} {} {}
+} -result {}
+
+test point-00-disturbed {works in both modes and disturbed short in mode 00 only passes} -body {
+    point {} {} {} {{CLK-to-Q 7.1% late}}
+} -result {}
+
+test point-none-disturbed {not disturbed short in either mode fails} -body {
+    point {} {} {} {}
+} -result {{not disturbed 30% short of the Liberty value in either mode}}
+
+test point-safe-disturbed-00 {disturbed on the safe side in mode 00 alone fails} -body {
+    point {} {{CLK-to-Q 7.1% late}} {{CLK-to-Q 5.1% late}} {{no 50% crossing of Q}}
+} -result {{disturbed 2 ps on the safe side of the Liberty value in mode 00}}
+
+test point-safe-disturbed-single {disturbed on the safe side in the single-edge mode alone fails} -body {
+    point {{CLK-to-Q 5.1% late}} {{no 50% crossing of Q}} {} {{CLK-to-Q 7.1% late}}
+} -result {{disturbed 2 ps on the safe side of the Liberty value in mode 01}}
+
+test point-all-wrong {disturbed on the safe side in both modes and short in neither names all three} -body {
+    point {{CLK-to-Q 5.1% late}} {} {{CLK-to-Q 5.2% late}} {}
+} -result {{disturbed 2 ps on the safe side of the Liberty value in mode 01} {disturbed 2 ps on the safe side of the Liberty value in mode 00} {not disturbed 30% short of the Liberty value in either mode}}
+
+test point-no-mode {a point without any mode judged fails} -body {
+    constraint::problems {}
+} -returnCodes error -result {no mode was judged}
+
+test point-garbled {a mode without its short outcome fails} -body {
+    constraint::problems {01 {works {}}}
+} -returnCodes error -match glob -result {key "short" not known in dictionary}
+
 # STIMULUS
 # Middles of the ramps of a source, in ns, as the deck writes them.
 proc middles {deck source} {
@@ -190,26 +268,59 @@ proc middles {deck source} {
     return $result
 }
 
-proc stimulus {kind edge data offset} {
+proc stimulus_deck {kind edge data offset} {
     global scratch netlist
     set folder [file join $scratch stimulus_${kind}_${edge}_$data]
     set run [dict create kind $kind edge $edge data $data data_slew 0.2e-9 clock_slew 0.6e-9 \
         offset $offset title "stimulus test"]
     constraint::deck $folder tt $netlist {D CLK MA MB Q VDD VSS} $run
-    set deck [read_text [file join $folder deck.sp]]
-    set modes [lsort [regexp -all -inline -line {^vM[AB] .*$} $deck]]
-    return [list [middles [file join $folder deck.sp] CLK] [middles [file join $folder deck.sp] D] $modes]
+    return [file join $folder deck.sp]
 }
 
-test stimulus-setup-rising {setup of a rising D at the rising edge: CLK rises at 1 and 7 ns, D rises at the offset} -body {
+proc stimulus {kind edge data offset} {
+    set deck [stimulus_deck $kind $edge $data $offset]
+    set modes [lsort [regexp -all -inline -line {^vm[ab]_[0-9]+ .*$} [read_text $deck]]]
+    return [list [middles $deck CLK] [middles $deck D] $modes]
+}
+
+# Times in ns at which each flip-flop's figures are taken or end.
+proc judged_times {deck} {
+    set result {}
+    foreach {line name time} [regexp -all -inline -line {^meas tran (q_[a-z]+_[0-9]+) .*(?:at|to)=(\S+)$} [read_text $deck]] {
+        lappend result $name [format %.6g [expr {$time * 1e9}]]
+    }
+    return $result
+}
+
+test stimulus-setup-rising {setup of a rising D at the rising edge: CLK rises at 1 and 7 ns, D rises at the offset, in modes 01 and 00} -body {
     stimulus setup rising rise 0.1e-9
-} -result {{1 1.2 4 0 7 1.2 10 0} {7.1 1.2} {{vMA MA 0 0} {vMB MB 0 1.2}}}
+} -result {{1 1.2 4 0 7 1.2 10 0} {7.1 1.2} {{vma_00 ma_00 0 0} {vma_01 ma_01 0 0} {vmb_00 mb_00 0 0} {vmb_01 mb_01 0 1.2}}}
 
-test stimulus-hold-falling {hold of a falling D at the falling edge: D rises 2 ns before the edge and falls at the offset} -body {
+test stimulus-hold-falling {hold of a falling D at the falling edge: D rises 1.6 ns before the edge and falls at the offset, in modes 10 and 00} -body {
     stimulus hold falling fall 0.4e-9
-} -result {{1 0 4 1.2 7 0 10 1.2} {5 1.2 7.4 0} {{vMA MA 0 1.2} {vMB MB 0 0}}}
+} -result {{1 0 4 1.2 7 0 10 1.2} {5.4 1.2 7.4 0} {{vma_00 ma_00 0 0} {vma_10 ma_10 0 1.2} {vmb_00 mb_00 0 0} {vmb_10 mb_10 0 0}}}
 
-test stimulus-outside {an offset past the disabled edge after the capture fails} -body {
+test stimulus-flip-flops {the two flip-flops share CLK and D and each has its own Q load} -body {
+    lsort [regexp -all -inline -line {^(?:xflop|cload)_.*$} [read_text [stimulus_deck setup rising rise 0.1e-9]]]
+} -result {{cload_00 q_00 0 2e-15} {cload_01 q_01 0 2e-15} {xflop_00 D CLK ma_00 mb_00 q_00 VDD VSS mfab_mmff_1} {xflop_01 D CLK ma_01 mb_01 q_01 VDD VSS mfab_mmff_1}}
+
+test stimulus-windows {mode 01 is judged to 11 ns, past the other edge at 10 ns, and mode 00 up to the start of that edge's 1 ns ramp} -body {
+    judged_times [stimulus_deck setup rising rise 0.1e-9]
+} -result {q_before_01 6.5 q_end_01 11 q_last_01 11 q_low_01 11 q_high_01 11 q_before_00 6.5 q_end_00 9.5 q_last_00 9.5 q_low_00 9.5 q_high_00 9.5}
+
+test stimulus-windows-falling {on the falling edge the single-edge mode is 10} -body {
+    judged_times [stimulus_deck hold falling fall 0.4e-9]
+} -result {q_before_10 6.5 q_end_10 11 q_last_10 11 q_low_10 11 q_high_10 11 q_before_00 6.5 q_end_00 9.5 q_last_00 9.5 q_low_00 9.5 q_high_00 9.5}
+
+test stimulus-clear-inside {a change of D 1.31 ns after the edge before the capture is kept} -body {
+    lindex [stimulus setup rising rise -1.69e-9] 1
+} -result {5.31 1.2}
+
+test stimulus-clear-outside {a change of D 1.29 ns after the edge before the capture fails, since mode 00 may still capture it} -body {
+    stimulus setup rising rise -1.71e-9
+} -returnCodes error -result {a change of D 1.29 ns after the edge before the capture lies within 1.3 ns of it, where mode 00 may still capture it}
+
+test stimulus-outside {an offset past the other edge after the capture fails} -body {
     stimulus hold rising rise 2.9e-9
 } -returnCodes error -result {an offset of 2.9 ns puts a change of D outside the run}
 
@@ -225,6 +336,22 @@ test latest-pass-last {the latest passing change wins, given latest first} -body
 test latest-pass-none {a sweep without a passing change fails} -body {
     constraint::latest_pass {1e-10 0 1.2e-10 0}
 } -returnCodes error -result {no change in the sweep passes}
+
+test worse-latest-single {the earlier latest pass wins when it is the single-edge mode's} -body {
+    constraint::worse_latest {01 1.1e-10 00 1.2e-10}
+} -result 1.1e-10
+
+test worse-latest-00 {the earlier latest pass wins when it is mode 00's} -body {
+    constraint::worse_latest {01 1.2e-10 00 1.1e-10}
+} -result 1.1e-10
+
+test worse-latest-none {a sweep without any mode fails} -body {
+    constraint::worse_latest {}
+} -returnCodes error -result {no mode was swept}
+
+test worse-latest-garbled {a latest pass that is not a number fails} -body {
+    constraint::worse_latest {01 1.2e-10 00 1.1e-1O}
+} -returnCodes error -result {the latest passing change of mode 00 is '1.1e-1O', not a number}
 
 test compare-inside {a sweep 2.0 ps from the Liberty value agrees} -body {
     constraint::compare_sweep 0.121e-9 -0.123e-9
@@ -431,9 +558,22 @@ test built-ss {the constraint test passes on the built Liberty at ss} -body {
     built_check ss
 } -result {8 tables pass}
 
+# MODE 00 IN SIMULATION
+# The case holds the committed single-edge entries at the fastest slews at tt
+# as its middle entries. There mode 00 samples about 10 ps later than mode
+# 10, so hold_falling rise_constraint (443.1 ps) works in mode 10 at the
+# value plus 2 ps and not in mode 00.
+test mode-00-short-hold {a hold_falling entry taken from mode 10 alone is disturbed 2 ps on the safe side in mode 00} -body {
+    set result [constraint::check_tables [case single_edge_hold.lib] tt $netlist [file join $scratch single_edge_hold] \
+        $workers {{hold_falling rise_constraint}}]
+    set line [lindex [dict get $result lines] 0]
+    list [dict get $result failed] [dict get $result runs] [regexp {: mode 10 [^;]*, 2 ps safe works } $line] \
+        [lindex [split $line :] end]
+} -result {1 3 1 { FAIL, disturbed 2 ps on the safe side of the Liberty value in mode 00}}
+
 # SWEEP COMPARISON
-# A plain 1 ps sweep around setup_rising rise_constraint [1][1] at tt, run
-# once and shared by the comparisons below.
+# A plain 1 ps sweep around setup_rising rise_constraint [1][1] at tt in
+# modes 01 and 00, run once and shared by the comparisons below.
 proc sweep_result {} {
     global sweep scratch netlist workers
     if {![info exists sweep]} {
@@ -442,10 +582,10 @@ proc sweep_result {} {
     return $sweep
 }
 
-test sweep-tt {the latest passing change of the sweep lies within 2 ps of setup_rising rise_constraint} -body {
+test sweep-tt {the worse mode's latest passing change of the sweep lies within 2 ps of setup_rising rise_constraint} -body {
     set result [sweep_result]
-    list [dict get $result runs] [dict get $result pass]
-} -result {42 1}
+    list [dict get $result runs] [dict keys [dict get $result latests]] [dict get $result pass]
+} -result {42 {01 00} 1}
 
 test sweep-other-edge {the sweep does not agree with the falling edge's setup of a rising D} -body {
     constraint::compare_sweep [dict get [sweep_result] latest] \

@@ -9,8 +9,13 @@ file delete -force $scratch
 file mkdir $scratch
 
 # WAVEFORMS
-# G falls at t2 = 4 ns. Each wave is a list of {time volts} corners per
-# vector, sampled every 5 ps into a file as ngspice's wrdata writes it.
+# G falls at the constraint runs' t2, 4 ns as the waves below are written
+# and moved by at. Each wave is a list of {time volts} corners per vector,
+# sampled every 5 ps into a file as ngspice's wrdata writes it.
+proc at {time} {
+    expr {$time + [latch::t2] - 4e-9}
+}
+
 proc corners_at {corners time} {
     set previous [lindex $corners 0]
     foreach corner [lrange $corners 1 end] {
@@ -47,22 +52,22 @@ proc wave_file {name vectors} {
 # A setup run whose D rises at 3.5 ns, whose Q crosses half way late_ps
 # after D's own half-way point, and whose QN falls 80 ps after D.
 proc setup_wave {name late_ps} {
-    set crossing [expr {3.5e-9 + $late_ps * 1e-12}]
+    set crossing [at [expr {3.5e-9 + $late_ps * 1e-12}]]
     wave_file $name [dict create \
-        v(g) {{0 1.2} {3.995e-9 1.2} {4.005e-9 0} {1 0}} \
-        v(d) {{0 0} {3.49e-9 0} {3.51e-9 1.2} {1 1.2}} \
+        v(g) [list {0 1.2} [list [at 3.995e-9] 1.2] [list [at 4.005e-9] 0] {1 0}] \
+        v(d) [list {0 0} [list [at 3.49e-9] 0] [list [at 3.51e-9] 1.2] {1 1.2}] \
         v(q_dut) [list {0 0} [list [expr {$crossing - 10e-12}] 0] [list [expr {$crossing + 10e-12}] 1.2] {1 1.2}] \
-        v(qn_dut) {{0 1.2} {3.57e-9 1.2} {3.59e-9 0} {1 0}}]
+        v(qn_dut) [list {0 1.2} [list [at 3.57e-9] 1.2] [list [at 3.59e-9] 0] {1 0}]]
 }
 
 # A hold run: Q stands high and QN low, D falls at 4.1 ns, and Q and QN
 # each stray to the given level and come back.
 proc hold_wave {name q_dip {qn_peak 0}} {
     wave_file $name [dict create \
-        v(g) {{0 1.2} {3.995e-9 1.2} {4.005e-9 0} {1 0}} \
-        v(d) {{0 1.2} {4.09e-9 1.2} {4.11e-9 0} {1 0}} \
-        v(q_dut) [list {0 1.2} {4.15e-9 1.2} [list 4.2e-9 $q_dip] {4.3e-9 1.2} {1 1.2}] \
-        v(qn_dut) [list {0 0} {4.12e-9 0} [list 4.17e-9 $qn_peak] {4.27e-9 0} {1 0}]]
+        v(g) [list {0 1.2} [list [at 3.995e-9] 1.2] [list [at 4.005e-9] 0] {1 0}] \
+        v(d) [list {0 1.2} [list [at 4.09e-9] 1.2] [list [at 4.11e-9] 0] {1 0}] \
+        v(q_dut) [list {0 1.2} [list [at 4.15e-9] 1.2] [list [at 4.2e-9] $q_dip] [list [at 4.3e-9] 1.2] {1 1.2}] \
+        v(qn_dut) [list {0 0} [list [at 4.12e-9] 0] [list [at 4.17e-9] $qn_peak] [list [at 4.27e-9] 0] {1 0}]]
 }
 
 proc run_folder {name path} {
@@ -84,69 +89,71 @@ proc hold_search {} {
 # SETUP
 test setup-on-time {Q 104 ps after D against a 100 ps reference is on time} -body {
     set folder [run_folder setup_104 [setup_wave setup_104 104]]
-    lindex [latch::constraint_result [setup_search {Q 100e-12 QN 80e-12}] $folder 1.2] 0
+    lindex [latch::search_result [setup_search {Q 100e-12 QN 80e-12}] [file join $folder wave.txt] 1.2] 0
 } -result 1
 
 test setup-late {Q 106 ps after D against a 100 ps reference is late} -body {
     set folder [run_folder setup_106 [setup_wave setup_106 106]]
-    lindex [latch::constraint_result [setup_search {Q 100e-12 QN 80e-12}] $folder 1.2] 0
+    lindex [latch::search_result [setup_search {Q 100e-12 QN 80e-12}] [file join $folder wave.txt] 1.2] 0
 } -result 0
 
 test setup-late-qn {QN 80 ps after D against a 76 ps reference is late, though Q is on time} -body {
     set folder [run_folder setup_qn [setup_wave setup_qn 100]]
-    lindex [latch::constraint_result [setup_search {Q 100e-12 QN 76e-12}] $folder 1.2] 0
+    lindex [latch::search_result [setup_search {Q 100e-12 QN 76e-12}] [file join $folder wave.txt] 1.2] 0
 } -result 0
 
 test setup-reference {the far run gives D to Q and D to QN as the reference} -body {
     set folder [run_folder setup_far [setup_wave setup_far 100]]
-    lassign [latch::constraint_result [setup_search ""] $folder 1.2] passed figures clock_time
-    set reference [latch::reference [setup_search ""] $passed $figures $clock_time]
+    lassign [latch::search_result [setup_search ""] [file join $folder wave.txt] 1.2] passed margin result
+    set reference [latch::reference [setup_search ""] $passed $result]
     lmap output {Q QN} {format %.1f [expr {[dict get $reference $output] * 1e12}]}
 } -result {100.0 80.0}
 
 test setup-reference-fails {a far run that fails stops the search} -body {
-    latch::reference [setup_search ""] 0 {} 0
+    latch::reference [setup_search ""] 0 {{} 0}
 } -returnCodes error -result {the cell does not work with the data far from the edge}
 
 # HOLD
 test hold-dip-inside {Q dipping to 0.66 V (45% of the swing) holds} -body {
     set folder [run_folder hold_066 [hold_wave hold_066 0.66]]
-    lindex [latch::constraint_result [hold_search] $folder 1.2] 0
+    lindex [latch::search_result [hold_search] [file join $folder wave.txt] 1.2] 0
 } -result 1
 
 test hold-dip-outside {Q dipping to 0.54 V (55% of the swing) is disturbed} -body {
     set folder [run_folder hold_054 [hold_wave hold_054 0.54]]
-    lindex [latch::constraint_result [hold_search] $folder 1.2] 0
+    lindex [latch::search_result [hold_search] [file join $folder wave.txt] 1.2] 0
 } -result 0
 
 test hold-qn-glitch {QN crossing half way and coming back is disturbed, though Q stands} -body {
     set folder [run_folder hold_qn [hold_wave hold_qn 1.2 0.66]]
-    lindex [latch::constraint_result [hold_search] $folder 1.2] 0
+    lindex [latch::search_result [hold_search] [file join $folder wave.txt] 1.2] 0
 } -result 0
 
 test hold-qn-stray-inside {QN straying to 0.54 V, short of half way, holds} -body {
     set folder [run_folder hold_qn_inside [hold_wave hold_qn_inside 1.2 0.54]]
-    lindex [latch::constraint_result [hold_search] $folder 1.2] 0
+    lindex [latch::search_result [hold_search] [file join $folder wave.txt] 1.2] 0
 } -result 1
 
 test hold-reference {a hold search has no time reference} -body {
-    latch::reference [hold_search] 1 {} 0
+    latch::reference [hold_search] 1 {{} 0}
 } -result {}
 
 # GARBLED
 test wave-without-qn {a waveform without the cell's QN fails} -body {
-    set path [wave_file no_qn [dict create v(g) {{0 1.2} {3.995e-9 1.2} {4.005e-9 0} {1 0}} v(d) {{0 1.2} {4.09e-9 1.2} {4.11e-9 0} {1 0}} v(q_dut) {{0 0} {1 0}}]]
-    latch::constraint_result [hold_search] [run_folder no_qn $path] 1.2
+    set path [wave_file no_qn [dict create v(g) [list {0 1.2} [list [at 3.995e-9] 1.2] [list [at 4.005e-9] 0] {1 0}] \
+        v(d) [list {0 1.2} [list [at 4.09e-9] 1.2] [list [at 4.11e-9] 0] {1 0}] v(q_dut) {{0 0} {1 0}}]]
+    latch::search_result [hold_search] [file join [run_folder no_qn $path] wave.txt] 1.2
 } -returnCodes error -result {the waveform has no vector v(qn_dut)}
 
 test wave-without-q {a waveform without the cell's Q fails} -body {
-    set path [wave_file no_q [dict create v(g) {{0 1.2} {3.995e-9 1.2} {4.005e-9 0} {1 0}} v(d) {{0 1.2} {4.09e-9 1.2} {4.11e-9 0} {1 0}}]]
-    latch::constraint_result [hold_search] [run_folder no_q $path] 1.2
+    set path [wave_file no_q [dict create v(g) [list {0 1.2} [list [at 3.995e-9] 1.2] [list [at 4.005e-9] 0] {1 0}] \
+        v(d) [list {0 1.2} [list [at 4.09e-9] 1.2] [list [at 4.11e-9] 0] {1 0}]]]
+    latch::search_result [hold_search] [file join [run_folder no_q $path] wave.txt] 1.2
 } -returnCodes error -result {the waveform has no vector v(q_dut)}
 
 test wave-missing {a run folder without a waveform fails} -body {
     file mkdir [file join $scratch empty]
-    latch::constraint_result [hold_search] [file join $scratch empty] 1.2
+    latch::search_result [hold_search] [file join $scratch empty wave.txt] 1.2
 } -returnCodes error -result {no waveform file wave.txt}
 
 # VERILOG MODEL
@@ -196,15 +203,19 @@ test width-sweep {a 5 ps sweep first passes within 5 ps of the Liberty pulse wid
     set netlist [file join $root build extracted mfab_cfglat_1.spice]
     set ports [subcircuit_ports $netlist mfab_cfglat_1]
     set vdd [dict get $corner_table tt vdd]
-    set arguments [list tt $netlist $ports rise {} after $vdd]
-    lassign [latch::width_trial [file join $scratch width_full] {*}$arguments 1.8e-9] figures clock_time
-    set reference [latch::width_reference $figures $clock_time]
+    set fixture [latch::fixture "mfab_cfglat_1 G pulse sweep at tt" tt $netlist $ports {dut} {}]
     set liberty [liberty_width [file join $root lib mfab_tt.lib]]
-    set first ""
+    set widths [list full 1.8e-9]
     for {set k -8} {$k <= 8} {incr k} {
-        set width [expr {$liberty + $k * 5e-12}]
-        lassign [latch::width_trial [file join $scratch width_$k] {*}$arguments $width] figures clock_time
-        if {[latch::width_judge $figures $vdd $reference $clock_time]} {
+        lappend widths width_[expr {$k + 8}] [expr {$liberty + $k * 5e-12}]
+    }
+    set runs [lmap {name width} $widths {latch::width::search_run [dict create offset $width] $name $vdd}]
+    set waves [run_batches [file join $scratch width] $fixture $runs 2]
+    lassign [latch::width::search_result {} [dict get $waves full] $vdd] passed margin result
+    set search [dict create reference [latch::width::reference {} $passed $result]]
+    set first ""
+    foreach {name width} [lrange $widths 2 end] {
+        if {[lindex [latch::width::search_result $search [dict get $waves $name] $vdd] 0]} {
             set first $width
             break
         }
@@ -236,7 +247,8 @@ proc arc_wave {name supply_rise supply_fall load_rise} {
 
 test arc-energy-hand {energy per edge is the supply's charge less the load's, times VDD} -body {
     set folder [run_folder arc_energy [arc_wave arc_energy 10e-15 8e-15 6e-15]]
-    set result [latch::arc_result $folder 1.2 {D 2e-9 4e-9 1e-9}]
+    # the fastest slew and 1 fF give t1 at 2 ns, t2 at 4 ns and a 1 ns span
+    set result [latch::arc_result [file join $folder wave.txt] 1.2 through 0.006 0.001]
     list [format %.2f [expr {[dict get $result Q rise energy] * 1e15}]] \
         [format %.2f [expr {[dict get $result Q fall energy] * 1e15}]] \
         [format %.0f [expr {[dict get $result QN fall delay] * 1e12}]]
@@ -244,7 +256,7 @@ test arc-energy-hand {energy per edge is the supply's charge less the load's, ti
 
 test arc-energy-negative {a supply that gives less than the load took fails} -body {
     set folder [run_folder arc_negative [arc_wave arc_negative 4e-15 8e-15 6e-15]]
-    latch::arc_result $folder 1.2 {D 2e-9 4e-9 1e-9}
+    latch::arc_result [file join $folder wave.txt] 1.2 through 0.006 0.001
 } -returnCodes error -result {the internal energy of Q's rise edge after D is negative (-2.4e-15 J)}
 
 cleanupTests

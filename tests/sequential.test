@@ -98,11 +98,88 @@ test far-setup {a setup as far before the edge is refused too} -body {
     sequential::constraint_value [dict create kind setup pass -1.51e-9]
 } -returnCodes error -match glob -result {a setup change at -1.51e-09 s lies near*}
 
+# MARGINS AND PROBES
+test margin-late {a CLK-to-Q 5.1% late has a margin of 0.1%, 4.9% late one of -0.1%} -body {
+    list [format %.4f [sequential::margin [figures 1.2 0 1.051e-9] 1.2 1 1e-9 0]] \
+        [format %.4f [sequential::margin [figures 1.2 0 1.049e-9] 1.2 1 1e-9 0]]
+} -result {0.0010 -0.0010}
+
+test margin-not-captured {a Q 10.1% from its rail has no margin} -body {
+    sequential::margin [figures [expr {1.2 * 0.899}] 0 1e-9] 1.2 1 1e-9 0
+} -result {}
+
+test worse-margin-either-order {the worse of two margins is taken in either order} -body {
+    list [sequential::worse_margin -0.02 0.01] [sequential::worse_margin 0.01 -0.02] [sequential::worse_margin 0.01 ""]
+} -result {0.01 0.01 {}}
+
+test probe-secant {inside a bracket with both margins the probe lies half a resolution from the secant's estimate} -body {
+    # boundary at 15 ps by the margins, farther from the pass end
+    set s [dict create kind setup pass 0.0 pass_margin -0.03 fail 20e-12 fail_margin 0.01]
+    format %.3e [sequential::next_probe $s]
+} -result 1.455e-11
+
+test probe-secant-fail-side {an estimate nearer the pass end probes towards the fail end} -body {
+    set s [dict create kind setup pass 0.0 pass_margin -0.01 fail 20e-12 fail_margin 0.03]
+    format %.3e [sequential::next_probe $s]
+} -result 5.450e-12
+
+test probe-no-margin {an end without a margin bisects} -body {
+    set s [dict create kind hold pass 20e-12 pass_margin -0.02 fail 0.0 fail_margin ""]
+    format %.0e [sequential::next_probe $s]
+} -result 1e-11
+
+test probe-narrow {a bracket within twice the resolution bisects} -body {
+    set s [dict create kind setup pass 0.0 pass_margin -0.02 fail 2e-12 fail_margin 0.02]
+    format %.0e [sequential::next_probe $s]
+} -result 1e-12
+
+test probe-slow {a bracket that two steps did not halve bisects} -body {
+    set s [dict create kind setup pass 0.0 pass_margin -0.02 fail 20e-12 fail_margin 0.02 widths {30e-12 25e-12}]
+    format %.0e [sequential::next_probe $s]
+} -result 1e-11
+
+test illinois {an end that stands twice has the other end's margin halved} -body {
+    set s [dict create kind setup offset 5e-12 pass 0.0 pass_margin -0.02 fail 20e-12 fail_margin 0.04 last_side pass]
+    dict get [sequential::advance $s 1 -0.01] fail_margin
+} -result 0.02
+
+test extrapolated-step {two passing runs whose margins rise step to the predicted boundary} -body {
+    # margins -0.04 at 0 and -0.02 at 10 ps put the boundary at 20 ps
+    format %.2e [sequential::extrapolated_step {0.0 1 -0.04} 10e-12 1 -0.02 1 5e-12]
+} -result 1.05e-11
+
+test extrapolated-step-capped {a far prediction is held to four doubling steps} -body {
+    format %.2e [sequential::extrapolated_step {0.0 1 -0.04} 10e-12 1 -0.0399 1 5e-12]
+} -result 2.00e-11
+
+test extrapolated-step-flat {margins that do not move keep the doubling step} -body {
+    sequential::extrapolated_step {0.0 1 -0.04} 10e-12 1 -0.04 1 5e-12
+} -result 5e-12
+
+test extrapolated-step-other-side {runs on both sides keep the doubling step} -body {
+    sequential::extrapolated_step {0.0 0 0.01} 10e-12 1 -0.02 1 5e-12
+} -result 5e-12
+
+test floor {a width search that passes at its floor fails} -body {
+    set s [dict create kind width offset 30e-12 floor 30e-12 first_step 20e-12]
+    sequential::advance $s 1
+} -returnCodes error -match glob -result {it still passes at its floor*}
+
+test floor-clamp {a step past the floor stops at the floor} -body {
+    set s [dict create kind width offset 40e-12 floor 30e-12 first_step 20e-12]
+    format %.0e [dict get [sequential::advance $s 1] offset]
+} -result 3e-11
+
 # SEEDS
-test seed-beside {a point beside the middle starts from the middle} -body {
+test seed-beside {a point before the middle starts from the middle} -body {
     set found [dict create setup_rise_rise_11 {pass -1e-10}]
-    sequential::seed $found setup_rise_rise_ 12
+    sequential::seed $found setup_rise_rise_ 10
 } -result -1e-10
+
+test seed-after {a point after the middle starts on the line through the point opposite} -body {
+    set found [dict create t11 {pass -1e-10} t01 {pass -0.5e-10} t10 {pass -2e-10}]
+    list [format %.2e [sequential::seed $found t 21]] [format %.2e [sequential::seed $found t 12]]
+} -result {-1.50e-10 0.00e+00}
 
 test seed-corner {a corner starts from its row and column less the middle} -body {
     set found [dict create t11 {pass -1e-10} t01 {pass -3e-10} t10 {pass -0.5e-10}]

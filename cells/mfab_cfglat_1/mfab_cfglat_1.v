@@ -20,9 +20,9 @@ module mfab_cfglat_1 (D, G, Q, QN);
     (posedge G => (Q : D)) = (0.251841, 0.219733);
     (D => QN) = (0.155059, 0.159115);
     (posedge G => (QN : D)) = (0.173743, 0.200106);
-    $setuphold(negedge G, posedge D, 0.205625, -0.083125);
-    $setuphold(negedge G, negedge D, 0.2675, -0.17375);
-    $width(posedge G, 0.114479);
+    $setuphold(negedge G, posedge D, 0.205345, -0.083125);
+    $setuphold(negedge G, negedge D, 0.267501, -0.17375);
+    $width(posedge G, 0.114325);
   endspecify
 endmodule
 `endcelldefine

@@ -16,14 +16,14 @@ module mfab_mmff_1 (D, CLK, MA, MB, Q);
   // middle entries of cell_rise and cell_fall, at slew 0.12 ns and load 0.01 pF
   // and of the 3 by 3 setup and hold tables
   specify
-    if (!MA) (posedge CLK => (Q : D)) = (0.379953, 0.3594);
-    if (!MB) (negedge CLK => (Q : D)) = (0.52429, 0.505304);
-    $setuphold(posedge CLK &&& ~MA, posedge D, -0.123125, 0.4);
-    $setuphold(posedge CLK &&& ~MA, negedge D, -0.049375, 0.416875);
-    $setuphold(negedge CLK &&& ~MB, posedge D, -0.3, 0.554375);
-    $setuphold(negedge CLK &&& ~MB, negedge D, -0.225, 0.571875);
-    $width(posedge CLK, 0.243125);
-    $width(negedge CLK, 0.28875);
+    if (!MA) (posedge CLK => (Q : D)) = (0.37999, 0.359376);
+    if (!MB) (negedge CLK => (Q : D)) = (0.524364, 0.505431);
+    $setuphold(posedge CLK &&& ~MA, posedge D, -0.122707, 0.40028);
+    $setuphold(posedge CLK &&& ~MA, negedge D, -0.049484, 0.416368);
+    $setuphold(negedge CLK &&& ~MB, posedge D, -0.3, 0.555029);
+    $setuphold(negedge CLK &&& ~MB, negedge D, -0.224824, 0.571601);
+    $width(posedge CLK, 0.245578);
+    $width(negedge CLK, 0.291176);
   endspecify
 endmodule
 `endcelldefine

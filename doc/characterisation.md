@@ -1,10 +1,20 @@
 # Characterisation
 
-We write the library's Liberty from our own ngspice runs on the netlists that `signoff extract` writes, with the model sections, supply and temperature that signoff uses for each corner (tt at 1.20 V and 25 C, ss at 1.08 V and 125 C). Every run is one ngspice process with one thread in a folder of its own under build/char/run/. char/char.tcl characterises the combinational cells and the cells with no logic, char/sequential.tcl characterises mfab_mmff_1 and char/latch.tcl mfab_cfglat_1, char/library.tcl joins the cell files into one library per corner, and char/verilog.tcl writes each cell's Verilog model from the tt library.
+We write the library's Liberty from our own ngspice runs on the netlists that `signoff extract` writes, with the model sections, supply and temperature that signoff uses for each corner (tt at 1.20 V and 25 C, ss at 1.08 V and 125 C). char/char.tcl characterises the combinational cells and the cells with no logic, char/sequential.tcl characterises mfab_mmff_1 and char/latch.tcl mfab_cfglat_1, char/library.tcl joins the cell files into one library per corner, and char/verilog.tcl writes each cell's Verilog model from the tt library.
+
+## Runs
+
+Reading the kit's models costs an ngspice process about 0.25 s before its first time step, as much as a short transient. The characterisers therefore run many transients in one process. Each cell has a fixture, a deck that holds the cell with a piecewise-linear source on every input and a load behind a zero-volt sense source on every output. A run sets the sources with `alter @vX[pwl]` and the loads with `alter`, runs `tran`, writes its waveform and frees it. The runs of a table are spread over at most twice as many decks as there are workers, at least four runs a deck, longest first onto the lightest deck, and each deck is one ngspice process with one thread in a folder of its own under build/char/run/. A run that ngspice cannot finish fails the whole deck.
+
+The flip-flop's runs start with its storage node at a set level (`.ic` on the extracted node `store`, set per run with `alterparam` and `reset`) instead of spending two clock edges on a first capture. A Q that does not stand at that level before the timed edge fails the run, so a renamed node cannot pass unseen.
+
+Each characteriser prints its count of ngspice processes and transients and its processor time, the user and system time of tclsh and of every ngspice process it waited for, from /proc/self/stat. CI prints them for every cell and corner with their total.
 
 ## Tables
 
 Delay, slew and energy tables are 7 by 7, as in the kit's own Liberty. Slews are the 20% to 80% time as measured, with `slew_derate_from_library : 1`, so our cells and the kit's time together in one OpenSTA run. An input ramp is a straight line whose 20% to 80% time is the index value.
+
+Each edge of a combinational run gets ten time constants of a 10 kOhm drive on its load and 5 fF, so the output settles before the next edge, and the measurement refuses an edge that does not. The largest step is a fiftieth of the input ramp or a tenth of that time constant, whichever is longer. The ramp term keeps the crowbar energy of a slow edge. The fall energy of mfab_inv_1 at 0.6 ns and 7 fF, 0.146 fJ with steps of a fiftieth of the ramp, came out 11% higher with a tenth in a probe run made while this was set. The error control of the simulator sets the steps on the edges.
 
 | grid | values |
 |---|---|
@@ -32,15 +42,16 @@ Setup and hold follow the definition of the flip-flop, applied to both outputs, 
 | mfab_cfglat_1, hold of D at the middle point, rise and fall (ns) | -0.083, -0.174 | -0.094, -0.206 |
 | mfab_cfglat_1, mean leakage (pW) | 190 | 1051 |
 | mfab_rmux4_1, mean leakage over the legal states (pW) | 236 | 1475 |
-| ngspice runs, mfab_cfglat_1 and mfab_rmux4_1 | 563, 1415 | 568, 1415 |
 
-max_capacitance is 89.3 fF on Q and 89.1 fF on QN of mfab_cfglat_1, and 88.5 fF on Y of mfab_rmux4_1. The mux's load search first runs every move at the grid's top slew and load at ss and then searches on the slowest one alone, since the output stage sets the slew there. The figures come from char/latch.tcl and char/char.tcl run on 2026-12-20 with three and four workers, both corners side by side on an eight-core machine, in 222 s a corner for the latch and 361 to 366 s for the mux.
+max_capacitance is 89.3 fF on Q and 89.1 fF on QN of mfab_cfglat_1, and 88.5 fF on Y of mfab_rmux4_1. The mux's load search first runs every move at the grid's top slew and load at ss and then searches on the slowest one alone, since the output stage sets the slew there. The figures come from char/latch.tcl and char/char.tcl run on 2026-12-20 with three and four workers, both corners side by side on an eight-core machine. The latch's constraint runs hold G high from the start, so the latch takes D at the operating point and G falls 1.6 ns after data far from the edge plus the slowest ramp.
 
 ## mfab_mmff_1
 
-The cell's function is a statetable whose rows take D on a rising edge of CLK when MA is low and on a falling edge when MB is low, and hold otherwise. Q has a rising_edge arc under `when : "!MA"` and a falling_edge arc under `when : "!MB"`. Each delay, slew and energy entry is the slower of the two modes that its when allows, because one deck at every grid point holds a flip-flop for each capture edge in each such mode.
+The cell's function is a statetable whose rows take D on a rising edge of CLK when MA is low and on a falling edge when MB is low, and hold otherwise. Q has a rising_edge arc under `when : "!MA"` and a falling_edge arc under `when : "!MB"`. Each delay, slew and energy entry is the slower of the two modes that its when allows, because every clock run holds a flip-flop in the single-edge mode and one in mode 00 on the same clock. A run starts with Q low and D high, captures at t2 and t3 with the other edge half way between, and D falls half a span before t3. Each edge's energy window ends half a ramp before the next clock edge starts, so no part of that edge is counted.
 
-Setup and hold of D follow one definition. A data change counts as captured when Q ends within 10% of its new rail, a Q that should stand still strays less than half the swing, and the last 50% crossing of Q comes within 5% of the CLK-to-Q delay with the data far from the edge. Setup is the latest captured change before the edge, negative where it lies after the edge, and hold is the earliest change after the edge that leaves the stored value on time. Each point steps out from a seed, doubling a first step until the result turns, and then bisects to 1 ps. The middle point of each table starts at the edge with a 20 ps step. The four points beside it start from its result, and the four corners from their row and column neighbours less the middle, each with a 5 ps step. The reference CLK-to-Q comes from data 1.6 ns from the edge, and a constraint within 0.1 ns of that is refused. Setup and hold are measured in the mode that enables their edge alone, and mode 00 uses the same tables, which is a pending row until one point per table shows mode 00 within 2 ps of them. The setups come out negative, because the latch opens after the edge.
+Setup and hold of D follow one definition. A data change counts as captured when Q ends within 10% of its new rail, a Q that should stand still strays less than half the swing, and the last 50% crossing of Q comes within 5% of the CLK-to-Q delay with the data far from the edge. Setup is the latest captured change before the edge, negative where it lies after the edge, and hold is the earliest change after the edge that leaves the stored value on time. Every constraint run holds a flip-flop in the mode that enables its edge alone and one in mode 00, on the same CLK and D, and passes only when both do, so each entry is the worse of the two modes. Q starts at its old level (or, for hold, at the level that D leaves 1.6 ns before the edge), and CLK stands still until the timed edge, so no other edge captures in mode 00.
+
+Each point first runs with data 1.6 ns from the edge, which gives each flip-flop's reference CLK-to-Q, and a constraint within 0.1 ns of that is refused. It then steps out from a seed, doubling a first step until the result turns. Where two runs on one side have margins that moved, the margin being how far CLK-to-Q lies past its 5% bound, the step goes to the boundary that their secant predicts. Inside the bracket a secant step between the margins of its ends (halving the margin of an end that stands twice) estimates the boundary, and the next run goes half a picosecond from it towards the farther end, so two runs that land as expected close the bracket to 1 ps. Bisection takes over where an end has no margin, where the bracket is within 2 ps, or where two runs did not halve it. The middle point of each table starts at the edge with a 20 ps step, the points before it start from its result, the points after it on the line through the middle and the point opposite, and the corners from their row and column neighbours less the middle, each with a 5 ps step. The setups come out negative, because the latch opens after the edge.
 
 The minimum pulse width of CLK is the wider of two cases for each polarity: the pulse that follows a capture edge, which must last until the latch has taken the data, and the pulse that leads into a capture edge, during which the clock chain must recover. Leakage is given per input state from an operating point, whose latch settles into a stored value of its own choosing.
 
