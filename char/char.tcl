@@ -26,13 +26,15 @@ set load_index {0.001 0.003 0.007 0.015 0.03 0.055 0.1}
 set capacitance_point {1 0}
 
 # WINDOW
-# Each edge gets ten time constants of a drive resistance above the slow
-# corner's, so the output settles before the next edge. The measurement
-# refuses an edge that does not. The largest step is a fiftieth of the input
-# ramp, which the crowbar energy of a slow edge needs, or a tenth of that time
-# constant, whichever is longer.
+# Each edge gets six time constants of a drive resistance above the slow
+# corner's (about twice that of the mux and the inverter at ss), so the
+# output settles before the next edge and its supply current falls to
+# leakage. The measurement refuses an edge that does not settle. The largest
+# step is a fiftieth of the input ramp, which the crowbar energy of a slow
+# edge needs, or a tenth of that time constant, whichever is longer.
 set drive_resistance 10e3
 set self_capacitance 5e-15
+set settle_constants 6
 set lead_time 100e-12
 set ramp_share 50
 set constant_share 10
@@ -238,9 +240,9 @@ proc point_deck {folder title corner netlist cell ports cell_row input state ram
 # Times of the rising edge, the falling edge and the end, and the largest
 # step, rounded as the deck writes them.
 proc edge_times {ramp load drive} {
-    global drive_resistance self_capacitance lead_time ramp_share constant_share
+    global drive_resistance self_capacitance settle_constants lead_time ramp_share constant_share
     set constant [expr {$drive_resistance / $drive * ($load + $self_capacitance * $drive)}]
-    set span [expr {$ramp + 10 * $constant + $lead_time}]
+    set span [expr {$ramp + $settle_constants * $constant + $lead_time}]
     set rise $lead_time
     set fall [expr {$rise + $span}]
     set stop [expr {$fall + $span}]

@@ -58,15 +58,16 @@ proc latch::arc_fixture {title corner netlist ports} {
 }
 
 proc latch::arc_times {kind slew load} {
-    global drive_resistance self_capacitance
+    global drive_resistance self_capacitance settle_constants
     set ramp [sequential::ramp $slew]
-    set settle [expr {10 * $drive_resistance * ($load * 1e-12 + $self_capacitance)}]
+    set settle [expr {$settle_constants * $drive_resistance * ($load * 1e-12 + $self_capacitance)}]
     set span [expr {max(1e-9, $ramp + $settle)}]
     set moving [expr {$kind eq "through" ? "D" : "G"}]
     return [list $moving [expr {2 * $span}] [expr {4 * $span}] $span $ramp $settle]
 }
 
 proc latch::arc_run {name vdd kind slew load} {
+    global settle_constants
     variable data_ramp
     lassign [arc_times $kind $slew $load] moving t1 t2 span ramp settle
     if {$kind eq "through"} {
@@ -82,7 +83,7 @@ proc latch::arc_run {name vdd kind slew load} {
     }
     set farads [expr {$load * 1e-12}]
     return [run $name $vdd $gate $data [dict create cload_q_q $farads cload_qn_qn $farads] [expr {5 * $span}] \
-        [expr {max($ramp, $settle / 10) / 10}] \
+        [expr {max($ramp / 10, $settle / $settle_constants / 10)}] \
         {v(G) v(D) v(q_q) v(qn_q) v(q_qn) v(qn_qn) i(vvdd_q) i(vsense_q_q) i(vsense_qn_qn)}]
 }
 

@@ -51,6 +51,14 @@ namespace eval sequential {
     variable largest_step 50e-12
     variable constraint_load 2e-15
 
+    # Those runs take a looser truncation error tolerance than the delay
+    # runs, which keep signoff's 0.15. Their results are resolved to 1 ps,
+    # and at ss it moved no setup or hold entry by more than 0.72 ps while
+    # saving a tenth of the processor time. A tolerance of 1 moved entries by
+    # up to 1.8 ps. Signoff does not simulate this cell's constraints, and
+    # our constraint test checks them 2 ps to the safe side.
+    variable search_options {trtol=0.5}
+
     # The storage node of the extracted cell, which every run starts at a
     # set level instead of spending two clock edges on a first capture. A Q
     # that is not at that level before the timed edge fails the run.
@@ -61,7 +69,7 @@ namespace eval sequential {
 # Flip-flops named in flops share CLK and D, each with its own mode sources,
 # supply and load on Q behind a zero-volt sense source. Every source is a
 # pwl that a run sets with alter.
-proc sequential::fixture {title corner netlist ports flops} {
+proc sequential::fixture {title corner netlist ports flops {options ""}} {
     global corner_table transient_options abstol_per_volt
     variable storage_node
     set vdd [dict get $corner_table $corner vdd]
@@ -74,7 +82,14 @@ proc sequential::fixture {title corner netlist ports flops} {
             "vsense_$name q_$name load_$name 0" "cload_$name load_$name 0 1e-15" \
             ".param start_$name=0" ".ic v(x$name.$storage_node)={start_$name}"
     }
-    lappend lines ".option $transient_options abstol=[expr {$abstol_per_volt * $vdd}]"
+    set settings $transient_options
+    foreach option $options {
+        lassign [split $option =] key
+        if {![regsub "\\m$key=\\S+" $settings $option settings]} {
+            error "the transient options have no $key to replace"
+        }
+    }
+    lappend lines ".option $settings abstol=[expr {$abstol_per_volt * $vdd}]"
     return $lines
 }
 
@@ -362,9 +377,14 @@ proc sequential::advance {search passed {margin ""}} {
         dict set search done 1
         return $search
     }
+    # secant probes can take up to three runs a halving, so the count
+    # allowed grows with the first bracket
+    if {![dict exists $search budget]} {
+        dict set search budget [expr {max($bisect_limit, 2 * int(ceil(log($width / $resolution) / log(2))) + 2)}]
+    }
     dict incr search bisections
-    if {[dict get $search bisections] > $bisect_limit} {
-        error "the search left [format %.4g $pass] to [format %.4g $fail] after $bisect_limit steps"
+    if {[dict get $search bisections] > [dict get $search budget]} {
+        error "the search left [format %.4g $pass] to [format %.4g $fail] after [dict get $search budget] steps"
     }
     dict set search offset [next_probe $search]
     dict lappend search widths $width
@@ -397,7 +417,7 @@ proc sequential::extrapolated_step {previous offset passed margin direction step
 # that estimate towards the end farther from it, so that two probes that
 # land on their expected sides close the bracket. Bisection serves where an
 # end has no margin, where the estimate lies outside the bracket, where the
-# bracket is within twice the resolution, and where the last two steps did
+# bracket is within twice the resolution, and where the last three steps did
 # not halve it.
 proc sequential::next_probe {search} {
     variable resolution
@@ -410,8 +430,8 @@ proc sequential::next_probe {search} {
     if {$width <= 2 * $resolution || $pass_margin eq "" || $fail_margin eq "" || $fail_margin <= $pass_margin} {
         return $middle
     }
-    if {[dict exists $search widths] && [llength [dict get $search widths]] >= 2
-            && $width > [lindex [dict get $search widths] end-1] / 2.0} {
+    if {[dict exists $search widths] && [llength [dict get $search widths]] >= 3
+            && $width > [lindex [dict get $search widths] end-2] / 2.0} {
         return $middle
     }
     set estimate [expr {$pass + ($fail - $pass) * (0 - $pass_margin) / ($fail_margin - $pass_margin)}]
@@ -447,40 +467,36 @@ proc sequential::seed {searches table ij} {
 
 # CONSTRAINT TABLES
 # Each named table, with its kind, edge, data and modes, gets a search at
-# every point of the 3 by 3 grid of data and clock slews. The middle point
-# of each table goes first from a seed at the edge, then the points beside
-# it in two waves and the four corners, each seeded from the points found
-# before it with a finer first step.
-# Returns the values of each table by name.
+# every point of the 3 by 3 grid of data and clock slews. Every point runs
+# its reference first. The middle point of each table then starts from a
+# seed at the edge, or for hold at the reference CLK-to-Q, the points before
+# it from its result, the points after it on the line through the middle
+# and the point opposite, and the corners from their row and column
+# neighbours less the middle, each with a finer first step and each as soon
+# as the points it needs are found. Returns the values of each table by
+# name.
 proc sequential::constraint_tables {tables folder fixture vdd jobs {space sequential}} {
     variable constraint_slews
     variable far
-    variable neighbour_step
     set searches [dict create]
     dict for {table spec} $tables {
         foreach data_slew $constraint_slews i {0 1 2} {
             foreach clock_slew $constraint_slews j {0 1 2} {
-                dict set searches $table$i$j [dict merge $spec [dict create slews [list $data_slew $clock_slew] \
+                set search [dict merge $spec [dict create slews [list $data_slew $clock_slew] \
                     offset [expr {[dict get $spec kind] eq "setup" ? -$far : $far}] seed 0.0]]
+                if {"$i$j" eq "11"} {
+                    if {[dict get $search kind] eq "hold"} {
+                        dict set search seed_from_reference 1
+                    }
+                } else {
+                    dict set search table $table
+                    dict set search point $i$j
+                }
+                dict set searches $table$i$j $search
             }
         }
     }
-    foreach round {{11} {01 10} {21 12} {00 02 20 22}} wave {middle before after corner} {
-        set batch [dict create]
-        foreach ij $round {
-            dict for {name search} $searches {
-                if {[string range $name end-1 end] ne $ij} {
-                    continue
-                }
-                if {$ij ne "11"} {
-                    dict set search seed [seed $searches [string range $name 0 end-2] $ij]
-                    dict set search first_step $neighbour_step
-                }
-                dict set batch $name $search
-            }
-        }
-        set searches [dict merge $searches [run_searches $batch [file join $folder $wave] $fixture $vdd $jobs $space]]
-    }
+    set searches [run_searches $searches $folder $fixture $vdd $jobs $space]
     set values [dict create]
     dict for {table spec} $tables {
         set rows {}
@@ -494,6 +510,42 @@ proc sequential::constraint_tables {tables folder fixture vdd jobs {space sequen
         dict set values $table $rows
     }
     return $values
+}
+
+# The points of a table that a point's seed needs.
+proc sequential::needs {point} {
+    lassign [split $point ""] i j
+    switch -- $point {
+        01 - 10 {return {11}}
+        21 {return {11 01}}
+        12 {return {11 10}}
+        default {return [list 11 ${i}1 1$j]}
+    }
+}
+
+# A point waits until every point it needs is found, and then takes its
+# seed and the finer first step.
+proc sequential::release {searches} {
+    variable neighbour_step
+    dict for {name search} $searches {
+        if {![dict exists $search waiting]} {
+            continue
+        }
+        set table [dict get $search table]
+        set ready 1
+        foreach point [needs [dict get $search point]] {
+            if {![dict exists $searches $table$point done]} {
+                set ready 0
+            }
+        }
+        if {$ready} {
+            dict unset search waiting
+            dict set search offset [seed $searches $table [dict get $search point]]
+            dict set search first_step $neighbour_step
+            dict set searches $name $search
+        }
+    }
+    return $searches
 }
 
 # Liberty's figure: setup is the time before the edge that data must be
@@ -510,23 +562,32 @@ proc sequential::constraint_value {search} {
 }
 
 # Runs every search in rounds on one fixture: each round runs the next
-# transient of every search that is not done, all in a few decks. The first
-# run of a search, at its starting offset, gives the reference. Space names
-# the namespace whose search_run, search_result and reference serve the
-# cell.
+# transient of every search that is neither done nor waiting for the points
+# its seed needs, all in a few decks. The first run of a search, at its
+# starting offset, gives the reference. Space names the namespace whose
+# search_run, search_result and reference serve the cell.
 proc sequential::run_searches {searches folder fixture vdd jobs {space sequential}} {
     set round 0
     while {1} {
+        set searches [release $searches]
         set runs {}
         set open {}
+        set waiting 0
         dict for {name search} $searches {
             if {[dict exists $search done]} {
+                continue
+            }
+            if {[dict exists $search waiting]} {
+                incr waiting
                 continue
             }
             lappend runs [${space}::search_run $search $name $vdd]
             lappend open $name
         }
         if {![llength $open]} {
+            if {$waiting} {
+                error "$waiting searches wait for points that no search will find"
+            }
             break
         }
         set waves [run_batches [file join $folder $round] $fixture $runs $jobs]
@@ -544,6 +605,14 @@ proc sequential::run_searches {searches folder fixture vdd jobs {space sequentia
                 dict set search reference $reference
                 dict set search started 1
                 dict set search offset [dict get $search seed]
+                # a hold ends about when Q has moved, so the slowest
+                # reference seeds the middle point where there is one
+                if {[dict exists $search seed_from_reference] && [llength $reference] > 1} {
+                    dict set search offset [measure::greatest [dict values $reference]]
+                }
+                if {[dict exists $search point]} {
+                    dict set search waiting 1
+                }
             } elseif {[catch {advance $search $passed $margin} search]} {
                 error "$name: $search"
             }
@@ -563,16 +632,17 @@ proc sequential::run_searches {searches folder fixture vdd jobs {space sequentia
 # window ends half a ramp before the next clock edge starts, so that edge's
 # current stays out of the energy.
 proc sequential::clock_times {slew load} {
-    global drive_resistance self_capacitance
+    global drive_resistance self_capacitance settle_constants
     variable gap
     set ramp [ramp $slew]
-    set settle [expr {10 * $drive_resistance * ($load * 1e-12 + $self_capacitance)}]
+    set settle [expr {$settle_constants * $drive_resistance * ($load * 1e-12 + $self_capacitance)}]
     set span [expr {max($gap, $ramp + $settle) + $ramp}]
     set t2 [expr {$span / 2}]
     return [list $t2 [expr {$t2 + 2 * $span}] $span $ramp $settle]
 }
 
 proc sequential::clock_run {name vdd edge slew load} {
+    global settle_constants
     lassign [clock_times $slew $load] t2 t3 span ramp settle
     set level [expr {$edge eq "rise" ? 0 : 1}]
     set clock [list $level \
@@ -580,7 +650,7 @@ proc sequential::clock_run {name vdd edge slew load} {
         [expr {$t2 + $span - $ramp / 2}] $level $ramp \
         [expr {$t3 - $ramp / 2}] [expr {1 - $level}] $ramp]
     set data [list 1 [expr {$t3 - $span / 2}] 0 50e-12]
-    set step [expr {max($ramp, $settle / 10) / 10}]
+    set step [expr {max($ramp / 10, $settle / $settle_constants)}]
     return [run $name $vdd $clock $data [edge_modes $edge] [expr {$load * 1e-12}] 0 [expr {$t3 + $span}] $step \
         {v(CLK) v(q_a) v(q_b) i(vvdd_a) i(vvdd_b) i(vsense_a) i(vsense_b)}]
 }
@@ -857,10 +927,12 @@ proc sequential::characterise {options} {
     variable clock_slews
     variable q_loads
     variable edges
+    variable search_options
 
     set setup [setup $options mfab_mmff_1 {D CLK MA MB Q VDD VSS}]
     dict with setup {}
     set pair [fixture "mfab_mmff_1 at $corner" $corner $netlist $ports {a b}]
+    set search_pair [fixture "mfab_mmff_1 constraints at $corner" $corner $netlist $ports {a b} $search_options]
 
     # LEAKAGE AND CAPACITANCE
     # Leakage per input state from one operating point. The latch settles
@@ -921,7 +993,7 @@ proc sequential::characterise {options} {
             }
         }
     }
-    set values [constraint_tables $tables [file join $run constraints] $pair $vdd $jobs]
+    set values [constraint_tables $tables [file join $run constraints] $search_pair $vdd $jobs]
 
     # MINIMUM PULSE WIDTH
     # A high pulse follows a rising capture or leads into a falling one, and
@@ -932,7 +1004,7 @@ proc sequential::characterise {options} {
             dict set searches ${place}_$edge [width_search $edge $place]
         }
     }
-    set single [fixture "mfab_mmff_1 pulse width at $corner" $corner $netlist $ports {a}]
+    set single [fixture "mfab_mmff_1 pulse width at $corner" $corner $netlist $ports {a} $search_options]
     set searches [run_searches $searches [file join $run width] $single $vdd $jobs sequential::width]
     set widths [dict create rise 0 fall 0]
     foreach {edge row} $edges {

@@ -302,3 +302,13 @@ The plan's third round asked for characterisation within 20 minutes of processor
      - serious
      - Each window ends half a ramp before the next clock edge starts, and the span grows by a ramp so that Q still settles.
      - The Liberty comparison in the characterisation note, which lists every energy entry that moved past 2% with this cause.
+   * - A reviewer's synthetic setup search, its margin rising steeply on the pass side and over 300 ps on the fail side from a seed 0.5 ns off, ran out of its 16 bracket steps, where bisection needed nine. A secant run that lands short shrinks the bracket by less than half.
+     - minor
+     - A bracket may take twice its count of halvings plus two, and bisection takes over where three runs did not halve it.
+     - tests/sequential.test (search-steep, search-budget, probe-slow, probe-halved).
+   * - The reviewer found mfab_inv_1's fall energy at 0.6 ns and 100 fF at ss 2.003% from the committed value after the largest step became a tenth of the load's time constant. The entry is -0.42 fJ, a difference of two small charges.
+     - minor
+     - None. Near-zero energies of a slow edge are listed with their cause in the Liberty comparison, and signoff compares energy within a factor of 1.35.
+     - The Liberty comparison in the characterisation note.
+
+The reviewer read the changed characterisers against the plan and ran its own decks at ss. It found sound, with runs: the storage node set by ``.ic`` and ``alterparam`` across ``reset`` and across runs of one deck, an ``.ic`` on a missing node stopping ngspice, every run setting every source of its fixture, identical results for one point in a deck of 3 and of 49 runs, every probe inside its bracket, every final bracket within 1 ps with a pass and a fail, the mode 00 timing, the energy window and all constraint and pulse width searches of both sequential cells at ss. It did not compare the flip-flop's clock energy or the tt corner before and after, or read the test files.

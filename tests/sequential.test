@@ -133,10 +133,15 @@ test probe-narrow {a bracket within twice the resolution bisects} -body {
     format %.0e [sequential::next_probe $s]
 } -result 1e-12
 
-test probe-slow {a bracket that two steps did not halve bisects} -body {
-    set s [dict create kind setup pass 0.0 pass_margin -0.02 fail 20e-12 fail_margin 0.02 widths {30e-12 25e-12}]
+test probe-slow {a bracket that three steps did not halve bisects} -body {
+    set s [dict create kind setup pass 0.0 pass_margin -0.02 fail 20e-12 fail_margin 0.02 widths {30e-12 25e-12 22e-12}]
     format %.0e [sequential::next_probe $s]
 } -result 1e-11
+
+test probe-halved {a bracket that three steps halved keeps the secant} -body {
+    set s [dict create kind setup pass 0.0 pass_margin -0.02 fail 14e-12 fail_margin 0.02 widths {30e-12 25e-12 22e-12}]
+    format %.3e [sequential::next_probe $s]
+} -result 7.450e-12
 
 test illinois {an end that stands twice has the other end's margin halved} -body {
     set s [dict create kind setup offset 5e-12 pass 0.0 pass_margin -0.02 fail 20e-12 fail_margin 0.04 last_side pass]
@@ -160,6 +165,34 @@ test extrapolated-step-other-side {runs on both sides keep the doubling step} -b
     sequential::extrapolated_step {0.0 0 0.01} 10e-12 1 -0.02 1 5e-12
 } -result 5e-12
 
+# A setup boundary at -313.7 ps, margins rising steeply on the pass side and
+# over 300 ps on the fail side, from a seed 0.5 ns off: the secant's worst
+# case, which once ran out of steps where bisection needed nine.
+proc steep_setup {offset} {
+    set boundary -313.7e-12
+    if {$offset <= $boundary} {
+        return [list 1 [expr {-0.05 + 0.05 * exp(-($boundary - $offset) / 10e-12) - 1e-6}]]
+    }
+    if {$offset <= $boundary + 300e-12} {
+        return [list 0 [expr {0.05 * ($offset - $boundary) / 300e-12 + 1e-6}]]
+    }
+    return {0 {}}
+}
+
+test search-steep {a steep margin still closes to a 1 ps bracket around the boundary} -body {
+    set s [dict create kind setup offset 0.2e-9 first_step 20e-12]
+    for {set k 0} {$k < 60 && ![dict exists $s done]} {incr k} {
+        set s [sequential::advance $s {*}[steep_setup [dict get $s offset]]]
+    }
+    list [dict exists $s done] [expr {[dict get $s pass] <= -313.7e-12 && [dict get $s fail] > -313.7e-12}] \
+        [expr {abs([dict get $s fail] - [dict get $s pass]) <= 1e-12}]
+} -result {1 1 1}
+
+test search-budget {a bracket that does not close within its budget fails} -body {
+    set s [dict create kind setup offset 0.0 pass -1e-9 fail 1e-9 pass_margin "" fail_margin "" budget 3 bisections 3]
+    sequential::advance $s 1
+} -returnCodes error -match glob -result {the search left * after 3 steps}
+
 test floor {a width search that passes at its floor fails} -body {
     set s [dict create kind width offset 30e-12 floor 30e-12 first_step 20e-12]
     sequential::advance $s 1
@@ -169,6 +202,21 @@ test floor-clamp {a step past the floor stops at the floor} -body {
     set s [dict create kind width offset 40e-12 floor 30e-12 first_step 20e-12]
     format %.0e [dict get [sequential::advance $s 1] offset]
 } -result 3e-11
+
+# FIXTURE
+set netlist_ports {D CLK MA MB Q VDD VSS}
+
+test fixture-options {a fixture replaces a transient option it is given} -body {
+    lsearch -all -inline [sequential::fixture x tt [file join $cases none.spice] $netlist_ports {a} {trtol=1}] {.option noinit*}
+} -match glob -result {{* trtol=1 abstol=*}}
+
+test fixture-unknown-option {an option the transient options lack fails} -body {
+    sequential::fixture x tt [file join $cases none.spice] $netlist_ports {a} {nothing=1}
+} -returnCodes error -result {the transient options have no nothing to replace}
+
+test fixture-start {every flip-flop starts its storage node at a parameter} -body {
+    lsearch -all -inline [sequential::fixture x tt [file join $cases none.spice] $netlist_ports {a b}] .ic*
+} -result {{.ic v(xa.store)={start_a}} {.ic v(xb.store)={start_b}}}
 
 # SEEDS
 test seed-beside {a point before the middle starts from the middle} -body {
@@ -189,6 +237,23 @@ test seed-corner {a corner starts from its row and column less the middle} -body
 test seed-missing {a corner before its neighbours fails} -body {
     sequential::seed [dict create t11 {pass 0}] t 22
 } -returnCodes error -match glob -result {key "t21" not known*}
+
+test needs {each point waits for the points its seed is made from} -body {
+    lmap point {01 10 21 12 00 22 02 20} {sequential::needs $point}
+} -result {11 11 {11 01} {11 10} {11 01 10} {11 21 12} {11 01 12} {11 21 10}}
+
+test release-waits {a point waits while a point it needs is not found} -body {
+    set searches [dict create t11 {pass -1e-10 done 1} t01 {pass -3e-10} \
+        t21 {table t point 21 waiting 1 offset 0.0}]
+    dict exists [sequential::release $searches] t21 waiting
+} -result 1
+
+test release-seeds {a point whose points are found takes its seed and the finer step} -body {
+    set searches [dict create t11 {pass -1e-10 done 1} t01 {pass -3e-10 done 1} \
+        t21 {table t point 21 waiting 1 offset 0.0}]
+    set search [dict get [sequential::release $searches] t21]
+    list [dict exists $search waiting] [format %.2e [dict get $search offset]] [dict get $search first_step]
+} -result {0 1.00e-10 5e-12}
 
 # SLOWER MODE
 test greater-either-order {an entry keeps the greater of two modes in either order} -body {

@@ -16,12 +16,12 @@ module mfab_cfglat_1 (D, G, Q, QN);
   // middle entries of cell_rise and cell_fall, at slew 0.12 ns and load 0.015 pF
   // and of the 3 by 3 setup and hold tables
   specify
-    (D => Q) = (0.21148, 0.199449);
-    (posedge G => (Q : D)) = (0.251841, 0.219733);
+    (D => Q) = (0.21148, 0.199436);
+    (posedge G => (Q : D)) = (0.251836, 0.21971);
     (D => QN) = (0.155059, 0.159115);
-    (posedge G => (QN : D)) = (0.173743, 0.200106);
+    (posedge G => (QN : D)) = (0.173738, 0.200106);
     $setuphold(negedge G, posedge D, 0.205345, -0.083125);
-    $setuphold(negedge G, negedge D, 0.267501, -0.17375);
+    $setuphold(negedge G, negedge D, 0.267439, -0.17375);
     $width(posedge G, 0.114325);
   endspecify
 endmodule

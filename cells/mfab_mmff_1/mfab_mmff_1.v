@@ -16,14 +16,14 @@ module mfab_mmff_1 (D, CLK, MA, MB, Q);
   // middle entries of cell_rise and cell_fall, at slew 0.12 ns and load 0.01 pF
   // and of the 3 by 3 setup and hold tables
   specify
-    if (!MA) (posedge CLK => (Q : D)) = (0.37999, 0.359376);
-    if (!MB) (negedge CLK => (Q : D)) = (0.524364, 0.505431);
-    $setuphold(posedge CLK &&& ~MA, posedge D, -0.122707, 0.40028);
-    $setuphold(posedge CLK &&& ~MA, negedge D, -0.049484, 0.416368);
-    $setuphold(negedge CLK &&& ~MB, posedge D, -0.3, 0.555029);
-    $setuphold(negedge CLK &&& ~MB, negedge D, -0.224824, 0.571601);
-    $width(posedge CLK, 0.245578);
-    $width(negedge CLK, 0.291176);
+    if (!MA) (posedge CLK => (Q : D)) = (0.379992, 0.359372);
+    if (!MB) (negedge CLK => (Q : D)) = (0.524363, 0.505425);
+    $setuphold(posedge CLK &&& ~MA, posedge D, -0.123043, 0.399819);
+    $setuphold(posedge CLK &&& ~MA, negedge D, -0.0494646, 0.416824);
+    $setuphold(negedge CLK &&& ~MB, posedge D, -0.3, 0.554737);
+    $setuphold(negedge CLK &&& ~MB, negedge D, -0.225132, 0.571719);
+    $width(posedge CLK, 0.245756);
+    $width(negedge CLK, 0.291168);
   endspecify
 endmodule
 `endcelldefine

@@ -15,7 +15,7 @@ make test     # the same build, then our tests and signoff run signoff/mfab.toml
 
 `signoff` is a tool that the project needs. It is installed on the machine (`signoff help` describes it) and is configured by signoff/mfab.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is a row of signoff/pending.
 
-CI runs `bash .ci/run` as root in a fresh clone. It installs the Debian packages the flow uses (make, tcl, tcllib, patch) when they are missing, stops with a message when a tool or the kit is absent, and then calls `make test` with PDK_ROOT=/opt/pdk and PDK=ihp-sg13g2. It prints the time of every step, the pending list and a last line `N passed, N failed`, which counts our tests plus one for the verdict of `signoff run` (passed on SIGNOFF PASS or SIGNOFF OPEN). CI must end within 60 minutes, so `make test` is stopped if it reaches that limit, which counts as a failure.
+CI runs `bash .ci/run` as root in a fresh clone. It installs the Debian packages the flow uses (make, tcl, tcllib, patch) when they are missing, stops with a message when a tool or the kit is absent, and then calls `make test` with PDK_ROOT=/opt/pdk and PDK=ihp-sg13g2. It prints the time of every step, the ngspice processes, transients and processor time of every characterisation with their total, the pending list and a last line `N passed, N failed`, which counts our tests plus one for the verdict of `signoff run` (passed on SIGNOFF PASS or SIGNOFF OPEN). CI must end within 60 minutes, so `make test` is stopped if it reaches that limit, which counts as a failure.
 
 ## Tools
 
