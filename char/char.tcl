@@ -356,8 +356,9 @@ proc batch_deck {folder fixture runs} {
 
 # Runs share at most twice as many decks as there are workers, at least
 # four runs a deck where there are that many, since reading the kit's models
-# costs about as much as a short transient. The longest run goes first onto
-# the lightest deck by a run's count of largest steps. Returns each run's
+# costs about as much as a short transient, but never fewer decks than
+# workers while there are runs for them. The longest run goes first onto the
+# lightest deck by a run's count of largest steps. Returns each run's
 # waveform file by name.
 proc run_batches {folder fixture runs jobs} {
     global run_count runs_a_deck
@@ -365,7 +366,7 @@ proc run_batches {folder fixture runs jobs} {
     if {![llength $runs]} {
         error "no runs for [file tail $folder]"
     }
-    set count [expr {max(1, min(2 * $jobs, [llength $runs] / $runs_a_deck))}]
+    set count [expr {max(min($jobs, [llength $runs]), min(2 * $jobs, [llength $runs] / $runs_a_deck))}]
     set loads [lrepeat $count 0.0]
     set members [lrepeat $count {}]
     set sized [lmap run $runs {list [expr {[dict get $run stop] / [dict get $run step] + 100}] $run}]

@@ -294,11 +294,11 @@ The plan's third round asked for characterisation within 20 minutes of processor
      - blocking
      - Runs share a fixture deck and set its sources and loads with ``alter``, so a table takes a few processes. The combinational runs take a fiftieth of the ramp or a tenth of the load's time constant as their largest step. The flip-flop's runs start from a set storage level, which saves two clock edges a run, and its constraint search takes a secant step on the CLK-to-Q margin. The budget of 20 minutes is still not met, so ci:two_cores stays on the pending list with the measured time.
      - CI's printed processes, transients and processor time for every cell and corner, and tests/char.test and tests/sequential.test for the batches, the probe and the steps.
-   * - Setup and hold of mfab_mmff_1 were measured in the single-edge modes only. Mode 00 samples later on the falling edge, so its hold came out 10.7 ps longer than the committed table at the fastest slews at tt.
+   * - Setup and hold of mfab_mmff_1 were measured in the single-edge modes only. Mode 00 samples later on the falling edge, so its hold at the fastest data slew came out up to 11.0 ps longer than the committed table at tt and 16.8 ps at ss.
      - serious
      - Every constraint run holds a flip-flop in the single-edge mode and one in mode 00 on the same CLK and D, and passes only when both do, so each entry is the worse of the two. Our constraint test checks its points in both modes.
      - The Liberty comparison in the characterisation note, and tests/constraints.test (mode-00-short-hold).
-   * - The flip-flop's clock-to-Q energy window ran to 0.95 of a span after the capture edge, while the next clock edge of the deck began half a ramp before the span's end. At slow clock slews the window took part of that edge, and its current at the window's end was taken as leakage for half the span, so the committed CLK fall_power at 0.6 ns and 60 fF was 0.022 pJ against 0.038 pJ without the edge.
+   * - The flip-flop's clock-to-Q energy window ran to 0.95 of a span after the capture edge, while the next clock edge of the deck began half a ramp before the span's end. At slow clock slews the window took part of that edge, and its current at the window's end was taken as leakage for half the span, so the committed CLK fall_power at 0.6 ns and 60 fF was 0.022 pJ against 0.041 pJ without the edge (tt).
      - serious
      - Each window ends half a ramp before the next clock edge starts, and the span grows by a ramp so that Q still settles.
      - The Liberty comparison in the characterisation note, which lists every energy entry that moved past 2% with this cause.
@@ -311,4 +311,4 @@ The plan's third round asked for characterisation within 20 minutes of processor
      - None. Near-zero energies of a slow edge are listed with their cause in the Liberty comparison, and signoff compares energy within a factor of 1.35.
      - The Liberty comparison in the characterisation note.
 
-The reviewer read the changed characterisers against the plan and ran its own decks at ss. It found sound, with runs: the storage node set by ``.ic`` and ``alterparam`` across ``reset`` and across runs of one deck, an ``.ic`` on a missing node stopping ngspice, every run setting every source of its fixture, identical results for one point in a deck of 3 and of 49 runs, every probe inside its bracket, every final bracket within 1 ps with a pass and a fail, the mode 00 timing, the energy window and all constraint and pulse width searches of both sequential cells at ss. It did not compare the flip-flop's clock energy or the tt corner before and after, or read the test files.
+The reviewer read the changed characterisers against the plan and ran its own decks at ss. It found sound, with runs: the storage node set by ``.ic`` and ``alterparam`` across ``reset`` and across runs of one deck, an ``.ic`` on a missing node stopping ngspice, every run setting every source of its fixture, identical results for one point in a deck of 3 and of 49 runs, every probe inside its bracket, every final bracket within 1 ps with a pass and a fail, the mode 00 timing, the energy window and all constraint and pulse width searches of both sequential cells at ss. It did not compare the flip-flop's clock energy or the tt corner before and after, or read the test files. The six time constants a window, the tolerance of 0.5 for the flip-flop's searches and the release of each search as soon as its seed is known came after that round and had no reviewer.

@@ -356,17 +356,35 @@ test control-parameters {runs are ordered by their parameters, and the circuit i
     lsearch -all -inline -regexp [control_lines $runs] {^(alterparam|reset|wrdata)}
 } -result {{alterparam start=0} reset {wrdata b.txt v(A) v(Y)} {alterparam start=1.2} reset {wrdata a.txt v(A) v(Y)} {wrdata c.txt v(A) v(Y)}}
 
-test batches-spread {runs spread over at most twice the workers, at least four a deck, longest first} -body {
+# Decks written for a number of runs and workers; ngspice never starts on
+# the fixture, which is no circuit, so the run fails after writing them.
+proc deck_count {runs jobs} {
+    global scratch
+    set list {}
+    for {set k 0} {$k < $runs} {incr k} {
+        lappend list [batch_run run$k [expr {($k + 1) * 1e-9}] 1e-11]
+    }
+    set folder [file join $scratch batches_${runs}_$jobs]
+    catch {run_batches $folder {{* fixture}} $list $jobs}
+    llength [glob -directory $folder batch*]
+}
+
+test batches-count {decks: one a worker at least, four runs a deck where that gives more, twice the workers at most} -body {
+    list [deck_count 3 4] [deck_count 10 4] [deck_count 12 2] [deck_count 20 4] [deck_count 80 4]
+} -result {3 4 3 5 8}
+
+test batches-longest-first {the longest runs go first onto the lightest deck} -body {
+    # runs of 1, 2, 4, 8, 16 and 32 ns, each costed at its largest steps plus 100
     set runs {}
-    foreach k {0 1 2 3 4 5 6 7 8 9} {
-        lappend runs [batch_run run$k [expr {($k + 1) * 1e-9}] 1e-11]
+    foreach k {0 1 2 3 4 5} {
+        lappend runs [batch_run run$k [expr {2 ** $k * 1e-9}] 1e-11]
     }
-    set folder [file join $scratch batches]
-    catch {run_batches $folder {{* fixture}} $runs 4}
+    set folder [file join $scratch batches_lpt]
+    catch {run_batches $folder {{* fixture}} $runs 2}
     lmap deck [lsort [glob -directory $folder batch*]] {
-        llength [lsearch -all [split [read_text [file join $deck deck.sp]] \n] wrdata*]
+        lmap line [lsearch -all -inline [split [read_text [file join $deck deck.sp]] \n] wrdata*] {lindex $line 1}
     }
-} -result {5 5}
+} -result {{run5.txt run0.txt} {run4.txt run3.txt run2.txt run1.txt}}
 
 test batches-twice {two runs of one name fail} -body {
     run_batches [file join $scratch twice] {{* fixture}} [list [batch_run same 1e-9 1e-11] [batch_run same 1e-9 1e-11]] 1

@@ -4,7 +4,7 @@ We write the library's Liberty from our own ngspice runs on the netlists that `s
 
 ## Runs
 
-Reading the kit's models costs an ngspice process about 0.25 s before its first time step, as much as a short transient. The characterisers therefore run many transients in one process. Each cell has a fixture, a deck that holds the cell with a piecewise-linear source on every input and a load behind a zero-volt sense source on every output. A run sets the sources with `alter @vX[pwl]` and the loads with `alter`, runs `tran`, writes its waveform and frees it. The runs of a table are spread over at most twice as many decks as there are workers, at least four runs a deck, longest first onto the lightest deck, and each deck is one ngspice process with one thread in a folder of its own under build/char/run/. A run that ngspice cannot finish fails the whole deck.
+Reading the kit's models costs an ngspice process about 0.25 s before its first time step, as much as a short transient. The characterisers therefore run many transients in one process. Each cell has a fixture, a deck that holds the cell with a piecewise-linear source on every input and a load behind a zero-volt sense source on every output. A run sets the sources with `alter @vX[pwl]` and the loads with `alter`, runs `tran`, writes its waveform and frees it. The runs of a table are spread over at most twice as many decks as there are workers, at least four runs a deck but never fewer decks than workers, longest first onto the lightest deck, and each deck is one ngspice process with one thread in a folder of its own under build/char/run/. A run that ngspice cannot finish fails the whole deck.
 
 The flip-flop's runs start with its storage node at a set level (`.ic` on the extracted node `store`, set per run with `alterparam` and `reset`) instead of spending two clock edges on a first capture. A Q that does not stand at that level before the timed edge fails the run, so a renamed node cannot pass unseen.
 
@@ -14,7 +14,7 @@ Each characteriser prints its count of ngspice processes and transients and its 
 
 Delay, slew and energy tables are 7 by 7, as in the kit's own Liberty. Slews are the 20% to 80% time as measured, with `slew_derate_from_library : 1`, so our cells and the kit's time together in one OpenSTA run. An input ramp is a straight line whose 20% to 80% time is the index value.
 
-Each edge of a combinational run gets six time constants of a 10 kOhm drive on its load and 5 fF, about twelve of the mux's and the inverter's own at ss, so the output settles and the supply current falls to leakage before the next edge. The measurement refuses an edge that does not settle. Six instead of ten constants moved no delay, slew or energy of mfab_rmux4_1 (tt and ss) or mfab_inv_1 (ss) by more than 0.2% at seven grid points in a probe run. The largest step is a fiftieth of the input ramp or a tenth of that time constant, whichever is longer. The ramp term keeps the crowbar energy of a slow edge. The fall energy of mfab_inv_1 at 0.6 ns and 7 fF, 0.146 fJ with steps of a fiftieth of the ramp, came out 11% higher with a tenth in a probe run made while this was set. The error control of the simulator sets the steps on the edges.
+Each edge of a combinational run gets six time constants of a 10 kOhm drive on its load and 5 fF, about twelve of the mux's and the inverter's own at ss, so the output settles and the supply current falls to leakage before the next edge. The measurement refuses an edge that does not settle. Six instead of ten constants moved no delay, slew or energy of mfab_rmux4_1 (tt and ss) or mfab_inv_1 (ss) by more than 0.2% at seven grid points in a probe run. The largest step is a fiftieth of the input ramp or a tenth of that time constant, whichever is longer. The ramp term keeps the crowbar energy of a slow edge. The fall energy of mfab_inv_1 at 0.6 ns and 7 fF, 0.146 fJ with steps of a fiftieth of the ramp, came out 11% higher with a tenth in a probe run made while this was set. The error control of the simulator sets the steps on the edges, with signoff's tolerances. A truncation error tolerance (trtol) of 1 instead of 0.15 would save about a third of the time steps, but in a full run at ss it moved 244 slew entries past 1%, by up to 2.8%, so the delay, slew and energy runs keep 0.15.
 
 | grid | values |
 |---|---|
@@ -38,12 +38,12 @@ Setup and hold follow the definition of the flip-flop, applied to both outputs, 
 | figure | tt | ss |
 |---|---|---|
 | mfab_cfglat_1, minimum G high (ns) | 0.114 | 0.189 |
-| mfab_cfglat_1, setup of D at the middle point, rise and fall (ns) | 0.206, 0.268 | 0.202, 0.310 |
+| mfab_cfglat_1, setup of D at the middle point, rise and fall (ns) | 0.205, 0.267 | 0.202, 0.310 |
 | mfab_cfglat_1, hold of D at the middle point, rise and fall (ns) | -0.083, -0.174 | -0.094, -0.206 |
 | mfab_cfglat_1, mean leakage (pW) | 190 | 1051 |
 | mfab_rmux4_1, mean leakage over the legal states (pW) | 236 | 1475 |
 
-max_capacitance is 89.3 fF on Q and 89.1 fF on QN of mfab_cfglat_1, and 88.5 fF on Y of mfab_rmux4_1. The mux's load search first runs every move at the grid's top slew and load at ss and then searches on the slowest one alone, since the output stage sets the slew there. The figures come from char/latch.tcl and char/char.tcl run on 2026-12-20 with three and four workers, both corners side by side on an eight-core machine. The latch's constraint runs hold G high from the start, so the latch takes D at the operating point and G falls 1.6 ns after data far from the edge plus the slowest ramp.
+max_capacitance is 89.3 fF on Q and 89.1 fF on QN of mfab_cfglat_1, and 88.0 fF on Y of mfab_rmux4_1. The mux's load search first runs every move at the grid's top slew and load at ss and then searches on the slowest one alone, since the output stage sets the slew there. The latch's constraint runs hold G high from the start, so the latch takes D at the operating point and G falls 1.6 ns after data far from the edge plus the slowest ramp. The figures of this note come from the run named under Budget.
 
 ## mfab_mmff_1
 
@@ -59,14 +59,49 @@ The minimum pulse width of CLK is the wider of two cases for each polarity: the 
 
 | figure | tt | ss |
 |---|---|---|
-| minimum CLK high (ns) | 0.243 | 0.410 |
-| minimum CLK low (ns) | 0.289 | 0.468 |
+| minimum CLK high (ns) | 0.246 | 0.414 |
+| minimum CLK low (ns) | 0.291 | 0.472 |
 | mean leakage (pW) | 441 | 1803 |
-| ngspice runs | 887 | 904 |
-| time (s) | 403 | 386 |
 
-The figures come from `make -j2 CHAR_JOBS=4 lib` on 2026-12-20, which characterised both corners side by side with four workers each on an eight-core machine, 39 minutes of processor time for the two. CI prints the runs and time of each cell and corner. The characterisation is the largest part of CI. With mfab_rmux4_1 and mfab_cfglat_1 it comes to roughly 80 minutes of processor time for both corners, about 40 minutes on a two-core machine against the plan's 16, which is a pending row. CI has run only on eight cores so far.
+The pulse width runs start from the storage level too. The high pulse after a rising capture comes out 2.6 ps (tt) and 3.7 ps (ss) wider than in the earlier runs, which followed a full clock cycle, and 2.5 ps wider at tt with the delay runs' tolerance. The wider figure is the safe side, so we keep it.
 
-signoff does not simulate constraints of a cell whose function is a statetable, so char/constraint_test.tcl checks them with code of its own. At the middle point of each of the eight setup and hold tables the cell must work with the Liberty value plus 2 ps and be disturbed 30% short of it, and one setup point is compared with a sweep of data times in 1 ps steps (tests/constraints.test).
+signoff does not simulate constraints of a cell whose function is a statetable, so char/constraint_test.tcl checks them with code of its own. At the middle point of each of the eight setup and hold tables the cell must work with the Liberty value plus 2 ps in both the single-edge mode and mode 00, and be disturbed 30% short of it in at least one of them, since the entry is the worse of the two. Its deck holds one flip-flop in each mode on the same CLK and D, and in mode 00 every change of D keeps 1.3 ns behind the edge before the capture, past the longest hold at ss. One setup point is compared with a sweep of data times in 1 ps steps, taking the worse mode's latest pass (tests/constraints.test). At the middle points the two modes agree within about 1 ps. The mode 00 hold on the falling edge is longer only at the fastest slews, which tests/constraints.test (mode-00-short-hold) runs from a single-edge table, expecting mode 00 alone to fail.
 
 The comparison with the kit's flop (`make comparison`) reads both Liberty files in one OpenSTA run. tests/compare_kit.test runs it at table points, where each reported figure must equal the table entry: sg13g2_dfrbp_1's CLK to Q and setup at 0.0186 ns and 1 fF, mfab_mmff_1's CLK to Q on both edges at 0.025 ns and 2 fF and its setup on both edges at 0.02 ns, from a frozen copy of our tt Liberty.
+
+## Budget
+
+The table gives the cost of each characterisation in the run that wrote the committed libraries, `taskset -c 0,1 make lib verilog CHAR_JOBS=2` with the code of commit 145da74 on this eight-core machine pinned to two cores, 19 minutes of wall time. The runs before this change are those of the earlier notes, one ngspice process each.
+
+| cell | corner | ngspice processes | transients | processor time (s) | ngspice runs before |
+|---|---|---|---|---|---|
+| mfab_inv_1 | tt, ss | 20, 20 | 64, 64 | 4.8, 6.6 | |
+| mfab_tap, mfab_fill_1 | tt, ss | 1 each | 0 | 0.1 to 0.3 | |
+| mfab_mmff_1 | tt, ss | 142, 147 | 730, 745 | 522.4, 595.8 | 887, 904 |
+| mfab_cfglat_1 | tt, ss | 120, 114 | 495, 500 | 158.2, 150.5 | 563, 568 |
+| mfab_rmux4_1 | tt, ss | 23, 23 | 1414, 1414 | 215.6, 211.5 | 1415, 1415 |
+| all six | both | 613 | 5426 | 1866 | |
+
+The total is 31 minutes of processor time, down from roughly 80, against the plan's 20, so the pending row ci:two_cores stays. In mfab_mmff_1 the constraint searches take about 60% of the time steps and the clock runs 30%. A constraint point takes 8 transients on average, a hold point more than a setup point, because a failing hold run leaves no margin for the secant step and bisection takes over. The mux's 1414 transients are 28 moves at 49 points, each about 0.15 s.
+
+## Liberty before and after
+
+char/compare_liberty.tcl compared the rebuilt libraries with those of commit a16bec5, the last before this change, entry by entry with bounds of 1% or 1 ps, whichever is larger, for delay, slew and constraint entries, and 2% for energy, capacitance and leakage. Each corner has 5,366 entries.
+
+| kind | entries | past the bound, tt | past the bound, ss | largest difference within the bound |
+|---|---|---|---|---|
+| delay | 1470 | 0 | 0 | 0.27% |
+| slew | 1470 | 0 | 0 | 0.73% |
+| constraint | 111 | 6 | 3 | 4.2 ps (0.9%) |
+| energy | 1274 | 160 | 158 | |
+| capacitance | 50 | 0 | 0 | 0.70% |
+| leakage | 92 | 0 | 0 | 0% |
+
+Every entry past its bound has one of four causes.
+
+- Mode 00 hold of mfab_mmff_1 on the falling edge (5 entries at tt, 3 at ss), the change this work was asked for. The row at the fastest data slew grows by 5.1 to 11.0 ps at tt and 16.0 to 16.8 ps at ss, because mode 00 samples later than mode 10.
+- Minimum CLK high of mfab_mmff_1 at tt, 2.6 ps wider, because the pulse width runs now start from the storage level (see above).
+- Clock energy of mfab_mmff_1 (157 entries at each corner). The earlier runs ended each energy window at 0.95 of a span while the next clock edge began half a ramp before the span's end, so at the slowest three clock slews the window took part of that edge and its current was taken as leakage. The old tables show it as a dip at slow slews (0.0212 pJ against 0.0421 pJ at the fastest slew for the rising edge at 60 fF, tt), where the new ones are flat (0.0424 and 0.0432 pJ). At every slew the rise energy also grew by 2.7% at the lightest load and up to 9.5% at the heaviest, and the fall energy at the two heaviest loads by 3 to 8%, so that both now change little with load, as an internal energy should. Their cause inside the cell was not traced. The earlier runs followed a capture and a return edge a few nanoseconds before, where the new ones start from the operating point, and the cell's floating stack nodes take tens of nanoseconds to settle.
+- Fall energy of mfab_inv_1 at the slowest slew and the three heaviest loads at tt and the heaviest at ss, values of -0.3 to -0.5 fJ, the difference of two small charges, which moved by 0.008 to 0.015 fJ with the wider step on the load's time constant.
+
+signoff's arcs check re-simulated the new libraries within its tolerance in the CI runs named under Budget.
