@@ -292,7 +292,7 @@ The plan's third round asked for characterisation within 20 minutes of processor
      - Test or run that covers it
    * - One ngspice process a grid point, side state or constraint step made 887, 1,415 and 563 processes a corner for mfab_mmff_1, mfab_rmux4_1 and mfab_cfglat_1, each reading the kit's models for about 0.25 s, and roughly 80 minutes of processor time for both corners.
      - blocking
-     - Runs share a fixture deck and set its sources and loads with ``alter``, so a table takes a few processes. The combinational runs take a fiftieth of the ramp or a tenth of the load's time constant as their largest step. The flip-flop's runs start from a set storage level, which saves two clock edges a run, and its constraint search takes a secant step on the CLK-to-Q margin. The budget of 20 minutes is still not met, so ci:two_cores stays on the pending list with the measured time.
+     - Runs share a fixture deck and set its sources and loads with ``alter``, so a table takes a few processes. The combinational runs take a fiftieth of the ramp or a tenth of the load's time constant as their largest step. The flip-flop's runs start from a set storage level, which saves two clock edges a run, and its constraint search takes a secant step on the CLK-to-Q margin. CI on two cores now ends in 28 minutes, but the characterisation takes 30 minutes of processor time against 20, a pending row.
      - CI's printed processes, transients and processor time for every cell and corner, and tests/char.test and tests/sequential.test for the batches, the probe and the steps.
    * - Setup and hold of mfab_mmff_1 were measured in the single-edge modes only. Mode 00 samples later on the falling edge, so its hold at the fastest data slew came out up to 11.0 ps longer than the committed table at tt and 16.8 ps at ss.
      - serious

@@ -82,7 +82,18 @@ The table gives the cost of each characterisation in the run that wrote the comm
 | mfab_rmux4_1 | tt, ss | 23, 23 | 1414, 1414 | 215.6, 211.5 | 1415, 1415 |
 | all six | both | 613 | 5426 | 1866 | |
 
-The total is 31 minutes of processor time, down from roughly 80, against the plan's 20, so the pending row ci:two_cores stays. In mfab_mmff_1 the constraint searches take about 60% of the time steps and the clock runs 30%. A constraint point takes 8 transients on average, a hold point more than a setup point, because a failing hold run leaves no margin for the secant step and bisection takes over. The mux's 1414 transients are 28 moves at 49 points, each about 0.15 s.
+The total is 31 minutes of processor time, down from roughly 80, against the plan's 20.
+
+CI on a clean clone of commit e3d4797 pinned to two cores (`taskset -c 0,1 bash .ci/run`, nothing else running) ended in 1,703 s with 571 passed and 0 failed, and `signoff run` ended SIGNOFF OPEN, with arcs re-simulating all 223 items of the new libraries within its tolerance. Characterisation took 1,039 s of it and 1,816 s of processor time, own tests 239 s and `signoff run` 375 s. So CI now fits the plan's 30 minutes on two cores, and the pending row ci:two_cores is gone, but the characterisation budget of 20 minutes of processor time is not met and stays a pending row of its own.
+
+| cell | corner | ngspice processes | transients | processor time (s) |
+|---|---|---|---|---|
+| mfab_inv_1 | tt, ss | 20, 20 | 64, 64 | 7.1, 6.6 |
+| mfab_mmff_1 | tt, ss | 158, 162 | 730, 745 | 515.5, 553.1 |
+| mfab_cfglat_1 | tt, ss | 167, 160 | 495, 500 | 132.0, 153.2 |
+| mfab_rmux4_1 | tt, ss | 23, 23 | 1414, 1414 | 234.9, 213.0 |
+
+Processor time moves between runs of the same characterisation on this machine with the load of other jobs. mfab_rmux4_1 at tt took 215.6 s, 305.5 s and 234.9 s in the three runs named here. A two-core CI of commit 145da74 made while other characterisations ran on the remaining cores took 1,949 s, 2,045 s of it processor time in characterisation. In mfab_mmff_1 the constraint searches take about 60% of the time steps and the clock runs 30%. A constraint point takes 8 transients on average, a hold point more than a setup point, because a failing hold run leaves no margin for the secant step and bisection takes over. The mux's 1414 transients are 28 moves at 49 points, each about 0.15 s.
 
 ## Liberty before and after
 
@@ -104,4 +115,4 @@ Every entry past its bound has one of four causes.
 - Clock energy of mfab_mmff_1 (157 entries at each corner). The earlier runs ended each energy window at 0.95 of a span while the next clock edge began half a ramp before the span's end, so at the slowest three clock slews the window took part of that edge and its current was taken as leakage. The old tables show it as a dip at slow slews (0.0212 pJ against 0.0421 pJ at the fastest slew for the rising edge at 60 fF, tt), where the new ones are flat (0.0424 and 0.0432 pJ). At every slew the rise energy also grew by 2.7% at the lightest load and up to 9.5% at the heaviest, and the fall energy at the two heaviest loads by 3 to 8%, so that both now change little with load, as an internal energy should. Their cause inside the cell was not traced. The earlier runs followed a capture and a return edge a few nanoseconds before, where the new ones start from the operating point, and the cell's floating stack nodes take tens of nanoseconds to settle.
 - Fall energy of mfab_inv_1 at the slowest slew and the three heaviest loads at tt and the heaviest at ss, values of -0.3 to -0.5 fJ, the difference of two small charges, which moved by 0.008 to 0.015 fJ with the wider step on the load's time constant.
 
-signoff's arcs check re-simulated the new libraries within its tolerance in the CI runs named under Budget.
+signoff's arcs check re-simulated the new libraries within its tolerance in the CI run named under Budget.
