@@ -23,7 +23,7 @@ Each edge of a combinational run gets six time constants of a 10 kOhm drive on i
 | load of mfab_mmff_1 Q (pF) | 0.0005, 0.002, 0.005, 0.01, 0.02, 0.035, 0.06 |
 | constraint slews, data and clock or G (ns) | 0.02, 0.2, 0.6 |
 
-Every input's max_transition is the top slew, 0.6 ns. Each output's max_capacitance is the load at which its slowest slew at ss reaches 0.6 ns, found by a search over load at ss, and the same figure goes into both libraries. mfab_inv_1 gets 89.2 fF and Q of mfab_mmff_1 37.7 fF. Between grid points the tables of mfab_inv_1 stay within 3.2% of ngspice at both corners (tests/interpolation.test).
+Every input's max_transition is the top slew, 0.6 ns. Each output's max_capacitance is the load at which its slowest slew at ss reaches 0.6 ns, found by a search over load at ss, and the same figure goes into both libraries. mfab_inv_1 gets 88.6 fF and Q of mfab_mmff_1 37.7 fF. Between grid points the tables of mfab_inv_1 stay within 3.0% of ngspice at both corners (tests/interpolation.test in the two-core CI named under Budget).
 
 ## mfab_rmux4_1
 
@@ -65,7 +65,7 @@ The minimum pulse width of CLK is the wider of two cases for each polarity: the 
 
 The pulse width runs start from the storage level too. The high pulse after a rising capture comes out 2.6 ps (tt) and 3.7 ps (ss) wider than in the earlier runs, which followed a full clock cycle, and 2.5 ps wider at tt with the delay runs' tolerance. The wider figure is the safe side, so we keep it.
 
-signoff does not simulate constraints of a cell whose function is a statetable, so char/constraint_test.tcl checks them with code of its own. At the middle point of each of the eight setup and hold tables the cell must work with the Liberty value plus 2 ps in both the single-edge mode and mode 00, and be disturbed 30% short of it in at least one of them, since the entry is the worse of the two. Its deck holds one flip-flop in each mode on the same CLK and D, and in mode 00 every change of D keeps 1.3 ns behind the edge before the capture, past the longest hold at ss. One setup point is compared with a sweep of data times in 1 ps steps, taking the worse mode's latest pass (tests/constraints.test). At the middle points the two modes agree within about 1 ps. The mode 00 hold on the falling edge is longer only at the fastest slews, which tests/constraints.test (mode-00-short-hold) runs from a single-edge table, expecting mode 00 alone to fail.
+signoff does not simulate constraints of a cell whose function is a statetable, so char/constraint_test.tcl checks them with code of its own. At the middle point of each of the eight setup and hold tables the cell must work with the Liberty value plus 2 ps in both the single-edge mode and mode 00, and be disturbed 30% short of it in at least one of them, since the entry is the worse of the two. Its deck holds one flip-flop in each mode on the same CLK and D, and in mode 00 every change of D keeps 1.3 ns behind the edge before the capture, past the longest hold at ss. One setup point is compared with a sweep of data times in 1 ps steps, taking the worse mode's latest pass (tests/constraints.test). At the middle points the two modes agree within about 1 ps. The mode 00 hold on the falling edge is longer mainly at the fastest data slew, which tests/constraints.test (mode-00-short-hold) runs from a single-edge table, expecting mode 00 alone to fail.
 
 The comparison with the kit's flop (`make comparison`) reads both Liberty files in one OpenSTA run. tests/compare_kit.test runs it at table points, where each reported figure must equal the table entry: sg13g2_dfrbp_1's CLK to Q and setup at 0.0186 ns and 1 fF, mfab_mmff_1's CLK to Q on both edges at 0.025 ns and 2 fF and its setup on both edges at 0.02 ns, from a frozen copy of our tt Liberty.
 
