@@ -248,10 +248,15 @@ proc latch::delays {figures from} {
 # search's offset is the width.
 namespace eval latch::width {}
 
+# G opens for the timed pulse two gaps in
+proc latch::width::t2 {} {
+    return [expr {2 * $latch::gap}]
+}
+
 proc latch::width::search_run {search name vdd} {
     set ramp [sequential::width_ramp]
     set gap $latch::gap
-    set t2 [expr {2 * $gap}]
+    set t2 [t2]
     set width [dict get $search offset]
     set gate [list 1 [expr {$gap / 2}] 0 $ramp [expr {$t2 - $ramp / 2}] 1 $ramp [expr {$t2 + $width - $ramp / 2}] 0 $ramp]
     set data [list 0 $gap 1 50e-12]
@@ -261,7 +266,7 @@ proc latch::width::search_run {search name vdd} {
 
 proc latch::width::search_result {search path vdd} {
     set gap $latch::gap
-    set t2 [expr {2 * $gap}]
+    set t2 [t2]
     set wave [measure::read_wave $path]
     set times [measure::column $wave time]
     set gate_time [measure::crossing $times [measure::column $wave v(g)] [expr {0.5 * $vdd}] rise \

@@ -138,6 +138,26 @@ test hold-reference {a hold search has no time reference} -body {
     latch::reference [hold_search] 1 {{} 0}
 } -result {}
 
+# MARGINS
+proc output {last stray} {
+    dict create level 1.2 high 1 last $last stray $stray
+}
+
+test margin-still {outputs that stand still take the worse stray against half the swing} -body {
+    set figures [dict create Q [output "" 0.3] QN [output "" 0.45]]
+    format %.2f [latch::margin_outputs $figures 1.2 1 "" 0 1]
+} -result -0.05
+
+test margin-still-order {the worse stray wins with the outputs the other way round} -body {
+    set figures [dict create Q [output "" 0.45] QN [output "" 0.3]]
+    format %.2f [latch::margin_outputs $figures 1.2 1 "" 0 1]
+} -result -0.05
+
+test margin-still-crossed {an output that crosses while it should stand still leaves no margin} -body {
+    set figures [dict create Q [output 1e-9 0.3] QN [output "" 0.3]]
+    latch::margin_outputs $figures 1.2 1 "" 0 1
+} -result {}
+
 # GARBLED
 test wave-without-qn {a waveform without the cell's QN fails} -body {
     set path [wave_file no_qn [dict create v(g) [list {0 1.2} [list [at 3.995e-9] 1.2] [list [at 4.005e-9] 0] {1 0}] \

@@ -203,6 +203,24 @@ test floor-clamp {a step past the floor stops at the floor} -body {
     format %.0e [dict get [sequential::advance $s 1] offset]
 } -result 3e-11
 
+# STARTING LEVEL
+# Q at the given volts throughout a 1 ns wave
+proc flat_wave {volts} {
+    dict create time {0.0 1e-9} v(q_a) [list $volts $volts]
+}
+
+test start-inside {Q 9.9% from its starting rail before the edge passes} -body {
+    sequential::check_start [flat_wave [expr {1.2 * 0.099}]] 1.2 v(q_a) 0 0.5e-9
+} -result {}
+
+test start-outside {Q 10.1% from its starting rail before the edge fails the run} -body {
+    sequential::check_start [flat_wave [expr {1.2 * 0.899}]] 1.2 v(q_a) 1 0.5e-9
+} -returnCodes error -result {v(q_a) is at 1.08 V before the edge, not at its starting level}
+
+test start-no-vector {a wave without the flip-flop's Q fails} -body {
+    sequential::check_start [flat_wave 0] 1.2 v(q_b) 0 0.5e-9
+} -returnCodes error -result {the waveform has no vector v(q_b)}
+
 # FIXTURE
 set netlist_ports {D CLK MA MB Q VDD VSS}
 

@@ -14,7 +14,7 @@ Each characteriser prints its count of ngspice processes and transients and its 
 
 Delay, slew and energy tables are 7 by 7, as in the kit's own Liberty. Slews are the 20% to 80% time as measured, with `slew_derate_from_library : 1`, so our cells and the kit's time together in one OpenSTA run. An input ramp is a straight line whose 20% to 80% time is the index value.
 
-Each edge of a combinational run gets six time constants of a 10 kOhm drive on its load and 5 fF, about twelve of the mux's and the inverter's own at ss, so the output settles and the supply current falls to leakage before the next edge. The measurement refuses an edge that does not settle. Six instead of ten constants moved no delay, slew or energy of mfab_rmux4_1 (tt and ss) or mfab_inv_1 (ss) by more than 0.2% at seven grid points in a probe run. The largest step is a fiftieth of the input ramp or a tenth of that time constant, whichever is longer. The ramp term keeps the crowbar energy of a slow edge. The fall energy of mfab_inv_1 at 0.6 ns and 7 fF, 0.146 fJ with steps of a fiftieth of the ramp, came out 11% higher with a tenth in a probe run made while this was set. The error control of the simulator sets the steps on the edges, with signoff's tolerances. A truncation error tolerance (trtol) of 1 instead of 0.15 would save about a third of the time steps, but in a full run at ss it moved 244 slew entries past 1%, by up to 2.8%, so the delay, slew and energy runs keep 0.15.
+Each edge of a combinational run gets six time constants of a 10 kOhm drive on its load and 5 fF, about twelve of the mux's and the inverter's own at ss, so the output settles and the supply current falls to leakage before the next edge. The measurement refuses an edge that does not settle. Six instead of ten constants moved no delay, slew or energy of mfab_rmux4_1 (tt and ss) or mfab_inv_1 (ss) by more than 0.2% at seven grid points in a probe run of char/char.tcl on 2026-12-21, whose decks are not committed. The largest step is a fiftieth of the input ramp or a tenth of that time constant, whichever is longer. The ramp term keeps the crowbar energy of a slow edge. The fall energy of mfab_inv_1 at 0.6 ns and 7 fF, 0.146 fJ with steps of a fiftieth of the ramp, came out 11% higher with a tenth in a probe run on 2026-12-21. The error control of the simulator sets the steps on the edges, with signoff's tolerances. A truncation error tolerance (trtol) of 1 instead of 0.15 would save about a third of the time steps, but in a full `make -j2 lib CHAR_JOBS=3` on 2026-12-21 with that tolerance it moved 244 slew entries at ss past 1%, by up to 2.8%, so the delay, slew and energy runs keep 0.15.
 
 | grid | values |
 |---|---|
@@ -51,7 +51,7 @@ The cell's function is a statetable whose rows take D on a rising edge of CLK wh
 
 Setup and hold of D follow one definition. A data change counts as captured when Q ends within 10% of its new rail, a Q that should stand still strays less than half the swing, and the last 50% crossing of Q comes within 5% of the CLK-to-Q delay with the data far from the edge. Setup is the latest captured change before the edge, negative where it lies after the edge, and hold is the earliest change after the edge that leaves the stored value on time. Every constraint run holds a flip-flop in the mode that enables its edge alone and one in mode 00, on the same CLK and D, and passes only when both do, so each entry is the worse of the two modes. Q starts at its old level (or, for hold, at the level that D leaves 1.6 ns before the edge), and CLK stands still until the timed edge, so no other edge captures in mode 00.
 
-The constraint and pulse width runs take a truncation error tolerance (trtol) of 0.5 where the delay runs keep signoff's 0.15. In two runs of the cell at ss side by side on three workers each, it moved no setup, hold or pulse width entry by more than 0.72 ps against the tolerance of 0.15 and took 606 s of processor time against 683 s. A tolerance of 1 saved more but moved entries by up to 1.8 ps. Signoff does not simulate this cell's constraints, and our constraint test checks them 2 ps to the safe side.
+The constraint and pulse width runs take a truncation error tolerance (trtol) of 0.5 where the delay runs keep signoff's 0.15. In two runs of char/sequential.tcl at ss on 2026-12-21, side by side on three workers each, it moved no setup, hold or pulse width entry by more than 0.72 ps against the tolerance of 0.15 and took 606 s of processor time against 683 s. A tolerance of 1 saved more but moved entries by up to 1.8 ps. Signoff does not simulate this cell's constraints, and our constraint test checks them 2 ps to the safe side.
 
 Each point first runs with data 1.6 ns from the edge, which gives each flip-flop's reference CLK-to-Q, and a constraint within 0.1 ns of that is refused. It then steps out from a seed, doubling a first step until the result turns. Where two runs on one side have margins that moved, the margin being how far CLK-to-Q lies past its 5% bound, the step goes to the boundary that their secant predicts. Inside the bracket a secant step between the margins of its ends (halving the margin of an end that stands twice) estimates the boundary, and the next run goes half a picosecond from it towards the farther end, so two runs that land as expected close the bracket to 1 ps. Bisection takes over where an end has no margin, where the bracket is within 2 ps, or where three runs did not halve it. The middle point of each table starts at the edge with a 20 ps step, or for hold at its reference CLK-to-Q, the points before it start from its result, the points after it on the line through the middle and the point opposite, and the corners from their row and column neighbours less the middle, each with a 5 ps step and each as soon as the points it needs are found. A bracket may take twice its count of halvings plus two, since a secant run can land short. The setups come out negative, because the latch opens after the edge.
 
