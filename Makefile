@@ -69,21 +69,28 @@ build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl $(CONFIG)
 # CHARACTERISATION
 CHAR_SOURCES := char/char.tcl char/cells.tcl char/corners.tcl char/measure.tcl char/liberty.tcl char/logic.tcl char/options.tcl
 
+# The load search for max_capacitance runs at ss, and every other corner
+# takes its figures from the cell's ss library.
+SEARCH_CORNER := ss
+TAKING := $(foreach corner,$(filter-out $(SEARCH_CORNER),$(CORNERS)),$(CELLS:%=build/char/$(corner)/%.lib))
+$(TAKING): build/char/%.lib: build/char/$(SEARCH_CORNER)/$$(notdir $$*).lib
+LIMITS = $(if $(filter $@,$(TAKING)),-max-capacitance build/char/$(SEARCH_CORNER)/$(notdir $@))
+
 build/char/%.lib: build/extracted/$$(notdir $$*).spice $(CHAR_SOURCES)
 	@mkdir -p $(@D)
 	tclsh char/char.tcl -jobs $(CHAR_JOBS) -corner $(word 1,$(subst /, ,$*)) -cell $(word 2,$(subst /, ,$*)) \
-	  -netlist build/extracted/$(word 2,$(subst /, ,$*)).spice -out $@
+	  -netlist build/extracted/$(word 2,$(subst /, ,$*)).spice -out $@ $(LIMITS)
 
 # the flip-flop and the latch have characterisers of their own
 build/char/%/mfab_mmff_1.lib: build/extracted/mfab_mmff_1.spice $(CHAR_SOURCES) char/sequential.tcl
 	@mkdir -p $(@D)
 	tclsh char/sequential.tcl -jobs $(CHAR_JOBS) -corner $* -cell mfab_mmff_1 \
-	  -netlist build/extracted/mfab_mmff_1.spice -out $@
+	  -netlist build/extracted/mfab_mmff_1.spice -out $@ $(LIMITS)
 
 build/char/%/mfab_cfglat_1.lib: build/extracted/mfab_cfglat_1.spice $(CHAR_SOURCES) char/sequential.tcl char/latch.tcl
 	@mkdir -p $(@D)
 	tclsh char/latch.tcl -jobs $(CHAR_JOBS) -corner $* -cell mfab_cfglat_1 \
-	  -netlist build/extracted/mfab_cfglat_1.spice -out $@
+	  -netlist build/extracted/mfab_cfglat_1.spice -out $@ $(LIMITS)
 
 build/lib/mfab_%.lib: $(foreach cell,$(CELLS),build/char/%/$(cell).lib) char/library.tcl
 	@mkdir -p $(@D)

@@ -30,8 +30,10 @@ set capacitance_point {1 0}
 # corner's (about twice that of the mux and the inverter at ss), so the
 # output settles before the next edge and its supply current falls to
 # leakage. The measurement refuses an edge that does not settle. The largest
-# step is a fiftieth of the input ramp, which the crowbar energy of a slow
-# edge needs, or a tenth of that time constant, whichever is longer.
+# step is a fiftieth of the input ramp where that is at least a tenth of
+# the time constant, since the crowbar energy of a slow edge needs it, and
+# otherwise the whole time constant, since the simulator's error control
+# sets the steps of a fast edge.
 set drive_resistance 10e3
 set self_capacitance 5e-15
 set settle_constants 6
@@ -49,11 +51,12 @@ set capacitance_steps 12
 
 # OPTIONS
 proc usage {} {
-    return "usage: tclsh char/char.tcl -corner CORNER -cell CELL -netlist FILE -out FILE ?-jobs N?"
+    return "usage: tclsh char/char.tcl -corner CORNER -cell CELL -netlist FILE -out FILE ?-jobs N? ?-max-capacitance LIB?"
 }
 
 proc read_options {arguments} {
-    return [job_count [read_flags $arguments {-corner -cell -netlist -out -jobs} {-corner -cell -netlist -out} [usage]]]
+    return [job_count [read_flags $arguments {-corner -cell -netlist -out -jobs -max-capacitance} \
+        {-corner -cell -netlist -out} [usage]]]
 }
 
 # A -jobs count of at least 1, one a core where none is given.
@@ -218,16 +221,20 @@ proc point_run {name corner cell_row input state ramp load times {partner ""}} {
         }
     }
     dict set sources v$input [list 0 0 $rise 0 [expr {$rise + $ramp}] $vdd $fall $vdd [expr {$fall + $ramp}] 0]
+    set vectors [list v($input)]
     if {$partner ne ""} {
         dict set sources v$partner [list 0 $vdd $rise $vdd [expr {$rise + $ramp}] 0 $fall 0 [expr {$fall + $ramp}] $vdd]
+        lappend vectors v($partner)
     }
     set values [dict create]
-    set vectors [list v($input)]
     foreach output [dict keys [dict get $cell_row outputs]] {
         dict set values cload_$output $load
         lappend vectors v($output) i(vsense_$output)
     }
     lappend vectors i(vvdd) i(v$input)
+    if {$partner ne ""} {
+        lappend vectors i(v$partner)
+    }
     return [dict create name $name sources $sources values $values stop $stop step $step vectors $vectors]
 }
 
@@ -246,15 +253,55 @@ proc edge_times {ramp load drive} {
     set rise $lead_time
     set fall [expr {$rise + $span}]
     set stop [expr {$fall + $span}]
-    set step [expr {max($ramp / $ramp_share, $constant / $constant_share)}]
+    # compared as the deck writes them, so a tie stays a tie
+    set slow [expr {double([format %.6g [expr {$ramp / $ramp_share}]])
+        >= double([format %.6g [expr {$constant / $constant_share}]])}]
+    set step [expr {$slow ? $ramp / $ramp_share : $constant}]
     return [lmap time [list $rise $fall $stop $step] {expr {double([format %.6g $time])}}]
+}
+
+# MAXIMUM CAPACITANCE FROM THE SEARCH CORNER
+# The load search runs in the characterisation at its own corner. One at
+# another corner takes each output's figure from the cell's library at the
+# search corner, given with -max-capacitance, and without it searches too.
+# The library is checked before any run: not at the search corner itself,
+# at the search corner's supply and temperature, and holding the cell.
+proc limits_library {options} {
+    global capacitance_corner corner_table
+    set path [dict get $options -max-capacitance]
+    if {[dict get $options -corner] eq $capacitance_corner} {
+        error "the load search runs at $capacitance_corner, so a characterisation there takes no -max-capacitance"
+    }
+    set library [liberty::read $path]
+    foreach {attribute key} {nom_voltage vdd nom_temperature temp} {
+        set value [liberty::value $library $attribute]
+        if {![string is double -strict $value]
+                || abs($value - [dict get $corner_table $capacitance_corner $key]) > 1e-6} {
+            error "$path is no library at $capacitance_corner ($attribute $value)"
+        }
+    }
+    return [liberty::named_group $library cell [dict get $options -cell]]
+}
+
+# Each output's figure in pF, which must lie inside the search's range, or
+# nothing where no library is given.
+proc given_capacitance {options cell output low high} {
+    if {![dict exists $options -max-capacitance]} {
+        return ""
+    }
+    set path [dict get $options -max-capacitance]
+    set pin [liberty::named_group [limits_library $options] pin $output]
+    set value [liberty::value $pin max_capacitance]
+    if {![string is double -strict $value] || $value <= $low || $value >= $high} {
+        error "$path gives $output of $cell a max_capacitance of '$value', outside the search's $low to $high pF"
+    }
+    return $value
 }
 
 # RUNNER
 # At most workers ngspice processes at a time, each in its own folder. No new
 # one starts after the first failure.
 set run_count [dict create processes 0 transients 0]
-set runs_a_deck 4
 
 proc run_folders {folders workers} {
     global runner run_count
@@ -280,8 +327,12 @@ proc start_run {folder} {
     set here [pwd]
     cd $folder
     set log [open deck.log w]
-    set channel [open |[list ngspice -b deck.sp 2>@1] r]
+    set failed [catch {open |[list ngspice -b deck.sp 2>@1] r} channel]
     cd $here
+    if {$failed} {
+        close $log
+        error "ngspice did not start in $folder: $channel"
+    }
     fconfigure $channel -blocking 0
     fileevent $channel readable [list collect_run $channel $log $folder]
 }
@@ -317,7 +368,17 @@ proc collect_run {channel log folder} {
 # parameters, which set initial conditions, go in their order so that the
 # circuit is built again only where they change.
 proc control_lines {runs} {
-    set lines [list .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames"]
+    return [concat .control [control_settings] [run_lines $runs] quit .endc .end]
+}
+
+proc control_settings {} {
+    return {"set num_threads=1" "set wr_singlescale" "set wr_vecnames"}
+}
+
+# Commands of the runs, each writing name.txt, or a file of that name in
+# folder where one is given.
+proc run_lines {runs {folder ""}} {
+    set lines {}
     set parameters ""
     foreach run [lsort -command compare_parameters $runs] {
         # a parameter takes effect only when the circuit is built again
@@ -337,10 +398,13 @@ proc control_lines {runs} {
             }
         }
         set step [dict get $run step]
+        set wave [dict get $run name].txt
+        if {$folder ne ""} {
+            set wave [file join $folder $wave]
+        }
         lappend lines [format "tran %.6g %.6g 0 %.6g" [expr {$step / 10}] [dict get $run stop] $step] \
-            "wrdata [dict get $run name].txt [join [dict get $run vectors]]" "destroy all"
+            "wrdata $wave [join [dict get $run vectors]]" "destroy all"
     }
-    lappend lines quit .endc .end
     return $lines
 }
 
@@ -354,19 +418,21 @@ proc batch_deck {folder fixture runs} {
     write_deck $folder [concat $fixture [control_lines $runs]]
 }
 
-# Runs share at most twice as many decks as there are workers, at least
-# four runs a deck where there are that many, since reading the kit's models
-# costs about as much as a short transient, but never fewer decks than
-# workers while there are runs for them. The longest run goes first onto the
-# lightest deck by a run's count of largest steps. Returns each run's
-# waveform file by name.
+# Runs share one batch a worker, or one a run where there are fewer runs,
+# since reading the kit's models costs an ngspice process about as much
+# processor time as a transient. The longest run goes first onto the
+# lightest batch by a run's count of largest steps. Each batch runs on a
+# worker of the fixture and writes its waveforms and its part of the
+# worker's output into a folder of its own. Returns each run's waveform
+# file by name.
 proc run_batches {folder fixture runs jobs} {
-    global run_count runs_a_deck
+    global run_count
     file delete -force $folder
     if {![llength $runs]} {
         error "no runs for [file tail $folder]"
     }
-    set count [expr {max(min($jobs, [llength $runs]), min(2 * $jobs, [llength $runs] / $runs_a_deck))}]
+    check_settings $fixture $runs
+    set count [expr {min($jobs, [llength $runs])}]
     set loads [lrepeat $count 0.0]
     set members [lrepeat $count {}]
     set sized [lmap run $runs {list [expr {[dict get $run stop] / [dict get $run step] + 100}] $run}]
@@ -381,12 +447,17 @@ proc run_batches {folder fixture runs jobs} {
         lset loads $lightest [expr {[lindex $loads $lightest] + $cost}]
         lset members $lightest [concat [lindex $members $lightest] [list $run]]
     }
-    set folders {}
+    set batches {}
     set waves [dict create]
     foreach batch $members k [lsearch -all $members *] {
-        set deck [file join $folder batch$k]
-        batch_deck $deck $fixture $batch
-        lappend folders $deck
+        set deck [file normalize [file join $folder batch$k]]
+        if {[regexp {\s} $deck]} {
+            error "ngspice cannot write waveforms under a path with a space: $deck"
+        }
+        file mkdir $deck
+        set lines [run_lines $batch $deck]
+        write_text [file join $deck runs.txt] [join $lines \n]
+        lappend batches [list $deck [worker $fixture $k $folder] $lines]
         foreach run $batch {
             set name [dict get $run name]
             if {[dict exists $waves $name]} {
@@ -395,7 +466,7 @@ proc run_batches {folder fixture runs jobs} {
             dict set waves $name [file join $deck $name.txt]
         }
     }
-    run_folders $folders $jobs
+    run_on_workers $batches
     dict incr run_count transients [llength $runs]
     dict for {name path} $waves {
         if {![file exists $path]} {
@@ -403,6 +474,149 @@ proc run_batches {folder fixture runs jobs} {
         }
     }
     return $waves
+}
+
+# A worker keeps whatever the last run set, so every run must set each
+# piecewise-linear source and load of its fixture, and the parameters that
+# the fixture's first run set.
+set fixture_parameters [dict create]
+
+proc check_settings {fixture runs} {
+    global fixture_parameters
+    set needed {}
+    foreach line $fixture {
+        if {[regexp {^(v\S+)\s.*\mpwl\(} $line -> name]} {
+            lappend needed sources $name
+        } elseif {[regexp {^(cload_\S+)\s} $line -> name]} {
+            lappend needed values $name
+        }
+    }
+    foreach run $runs {
+        foreach {key name} $needed {
+            if {![dict exists $run $key $name]} {
+                error "run [dict get $run name] leaves $name of its fixture unset"
+            }
+        }
+        set names [expr {[dict exists $run parameters] ? [lsort [dict keys [dict get $run parameters]]] : {}}]
+        if {![dict exists $fixture_parameters $fixture]} {
+            dict set fixture_parameters $fixture $names
+        }
+        foreach name [dict get $fixture_parameters $fixture] {
+            if {$name ni $names} {
+                error "run [dict get $run name] leaves $name of its fixture unset"
+            }
+        }
+    }
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+# WORKERS
+# A worker is one ngspice process with one thread in a folder of its own
+# under the characterisation's run folder. It reads its fixture once and
+# then runs batch after batch sent to its input, each ended by a marker
+# that it echoes. A fixture has at most one worker a job, and workers stay
+# until the characteriser ends.
+set workers [dict create]
+set worker_root ""
+set batch_count 0
+
+proc worker {fixture k folder} {
+    global workers worker_root run_count
+    if {[dict exists $workers $fixture members $k]} {
+        return [dict get $workers $fixture members $k]
+    }
+    if {![dict exists $workers $fixture]} {
+        dict set workers $fixture [dict create index [dict size $workers] members {}]
+    }
+    set root [expr {$worker_root ne "" ? $worker_root : [file join [file dirname $folder] workers]}]
+    set home [file join $root fixture[dict get $workers $fixture index]_$k]
+    file delete -force $home
+    write_deck $home [concat $fixture .control [control_settings] [list "set noaskquit"] .endc .end]
+    set here [pwd]
+    cd $home
+    set failed [catch {open |[list ngspice -i deck.sp 2>@1] r+} channel]
+    cd $here
+    if {$failed} {
+        error "ngspice did not start in $home: $channel"
+    }
+    fconfigure $channel -blocking 0 -buffering line
+    dict incr run_count processes
+    set record [dict create channel $channel home $home]
+    dict set workers $fixture members $k $record
+    return $record
+}
+
+# Each batch goes to its worker at once, and the batches run side by side
+# until every one has echoed its marker. A batch fails where ngspice ends
+# before its marker or its output shows an error.
+proc run_on_workers {batches} {
+    global runner batch_count
+    array unset runner
+    set runner(finished) 0
+    set runner(failures) {}
+    foreach batch $batches {
+        lassign $batch deck record lines
+        set marker "mfab batch [incr batch_count] done"
+        set channel [dict get $record channel]
+        set runner(text,$deck) ""
+        fileevent $channel readable [list collect_batch $channel $deck $marker]
+        if {[catch {puts $channel [join [concat $lines [list "echo $marker"]] \n]; flush $channel} message]} {
+            fileevent $channel readable {}
+            lappend runner(failures) "ngspice failed in $deck: $message"
+            incr runner(finished)
+        }
+    }
+    while {$runner(finished) < [llength $batches]} {
+        vwait runner(finished)
+    }
+    if {[llength $runner(failures)]} {
+        error [lindex $runner(failures) 0]
+    }
+}
+
+proc collect_batch {channel deck marker} {
+    global runner
+    append runner(text,$deck) [read $channel]
+    set done [regexp -line "^[string map {. \\.} $marker]\\s*\$" $runner(text,$deck)]
+    if {!$done && ![eof $channel]} {
+        return
+    }
+    fileevent $channel readable {}
+    write_text [file join $deck deck.log] $runner(text,$deck)
+    if {!$done} {
+        lappend runner(failures) "ngspice failed in $deck: it ended before its batch was done"
+    } elseif {[catch {measure::check_log $runner(text,$deck)} message]} {
+        lappend runner(failures) "$message (in $deck)"
+    }
+    incr runner(finished)
+}
+
+# Every worker quits, and is waited for so that its processor time counts
+# as the characteriser's.
+proc close_workers {} {
+    global workers
+    set failures {}
+    dict for {fixture pool} $workers {
+        dict for {k record} [dict get $pool members] {
+            set channel [dict get $record channel]
+            fileevent $channel readable {}
+            catch {puts $channel quit; flush $channel}
+            fconfigure $channel -blocking 1
+            catch {read $channel}
+            if {[catch {close $channel} message]} {
+                lappend failures "ngspice in [dict get $record home] ended with: $message"
+            }
+        }
+    }
+    set workers [dict create]
+    if {[llength $failures]} {
+        error [lindex $failures 0]
+    }
 }
 
 # MEASUREMENT
@@ -428,11 +642,16 @@ proc read_leakage {log_path count} {
 
 # Delay, slew and energy of the output that the input's rise or fall
 # switches, and the input's charge over each edge.
-proc measure_point {wave_path cell_row input state vdd times {partner ""}} {
+proc measure_point {wave_path cell_row input state vdd times {partner ""} {first rise}} {
     lassign $times rise fall stop
     set wave [measure::read_wave $wave_path]
     set result [dict create outputs {} capacitance {}]
-    foreach {input_edge from to level_before level_after} [list rise $rise $fall 0 1 fall $fall $stop 1 0] {
+    switch -- $first {
+        rise {set edges [list rise $rise $fall 0 1 fall $fall $stop 1 0]}
+        fall {set edges [list fall $rise $fall 1 0 rise $fall $stop 0 1]}
+        default {error "an input's first edge is rise or fall, not '$first'"}
+    }
+    foreach {input_edge from to level_before level_after} $edges {
         set before [logic::move_state $state $partner $input $level_before]
         set after [logic::move_state $state $partner $input $level_after]
         set switched {}
@@ -446,6 +665,9 @@ proc measure_point {wave_path cell_row input state vdd times {partner ""}} {
                 error "$input moves [join $switched " and "] at once, and one edge's supply energy goes to one output only"
             }
             set edge [measure::edge $wave $input $output $vdd $from $to]
+            if {[dict get $edge input_direction] ne $input_edge} {
+                error "$input moves [dict get $edge input_direction] where its $input_edge is due"
+            }
             set direction [dict get $edge direction]
             if {$direction ne [expr {$new ? "rise" : "fall"}]} {
                 error "$output moves against its function when $input goes $input_edge"
@@ -607,7 +829,7 @@ proc move_slews {corner netlist cell ports cell_row output slew folder jobs move
         lappend runs [point_run $name $corner $cell_row $input $side $ramp $farads $times $partner]
         lappend names $input $move $name
     }
-    set fixture [point_fixture "$cell edges, slew $slew ns, load $load pF at $corner" $corner $netlist $cell $ports $cell_row]
+    set fixture [point_fixture "$cell load search at $corner" $corner $netlist $cell $ports $cell_row]
     set waves [run_batches [file join $folder [format %.6f $load]] $fixture $runs $jobs]
     set slews {}
     foreach {input move name} $names {
@@ -710,6 +932,49 @@ proc cell_group {cell cell_row states leakages pins} {
 }
 
 # CELL
+# POINT PLAN
+# A run for every move of every input at every slew and load, and a point
+# to measure for each, as input, move, slew and load index, times, the run's
+# name and the input's first edge. A move with a partner is the mirror of
+# the partner's move with the same other pins: each edge of one is an edge
+# of the other, the input's falling edge being the partner's rising one.
+# Mirrors share a run, which the second reads falling first.
+proc plan_points {corner cell_row loads} {
+    global slew_index
+    set drive [dict get $cell_row drive]
+    set runs {}
+    set points {}
+    set mirrors [dict create]
+    foreach input [dict get $cell_row inputs] {
+        foreach move [cell_moves $cell_row $input] {
+            lassign $move side partner
+            set side_name [move_name $input $side $partner]
+            set key ""
+            if {$partner ne ""} {
+                set key [list [lsort [list $input $partner]] [dict remove $side $input $partner]]
+            }
+            for {set s 0} {$s < [llength $slew_index]} {incr s} {
+                for {set l 0} {$l < [llength $loads]} {incr l} {
+                    set ramp [expr {[measure::ramp [lindex $slew_index $s]] * 1e-9}]
+                    set farads [expr {[lindex $loads $l] * 1e-12}]
+                    set times [edge_times $ramp $farads $drive]
+                    if {$key ne "" && [dict exists $mirrors [list $key $s $l]]} {
+                        lappend points [list $input $move $s $l $times [dict get $mirrors [list $key $s $l]] fall]
+                        continue
+                    }
+                    set name ${side_name}_s${s}_l$l
+                    lappend runs [point_run $name $corner $cell_row $input $side $ramp $farads $times $partner]
+                    lappend points [list $input $move $s $l $times $name rise]
+                    if {$key ne ""} {
+                        dict set mirrors [list $key $s $l] $name
+                    }
+                }
+            }
+        }
+    }
+    return [list $runs $points]
+}
+
 proc characterise {options} {
     global cell_table corner_table slew_index load_index capacitance_point \
         capacitance_corner capacitance_steps
@@ -748,24 +1013,7 @@ proc characterise {options} {
     leakage_deck $leakage_folder "$cell leakage at $corner" $corner $netlist $cell $ports $cell_row $states
     run_folders [list $leakage_folder] 1
 
-    set runs {}
-    set points {}
-    foreach input $inputs {
-        foreach move [cell_moves $cell_row $input] {
-            lassign $move side partner
-            set side_name [move_name $input $side $partner]
-            for {set s 0} {$s < [llength $slew_index]} {incr s} {
-                for {set l 0} {$l < [llength $loads]} {incr l} {
-                    set ramp [expr {[measure::ramp [lindex $slew_index $s]] * 1e-9}]
-                    set farads [expr {[lindex $loads $l] * 1e-12}]
-                    set times [edge_times $ramp $farads $drive]
-                    set name ${side_name}_s${s}_l$l
-                    lappend runs [point_run $name $corner $cell_row $input $side $ramp $farads $times $partner]
-                    lappend points [list $input $move $s $l $times $name]
-                }
-            }
-        }
-    }
+    lassign [plan_points $corner $cell_row $loads] runs points
     set waves {}
     if {[llength $runs]} {
         set waves [run_batches [file join $run points] \
@@ -777,10 +1025,10 @@ proc characterise {options} {
 
     set measured [dict create]
     foreach point $points {
-        lassign $point input move s l times name
+        lassign $point input move s l times name first
         lassign $move side partner
         set path [dict get $waves $name]
-        if {[catch {measure_point $path $cell_row $input $side $vdd $times $partner} result]} {
+        if {[catch {measure_point $path $cell_row $input $side $vdd $times $partner $first} result]} {
             error "$result (in $path)"
         }
         dict set measured $input [list $move $s $l] $result
@@ -796,6 +1044,11 @@ proc characterise {options} {
         }
     }
     foreach output [dict keys $outputs] {
+        set given [given_capacitance $options $cell $output [lindex $loads 0] [lindex $loads end]]
+        if {$given ne ""} {
+            dict set max_capacitance $output $given
+            continue
+        }
         set search [file join $run max_capacitance $output]
         # every move at the top slew and load of the grid at the search's corner,
         # so both corners search on the same move
@@ -844,8 +1097,14 @@ proc main {arguments {worker characterise}} {
     file delete -force [dict get $options -out]
     file mkdir [file dirname [dict get $options -out]]
 
+    if {[dict exists $options -max-capacitance]} {
+        limits_library $options
+    }
     set start [clock milliseconds]
+    set ::worker_root [file join [file dirname [file dirname [dict get $options -out]]] run \
+        [dict get $options -corner] [dict get $options -cell] workers]
     $worker $options
+    close_workers
     puts [format "char: %s at %s in %.1f s, %d ngspice processes, %d transients, %.1f s of processor time on %d workers" \
         [dict get $options -cell] [dict get $options -corner] \
         [expr {([clock milliseconds] - $start) / 1000.0}] [dict get $run_count processes] \

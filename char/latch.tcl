@@ -126,12 +126,19 @@ proc latch::arc_result {path vdd kind slew load} {
 
 # CONSTRAINT SEARCH
 # One latch with both outputs open. G is high from the start, so Q follows
-# D, and falls at t2, late enough for data far before it. D starts at the
-# old level and takes the new one at t2 plus the offset. Setup wants the
-# new level stored and Q on time after D, hold the old one stored with no
-# glitch.
-proc latch::t2 {} {
-    return [expr {$::sequential::lead + $::sequential::far + [sequential::ramp [lindex $latch::constraint_slews end]]}]
+# D, and falls at t2, a lead after the start of the run or of a data change
+# that comes before the edge. D starts at the old level and takes the new
+# one at t2 plus the offset. Setup wants the new level stored and Q on time
+# after D, hold the old one stored with no glitch.
+proc latch::t2 {search} {
+    lassign [dict get $search slews] data_slew gate_slew
+    return [sequential::capture_time [sequential::ramp $gate_slew] [sequential::ramp $data_slew] \
+        [dict get $search offset]]
+}
+
+# Each latch search runs a reference of its own.
+proc latch::reference_key {search} {
+    return ""
 }
 
 proc latch::search_run {search name vdd} {
@@ -139,7 +146,7 @@ proc latch::search_run {search name vdd} {
     lassign [dict get $search slews] data_slew gate_slew
     set gate_ramp [sequential::ramp $gate_slew]
     set data_ramp [sequential::ramp $data_slew]
-    set t2 [t2]
+    set t2 [t2 $search]
     set new [expr {[dict get $search data] eq "rise" ? 1 : 0}]
     set gate [list 1 [expr {$t2 - $gate_ramp / 2}] 0 $gate_ramp]
     set data [list [expr {1 - $new}] [expr {$t2 + [dict get $search offset] - $data_ramp / 2}] $new $data_ramp]
@@ -199,9 +206,9 @@ proc latch::search_result {search path vdd} {
     variable gap
     set wave [measure::read_wave $path]
     set times [measure::column $wave time]
-    set t2 [t2]
+    set t2 [t2 $search]
     set gate_time [measure::crossing $times [measure::column $wave v(g)] [expr {0.5 * $vdd}] fall \
-        [expr {$t2 - $gap / 2}] [expr {$t2 + $gap / 2}]]
+        [expr {max(0.0, $t2 - $gap / 2)}] [expr {$t2 + $gap / 2}]]
     set data [dict get $search data]
     set until [expr {$t2 + 0.95 * $gap}]
     set data_time [measure::crossing $times [measure::column $wave v(d)] [expr {0.5 * $vdd}] $data 0 $until]
@@ -251,6 +258,10 @@ namespace eval latch::width {}
 # G opens for the timed pulse two gaps in
 proc latch::width::t2 {} {
     return [expr {2 * $latch::gap}]
+}
+
+proc latch::width::reference_key {search} {
+    return ""
 }
 
 proc latch::width::search_run {search name vdd} {
@@ -415,6 +426,11 @@ proc latch::characterise {options} {
     # MAXIMUM CAPACITANCE
     set max_capacitance [dict create]
     foreach output $outputs {
+        set given [given_capacitance $options $cell $output [lindex $loads 0] [lindex $loads end]]
+        if {$given ne ""} {
+            dict set max_capacitance $output $given
+            continue
+        }
         set search [file join $run max_capacitance $output]
         set probe [list latch::output_slew $netlist $ports $output $search $jobs]
         dict set max_capacitance $output \

@@ -38,7 +38,7 @@ proc measure::ramp {slew} {
 # NGSPICE LOGS
 proc measure::check_log {text} {
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)|\merror:|timestep too small|aborted|singular matrix|too many iterations|no convergence} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)|\merror:|timestep too small|aborted|singular matrix|too many iterations|no convergence|no such command} $line]} {
             error "ngspice: [string trim $line]"
         }
     }
@@ -249,7 +249,7 @@ proc measure::edge {wave input output vdd from to} {
         error [format "%s ends its %s at %.4g V, not settled at the rail" $output $direction $end]
     }
 
-    return [dict create direction $direction \
+    return [dict create direction $direction input_direction $input_direction \
         delay [expr {$output_time - $input_time}] \
         slew [expr {$second_time - $first_time}] \
         input_time $input_time]

@@ -40,7 +40,8 @@ namespace eval sequential {
     # Edges are far enough apart for the slow corner's pulse and Q's largest
     # load to settle. Data far from an edge is 1.6 ns away, past the longest
     # hold at ss (1.24 ns at the slowest slews), and a constraint within
-    # 0.1 ns of it is refused.
+    # 0.1 ns of that is refused. The reference run has no data change at
+    # all, D standing from the start.
     variable gap 2e-9
     variable far 1.6e-9
     variable far_margin 0.1e-9
@@ -134,12 +135,13 @@ proc sequential::edge_modes {edge} {
 }
 
 # CONSTRAINT TIMING
-# Q starts at its old level, and CLK stands until the timed edge at t2, late
-# enough for data far before it.
-proc sequential::capture_time {clock_ramp data_ramp} {
+# Q starts at its old level and D at the level it leaves, both from the
+# operating point, so data far before the edge is data from the start. CLK
+# stands until the timed edge at t2, a lead after the start of the run or
+# of a data change that comes before the edge.
+proc sequential::capture_time {clock_ramp data_ramp offset} {
     variable lead
-    variable far
-    return [expr {$lead + $far + max($clock_ramp, $data_ramp) / 2}]
+    return [expr {$lead + max($clock_ramp / 2, $data_ramp / 2 - $offset)}]
 }
 
 proc sequential::constraint_clock {edge clock_ramp t2} {
@@ -248,27 +250,25 @@ proc sequential::worse_margin {first second} {
 # late, hold the other way.
 proc sequential::search_run {search name vdd} {
     variable gap
-    variable far
-    variable largest_step
     variable constraint_load
     lassign [dict get $search slews] data_slew clock_slew
     set clock_ramp [ramp $clock_slew]
     set data_ramp [ramp $data_slew]
-    set t2 [capture_time $clock_ramp $data_ramp]
+    set offset [dict get $search offset]
+    set t2 [search_edge $search]
     set new [expr {[dict get $search data] eq "rise" ? 1 : 0}]
     set old [expr {1 - $new}]
-    set offset [dict get $search offset]
-    if {[dict get $search kind] eq "setup"} {
-        # Q holds old, and D goes new near t2
-        set start $old
-        set data [list $old [expr {$t2 + $offset - $data_ramp / 2}] $new $data_ramp]
+    set wanted [wanted $search]
+    # Q starts at the level the edge must leave. In the reference D stands
+    # at the level the edge must take; otherwise D goes from old to new
+    # near t2.
+    set start [expr {1 - $wanted}]
+    if {![dict exists $search started]} {
+        set data [list $wanted]
     } else {
-        # Q holds new, D goes old well before t2, and new again near t2
-        set start $new
-        set data [list $new [expr {$t2 - $far - $data_ramp / 2}] $old $data_ramp \
-            [expr {$t2 + $offset - $data_ramp / 2}] $new $data_ramp]
+        set data [list $old [expr {$t2 + $offset - $data_ramp / 2}] $new $data_ramp]
     }
-    set step [expr {min($largest_step, max($clock_ramp, $data_ramp) / 2)}]
+    set step [search_step $search]
     set vectors {v(CLK) v(D)}
     foreach flop [dict keys [dict get $search modes]] {
         lappend vectors v(q_$flop)
@@ -285,11 +285,10 @@ proc sequential::search_result {search path vdd} {
     set times [measure::column $wave time]
     lassign [dict get $search slews] data_slew clock_slew
     set clock_ramp [ramp $clock_slew]
-    set t2 [capture_time $clock_ramp [ramp $data_slew]]
+    set t2 [search_edge $search]
     set clock_time [measure::crossing $times [measure::column $wave v(clk)] [expr {0.5 * $vdd}] \
-        [dict get $search edge] [expr {$t2 - $gap / 4}] [expr {$t2 + $gap / 4}]]
-    set new [expr {[dict get $search data] eq "rise" ? 1 : 0}]
-    set wanted [expr {[dict get $search kind] eq "setup" ? $new : 1 - $new}]
+        [dict get $search edge] [expr {max(0.0, $t2 - $gap / 4)}] [expr {$t2 + $gap / 4}]]
+    set wanted [wanted $search]
     set passed 1
     set margin -Inf
     set figures [dict create]
@@ -306,8 +305,40 @@ proc sequential::search_result {search path vdd} {
     return [list $passed $margin [list $figures $clock_time]]
 }
 
-# CLK-to-Q of each flip-flop in the first run, whose data is far from the
-# edge.
+# The level the capture edge must take: the new level for setup, the old
+# one for hold.
+proc sequential::wanted {search} {
+    set new [expr {[dict get $search data] eq "rise" ? 1 : 0}]
+    return [expr {[dict get $search kind] eq "setup" ? $new : 1 - $new}]
+}
+
+# Time of the capture edge in the search's next run. The reference run has
+# no data change, so its edge comes a lead after the start.
+proc sequential::search_edge {search} {
+    lassign [dict get $search slews] data_slew clock_slew
+    if {![dict exists $search started]} {
+        return [capture_time [ramp $clock_slew] 0.0 0.0]
+    }
+    return [capture_time [ramp $clock_slew] [ramp $data_slew] [dict get $search offset]]
+}
+
+# A reference run depends on the edge, the level it takes, the clock slew,
+# the modes and its largest step alone, so setup of one data edge shares it
+# with hold of the other at every data slew with the same step.
+proc sequential::reference_key {search} {
+    list [dict get $search edge] [wanted $search] [lindex [dict get $search slews] 1] [dict get $search modes] \
+        [search_step $search]
+}
+
+# Largest step of a search's runs, from the slower of its two ramps.
+proc sequential::search_step {search} {
+    variable largest_step
+    lassign [dict get $search slews] data_slew clock_slew
+    return [expr {min($largest_step, max([ramp $clock_slew], [ramp $data_slew]) / 2)}]
+}
+
+# CLK-to-Q of each flip-flop in the reference run, whose D stands at the
+# level the edge takes from the start, as data far from the edge.
 proc sequential::reference {search passed result} {
     lassign $result figures clock_time
     if {!$passed} {
@@ -452,22 +483,22 @@ proc sequential::next_probe {search} {
 # the middle for a corner.
 proc sequential::seed {searches table ij} {
     lassign [split $ij ""] i j
-    set middle [dict get $searches ${table}11 pass]
+    set middle [dict get $searches ${table}11 found]
     if {$ij in {01 10}} {
         return $middle
     }
     if {$ij eq "21"} {
-        return [expr {2 * $middle - [dict get $searches ${table}01 pass]}]
+        return [expr {2 * $middle - [dict get $searches ${table}01 found]}]
     }
     if {$ij eq "12"} {
-        return [expr {2 * $middle - [dict get $searches ${table}10 pass]}]
+        return [expr {2 * $middle - [dict get $searches ${table}10 found]}]
     }
-    return [expr {[dict get $searches ${table}${i}1 pass] + [dict get $searches ${table}1$j pass] - $middle}]
+    return [expr {[dict get $searches ${table}${i}1 found] + [dict get $searches ${table}1$j found] - $middle}]
 }
 
 # CONSTRAINT TABLES
 # Each named table, with its kind, edge, data and modes, gets a search at
-# every point of the 3 by 3 grid of data and clock slews. Every point runs
+# every point of the 3 by 3 grid of data and clock slews. Every point takes
 # its reference first. The middle point of each table then starts from a
 # seed at the edge, or for hold at the reference CLK-to-Q, the points before
 # it from its result, the points after it on the line through the middle
@@ -523,8 +554,8 @@ proc sequential::needs {point} {
     }
 }
 
-# A point waits until every point it needs is found, and then takes its
-# seed and the finer first step.
+# A point waits until every point it needs is found in its first stage,
+# and then takes its seed and the finer first step.
 proc sequential::release {searches} {
     variable neighbour_step
     dict for {name search} $searches {
@@ -534,7 +565,7 @@ proc sequential::release {searches} {
         set table [dict get $search table]
         set ready 1
         foreach point [needs [dict get $search point]] {
-            if {![dict exists $searches $table$point done]} {
+            if {![dict exists $searches $table$point found]} {
                 set ready 0
             }
         }
@@ -548,6 +579,32 @@ proc sequential::release {searches} {
     return $searches
 }
 
+# A finished search records its first stage's result as found. Where it has
+# stages left, it runs again with the next stage's modes: a reference, then
+# a run at the passing end of its bracket, which closes the search where it
+# passes and otherwise steps out to the good side, the failing end kept.
+# The result is the worse of the stages.
+proc sequential::next_stage {search} {
+    variable neighbour_step
+    if {![dict exists $search found]} {
+        dict set search found [dict get $search pass]
+    }
+    if {![dict exists $search stages] || ![llength [dict get $search stages]]} {
+        return $search
+    }
+    set pass [dict get $search pass]
+    foreach key {done started reference steps bisections budget widths last last_side pass pass_margin fail_margin} {
+        dict unset search $key
+    }
+    set stages [dict get $search stages]
+    dict set search modes [lindex $stages 0]
+    dict set search stages [lrange $stages 1 end]
+    dict set search offset $pass
+    dict set search seed $pass
+    dict set search first_step $neighbour_step
+    return $search
+}
+
 # Liberty's figure: setup is the time before the edge that data must be
 # stable, so the latest passing change, negated; hold is the earliest passing
 # change after the edge.
@@ -556,22 +613,27 @@ proc sequential::constraint_value {search} {
     variable far_margin
     set pass [dict get $search pass]
     if {abs($pass) > $far - $far_margin} {
-        error "a [dict get $search kind] change at [format %.4g $pass] s lies near the reference's data at $far s"
+        error "a [dict get $search kind] change at [format %.4g $pass] s lies within [format %.2g $far_margin] s of data far from the edge, $far s away"
     }
     return [expr {[dict get $search kind] eq "setup" ? -$pass : $pass}]
 }
 
 # Runs every search in rounds on one fixture: each round runs the next
 # transient of every search that is neither done nor waiting for the points
-# its seed needs, all in a few decks. The first run of a search, at its
-# starting offset, gives the reference. Space names the namespace whose
-# search_run, search_result and reference serve the cell.
+# its seed needs, all in a few batches. A search first takes its reference
+# from a run with the data far from the edge. Searches whose reference runs
+# are the same, by the key that the namespace gives, share one run, and a
+# reference once measured serves every later search of its key. Space names
+# the namespace whose search_run, search_result, reference and
+# reference_key serve the cell.
 proc sequential::run_searches {searches folder fixture vdd jobs {space sequential}} {
     set round 0
+    set references [dict create]
     while {1} {
         set searches [release $searches]
         set runs {}
         set open {}
+        set sharing [dict create]
         set waiting 0
         dict for {name search} $searches {
             if {[dict exists $search done]} {
@@ -581,17 +643,35 @@ proc sequential::run_searches {searches folder fixture vdd jobs {space sequentia
                 incr waiting
                 continue
             }
+            if {![dict exists $search started]} {
+                set key [${space}::reference_key $search]
+                if {$key ne "" && [dict exists $references $key]} {
+                    dict set searches $name [begin $search [dict get $references $key]]
+                    lappend open $name
+                    continue
+                }
+                if {$key ne "" && [dict exists $sharing $key]} {
+                    dict lappend sharing $key $name
+                    continue
+                }
+                if {$key ne ""} {
+                    dict set sharing $key $name
+                }
+            }
             lappend runs [${space}::search_run $search $name $vdd]
-            lappend open $name
         }
-        if {![llength $open]} {
+        set ran [lmap run $runs {dict get $run name}]
+        if {![llength $ran] && ![llength $open]} {
             if {$waiting} {
                 error "$waiting searches wait for points that no search will find"
             }
             break
         }
-        set waves [run_batches [file join $folder $round] $fixture $runs $jobs]
-        foreach name $open {
+        set waves [dict create]
+        if {[llength $runs]} {
+            set waves [run_batches [file join $folder $round] $fixture $runs $jobs]
+        }
+        foreach name $ran {
             set search [dict get $searches $name]
             set path [dict get $waves $name]
             if {[catch {${space}::search_result $search $path $vdd} result]} {
@@ -602,25 +682,44 @@ proc sequential::run_searches {searches folder fixture vdd jobs {space sequentia
                 if {[catch {${space}::reference $search $passed $figures} reference]} {
                     error "$name: $reference (in $path)"
                 }
-                dict set search reference $reference
-                dict set search started 1
-                dict set search offset [dict get $search seed]
-                # a hold ends about when Q has moved, so the slowest
-                # reference seeds the middle point where there is one
-                if {[dict exists $search seed_from_reference] && [llength $reference] > 1} {
-                    dict set search offset [measure::greatest [dict values $reference]]
+                set key [${space}::reference_key $search]
+                if {$key ne ""} {
+                    dict set references $key $reference
+                    foreach other [lrange [dict get $sharing $key] 1 end] {
+                        dict set searches $other [begin [dict get $searches $other] $reference]
+                    }
                 }
-                if {[dict exists $search point]} {
-                    dict set search waiting 1
-                }
+                set search [begin $search $reference]
             } elseif {[catch {advance $search $passed $margin} search]} {
                 error "$name: $search"
+            }
+            if {[dict exists $search done]} {
+                set search [next_stage $search]
             }
             dict set searches $name $search
         }
         incr round
     }
     return $searches
+}
+
+# A search with its reference goes to its seed, or for the middle point of
+# a hold table to its reference CLK-to-Q, or waits for the points its seed
+# needs.
+proc sequential::begin {search reference} {
+    dict set search reference $reference
+    dict set search started 1
+    dict set search offset [dict get $search seed]
+    # a hold ends about when Q has moved, so the slowest reference seeds
+    # the middle point where there is one
+    if {[dict exists $search seed_from_reference] && [llength $reference] > 1
+            && ![dict exists $search found]} {
+        dict set search offset [measure::greatest [dict values $reference]]
+    }
+    if {[dict exists $search point] && ![dict exists $search found]} {
+        dict set search waiting 1
+    }
+    return $search
 }
 
 # CLK TO Q
@@ -745,7 +844,7 @@ proc sequential::width_result {search path vdd} {
     set t2 [width_time]
     check_start $wave $vdd v(q_a) 0 [expr {$t2 - [width_ramp] / 2}]
     set clock_time [measure::crossing $times [measure::column $wave v(clk)] [expr {0.5 * $vdd}] \
-        [dict get $search edge] [expr {$t2 - $gap / 4}] [expr {$t2 + $gap / 4}]]
+        [dict get $search edge] [expr {max(0.0, $t2 - $gap / 4)}] [expr {$t2 + $gap / 4}]]
     set figures [after_edge $wave $vdd $clock_time [expr {$t2 + 0.95 * $gap}] v(q_a)]
     set reference [expr {[dict exists $search reference] ? [dict get $search reference] : ""}]
     return [list [judge $figures $vdd 1 $reference $clock_time] [margin $figures $vdd 1 $reference $clock_time] \
@@ -763,6 +862,10 @@ proc sequential::width_reference {search passed result} {
 
 # The namespace that serves pulse width searches to run_searches.
 namespace eval sequential::width {}
+proc sequential::width::reference_key {search} {
+    return ""
+}
+
 proc sequential::width::search_run {search name vdd} {
     return [sequential::width_run $search $name $vdd]
 }
@@ -869,6 +972,11 @@ proc sequential::statetable {} {
 # The load at which Q's slowest slew at ss, over both edges and every mode,
 # reaches the inputs' max_transition, by bisection on a log scale at the
 # middle clock slew.
+# The load search's range of Q's load (pF)
+proc sequential::load_range {} {
+    return {0.001 1.0}
+}
+
 proc sequential::max_load {run netlist ports jobs} {
     global corner_table
     variable clock_slews
@@ -876,8 +984,7 @@ proc sequential::max_load {run netlist ports jobs} {
     set slew [lindex $clock_slews 3]
     set vdd [dict get $corner_table ss vdd]
     set fixture [fixture "mfab_mmff_1 load search at ss" ss $netlist $ports {a b}]
-    set low 0.001
-    set high 1.0
+    lassign [load_range] low high
     foreach step {1 2 3 4 5 6 7 8 9 10 11 12} {
         set load [expr {sqrt($low * $high)}]
         set runs [lmap edge {rise fall} {clock_run $edge $vdd $edge $slew $load}]
@@ -932,7 +1039,8 @@ proc sequential::characterise {options} {
     set setup [setup $options mfab_mmff_1 {D CLK MA MB Q VDD VSS}]
     dict with setup {}
     set pair [fixture "mfab_mmff_1 at $corner" $corner $netlist $ports {a b}]
-    set search_pair [fixture "mfab_mmff_1 constraints at $corner" $corner $netlist $ports {a b} $search_options]
+    set single [fixture "mfab_mmff_1 constraints and pulse widths at $corner" $corner $netlist $ports {a} \
+        $search_options]
 
     # LEAKAGE AND CAPACITANCE
     # Leakage per input state from one operating point. The latch settles
@@ -982,18 +1090,20 @@ proc sequential::characterise {options} {
 
     # CONSTRAINTS
     # Setup and hold of D for each capture edge over data slew and clock
-    # slew, each run on a flip-flop in the mode that enables that edge alone
-    # and one in mode 00, so that each entry is the worse of the two.
+    # slew, searched first in the mode that enables that edge alone and then
+    # in mode 00 from that bracket, so that each entry is the worse of the
+    # two.
     set tables [dict create]
     foreach {edge row} $edges {
         foreach kind {setup hold} {
             foreach data {rise fall} {
-                dict set tables ${kind}_${edge}_${data}_ [dict create \
-                    kind $kind edge $edge data $data modes [edge_modes $edge]]
+                lassign [dict values [edge_modes $edge]] alone dual
+                dict set tables ${kind}_${edge}_${data}_ [dict create kind $kind edge $edge data $data \
+                    modes [dict create a $alone] stages [list [dict create a $dual]]]
             }
         }
     }
-    set values [constraint_tables $tables [file join $run constraints] $search_pair $vdd $jobs]
+    set values [constraint_tables $tables [file join $run constraints] $single $vdd $jobs]
 
     # MINIMUM PULSE WIDTH
     # A high pulse follows a rising capture or leads into a falling one, and
@@ -1004,7 +1114,6 @@ proc sequential::characterise {options} {
             dict set searches ${place}_$edge [width_search $edge $place]
         }
     }
-    set single [fixture "mfab_mmff_1 pulse width at $corner" $corner $netlist $ports {a} $search_options]
     set searches [run_searches $searches [file join $run width] $single $vdd $jobs sequential::width]
     set widths [dict create rise 0 fall 0]
     foreach {edge row} $edges {
@@ -1013,7 +1122,10 @@ proc sequential::characterise {options} {
         dict set widths $other [expr {max([dict get $widths $other], [dict get $searches before_$edge pass])}]
     }
 
-    set max_load [max_load $run $netlist $ports $jobs]
+    set max_load [given_capacitance $options mfab_mmff_1 Q {*}[load_range]]
+    if {$max_load eq ""} {
+        set max_load [max_load $run $netlist $ports $jobs]
+    }
 
     # LIBERTY
     set constraint_tables [dict create]

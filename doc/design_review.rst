@@ -312,3 +312,61 @@ The plan's third round asked for characterisation within 20 minutes of processor
      - The Liberty comparison in the characterisation note.
 
 The reviewer read the changed characterisers against the plan and ran its own decks at ss. It found sound, with runs: the storage node set by ``.ic`` and ``alterparam`` across ``reset`` and across runs of one deck, an ``.ic`` on a missing node stopping ngspice, every run setting every source of its fixture, identical results for one point in a deck of 3 and of 49 runs, every probe inside its bracket, every final bracket within 1 ps with a pass and a fail, the mode 00 timing, the energy window and all constraint and pulse width searches of both sequential cells at ss. It did not compare the flip-flop's clock energy or the tt corner before and after, or read the test files. The six time constants a window, the tolerance of 0.5 for the flip-flop's searches and the release of each search as soon as its seed is known came after that round and had no reviewer.
+
+Second round of the characterisation speed-up
+---------------------------------------------
+
+The first round left the characterisation at 1,816 s of processor time against the plan's 1,200 s (the characterisation note, Budget). This round moved the runs into persistent ngspice workers, searched the flip-flop's constraints on one flip-flop in two stages, shared the reference runs and the mux's mirrored select moves, and ran the load search once. Two reviewers read it: the first the workers, the step rule and the staged search, the second the mirrored moves, the shared references and the load search. The rows below are their findings and this work's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 33 24
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - Every round of a search and every probe of a load search was an ngspice process of its own, 123 to 160 a corner for mfab_mmff_1 and mfab_cfglat_1, each reading the kit's models for about 0.3 s of processor time.
+     - serious
+     - Persistent workers: one interactive ngspice a fixture and job reads its fixture once, and batches of runs go to its input, each ended by an echoed marker.
+     - tests/char.test (workers-kept, workers-ended, workers-error, workers-closed, workers-no-ngspice), and the counts of processes that CI prints.
+   * - Every constraint run of mfab_mmff_1 held two flip-flops, one in mode 00, so each transient cost two cells, and the references ran once for every search, 144 a corner.
+     - serious
+     - Each search runs on one flip-flop, first in the single-edge mode and then in mode 00 from the first bracket. References hold D from the start and are shared by edge, level taken, clock slew, mode and largest step.
+     - tests/sequential.test (stage-*, reference-*, searches-shared, searches-staged), and the Liberty comparison in the characterisation note.
+   * - Each select move of mfab_rmux4_1 and its partner's move are one transition seen from two pins, and each ran on its own, 28 runs a grid point.
+     - serious
+     - Mirrors share a run, read falling first for the second, 16 runs a grid point.
+     - tests/char.test (plan-mirrors, plan-mirror-levels, point-fall-first, point-fall-first-wrong, point-input-direction), and the probe against runs of their own in the characterisation note.
+   * - The load search for max_capacitance, which runs at ss, ran in the tt characterisation too.
+     - minor
+     - tt takes the figures from the cell's ss library (``-max-capacitance``), checked before any run for corner, supply, temperature, cell and range.
+     - tests/char.test (given-*).
+   * - A worker deck split ``set noaskquit`` into ``set`` and ``noaskquit``, so every variable was printed and the unknown command went unseen (first reviewer).
+     - minor
+     - The option is one line, and ``measure::check_log`` fails on a command that ngspice does not know.
+     - tests/char.test (workers-settings, log-unknown-command).
+   * - A worker keeps whatever the last run set, so a run that leaves a source, load or parameter unset would inherit an earlier batch's value (first reviewer, shown on a resistor and capacitor).
+     - minor
+     - A run that leaves a piecewise-linear source or load of its fixture, or a parameter that the fixture's first run set, unset is refused.
+     - tests/char.test (settings-source, settings-load, settings-parameter).
+   * - At 0.6 ns and 15 fF a fiftieth of the ramp equals a tenth of the time constant to the last bit, so the step rule's choice there hung on rounding (first reviewer).
+     - minor
+     - Both terms are compared as the deck writes them.
+     - tests/char.test (step-tie, step-slow-edge, step-fast-edge).
+   * - At clock slew 0.02 ns the reference runs of one key differed in their largest step with the data slew, so a shared reference depended on which search ran first (second reviewer).
+     - serious
+     - The largest step is part of the reference key, 32 reference runs a corner.
+     - tests/sequential.test (reference-apart), and the rebuilt libraries.
+   * - ``measure_point`` did not check the direction of the input, and read any first edge other than fall as rise (second reviewer).
+     - minor
+     - Both are refused.
+     - tests/char.test (point-first-garbled, point-input-direction).
+   * - A mirror's edges follow the other history: its first edge starts from the operating point and its second follows six output time constants later. A cell with an internal node slower than that would shift unseen (second reviewer).
+     - minor
+     - None for mfab_rmux4_1, whose entries moved by 0.14% at most. A new cell with partner moves repeats the probe against runs of its own.
+     - The probe in the characterisation note.
+   * - Clock runs of four flip-flops, each with one capture from the operating point, would have halved the clock runs, but raised every fall energy of mfab_mmff_1 by 4.7 to 17% against a capture that follows activity.
+     - serious
+     - Not taken: the clock runs keep their two captures. The rise energies still come from a capture at the operating point, as they did before this work; the cause of the difference was not traced.
+     - The probe run of char/sequential.tcl at tt on 2026-12-21 named in the characterisation note.

@@ -179,6 +179,41 @@ test point-swapped {an output that moves against the function fails} -body {
     measure_point [case inverter_point_swapped.txt] $inverter A {} 1.2 $point_times
 } -returnCodes error -result {Y moves against its function when A goes rise}
 
+# The hand-drawn point with A and Y mirrored about half the supply and the
+# input current turned round, so that A falls first.
+proc fall_first_wave {} {
+    global scratch
+    set lines [split [string trim [read_text [case inverter_point.txt]]] \n]
+    set path [file join $scratch inverter_point_fall_first.txt]
+    set channel [open $path w]
+    puts $channel [lindex $lines 0]
+    foreach line [lrange $lines 1 end] {
+        lassign $line time a y sense supply input
+        puts $channel [list $time [expr {1.2 - $a}] [expr {1.2 - $y}] [expr {-$sense}] $supply [expr {-$input}]]
+    }
+    close $channel
+    return $path
+}
+
+test point-fall-first {a point read falling first takes its first window as the input's fall} -body {
+    set result [measure_point [fall_first_wave] $inverter A {} 1.2 $point_times "" fall]
+    list [near [dict get $result outputs Y rise delay] 1e-10] [near [dict get $result outputs Y rise slew] 1.2e-10] \
+        [near [dict get $result outputs Y fall delay] 1.5e-10] [near [dict get $result outputs Y fall slew] 1.8e-10] \
+        [near [dict get $result capacitance fall] [expr {1e-15 / 1.2}]]
+} -result {1 1 1 1 1}
+
+test point-first-garbled {an input's first edge other than rise or fall fails} -body {
+    measure_point [case inverter_point.txt] $inverter A {} 1.2 $point_times "" up
+} -returnCodes error -result {an input's first edge is rise or fall, not 'up'}
+
+test point-input-direction {an input that moves the other way than due fails, even where the output agrees} -body {
+    measure_point [fall_first_wave] {sites 1 drive 1 inputs {A} outputs {Y "A"}} A {} 1.2 $point_times "" rise
+} -returnCodes error -result {A moves fall where its rise is due}
+
+test point-fall-first-wrong {a run whose input rises first, read falling first, fails} -body {
+    measure_point [case inverter_point.txt] $inverter A {} 1.2 $point_times "" fall
+} -returnCodes error -result {A moves rise where its fall is due}
+
 # GREATEST
 test greatest-ascending {the greatest of two values, smaller first} -body {
     measure::greatest {1.5 3.25}
@@ -253,6 +288,20 @@ test deck-ramp {the input ramp of a point deck takes the slew from 20% to 80%} -
     near [expr {($end - $start) * 0.6}] 0.12e-9
 } -result 1
 
+# The 10 kOhm drive on 1 fF and 5 fF of its own is 60 ps, whose tenth a
+# fiftieth of a 300 ps ramp equals.
+test step-slow-edge {a ramp just past 300 ps on 1 fF takes a fiftieth of itself as its largest step} -body {
+    lindex [edge_times 301e-12 1e-15 1] 3
+} -result 6.02e-12
+
+test step-fast-edge {a ramp just short of 300 ps on 1 fF takes the whole time constant} -body {
+    lindex [edge_times 299e-12 1e-15 1] 3
+} -result 6e-11
+
+test step-tie {a 0.6 ns slew on 15 fF, where the two terms tie, keeps the fiftieth of its ramp} -body {
+    lindex [edge_times [expr {[measure::ramp 0.6] * 1e-9}] 15e-15 1] 3
+} -result 2e-11
+
 test library-slew-header {the library reads slews as measured from 20% to 80%} -body {
     set header [liberty::library x tt 1.2 25 {} {}]
     lmap name {slew_lower_threshold_pct_rise slew_upper_threshold_pct_fall slew_derate_from_library} {
@@ -303,7 +352,7 @@ test search-ngspice-fails {a netlist whose models no kit holds fails in the sear
     set probe [list output_slew ss [case nokit_inverter.spice] mfab_inv_1 {A Y VDD VSS} $inverter Y 0.6 \
         [file join $scratch search] 1 {A {{} {}}}]
     load_search $probe 0.001 0.1 0.6 12
-} -returnCodes error -match glob -result {ngspice failed in *search*0.001000*batch0*}
+} -returnCodes error -match glob -result {ngspice: Error: unknown subckt*nokit_nmos*(in *search*0.001000*batch0)}
 
 # The move with the greatest slew, whichever order the moves come in.
 test slowest-move-orders {the load search takes the slowest move, in both orders} -body {
@@ -336,6 +385,39 @@ test output-no-limit {an output pin without a searched max_capacitance fails} -b
     output_pin_group Y $inverter $one_point 1 {0.006} {0.1}
 } -returnCodes error -result {no max_capacitance of Y}
 
+# POINT PLAN
+test plan-mirrors {the mux's 28 moves a point take 16 runs, each select move sharing its mirror's} -body {
+    lassign [plan_points tt [dict get $cell_table mfab_rmux4_1] $load_index] runs points
+    set firsts [lmap point $points {lindex $point 6}]
+    list [llength $runs] [llength $points] [llength [lsearch -all $firsts fall]]
+} -result {784 1372 588}
+
+test plan-mirror-levels {a mirror's input starts high in the shared run, its partner low, the data as its own} -body {
+    lassign [plan_points tt [dict get $cell_table mfab_rmux4_1] $load_index] runs points
+    set named [dict create]
+    foreach run $runs {
+        dict set named [dict get $run name] $run
+    }
+    set wrong 0
+    foreach point $points {
+        lassign $point input move s l times name first
+        lassign $move side partner
+        if {$first ne "fall"} {
+            continue
+        }
+        set sources [dict get $named $name sources]
+        if {[lindex [dict get $sources v$input] 1] != 1.2 || [lindex [dict get $sources v$partner] 1] != 0} {
+            incr wrong
+        }
+        foreach {pin level} [dict remove $side $input $partner] {
+            if {[lindex [dict get $sources v$pin] end] != $level * 1.2} {
+                incr wrong
+            }
+        }
+    }
+    set wrong
+} -result 0
+
 # BATCHES
 proc batch_run {name stop step {parameters {}}} {
     set run [dict create name $name sources [dict create vA {0 0 1e-9 1.2}] values [dict create cload_Y 2e-15] \
@@ -356,8 +438,8 @@ test control-parameters {runs are ordered by their parameters, and the circuit i
     lsearch -all -inline -regexp [control_lines $runs] {^(alterparam|reset|wrdata)}
 } -result {{alterparam start=0} reset {wrdata b.txt v(A) v(Y)} {alterparam start=1.2} reset {wrdata a.txt v(A) v(Y)} {wrdata c.txt v(A) v(Y)}}
 
-# Decks written for a number of runs and workers; ngspice never starts on
-# the fixture, which is no circuit, so the run fails after writing them.
+# Batches written for a number of runs and workers; the fixture is no
+# circuit, so the runs fail after the batches are written.
 proc deck_count {runs jobs} {
     global scratch
     set list {}
@@ -369,9 +451,9 @@ proc deck_count {runs jobs} {
     llength [glob -directory $folder batch*]
 }
 
-test batches-count {decks: one a worker at least, four runs a deck where that gives more, twice the workers at most} -body {
-    list [deck_count 3 4] [deck_count 10 4] [deck_count 12 2] [deck_count 20 4] [deck_count 80 4]
-} -result {3 4 3 5 8}
+test batches-count {decks: one a worker, one a run where there are fewer runs} -body {
+    list [deck_count 3 4] [deck_count 4 4] [deck_count 5 4] [deck_count 12 2] [deck_count 80 4]
+} -result {3 4 4 2 4}
 
 test batches-longest-first {the longest runs go first onto the lightest deck} -body {
     # runs of 1, 2, 4, 8, 16 and 32 ns, each costed at its largest steps plus 100
@@ -382,7 +464,7 @@ test batches-longest-first {the longest runs go first onto the lightest deck} -b
     set folder [file join $scratch batches_lpt]
     catch {run_batches $folder {{* fixture}} $runs 2}
     lmap deck [lsort [glob -directory $folder batch*]] {
-        lmap line [lsearch -all -inline [split [read_text [file join $deck deck.sp]] \n] wrdata*] {lindex $line 1}
+        lmap line [lsearch -all -inline [split [read_text [file join $deck runs.txt]] \n] wrdata*] {file tail [lindex $line 1]}
     }
 } -result {{run5.txt run0.txt} {run4.txt run3.txt run2.txt run1.txt}}
 
@@ -402,6 +484,131 @@ test batches-no-wave {a deck that cannot write a run's waveform fails} -body {
     set fixture [list "* resistor and capacitor" "vA A 0 0" "r1 A Y 1k" "c1 Y 0 1f"]
     run_batches [file join $scratch lost] $fixture [list $run] 1
 } -returnCodes error -match glob -result {ngspice: Error: no such vector nowhere (in *lost*batch0)}
+
+# MAXIMUM CAPACITANCE FROM THE SEARCH CORNER
+proc limits {args} {
+    dict merge [dict create -corner tt -cell mfab_inv_1] $args
+}
+
+proc ss_library_with {from to} {
+    global root scratch
+    set path [file join $scratch changed_ss.lib]
+    set channel [open $path w]
+    puts $channel [string map [list $from $to] [read_text [file join $root lib mfab_ss.lib]]]
+    close $channel
+    return $path
+}
+
+test given-none {without a library the load search runs} -body {
+    given_capacitance [limits] mfab_inv_1 Y 0.001 0.1
+} -result {}
+
+test given-ss {the ss library gives its figure to tt} -body {
+    given_capacitance [limits -max-capacitance [file join $root lib mfab_ss.lib]] mfab_inv_1 Y 0.001 0.1
+} -result 0.0885918
+
+test given-above-range {a figure just past the search's top load fails} -body {
+    given_capacitance [limits -max-capacitance [file join $root lib mfab_ss.lib]] mfab_inv_1 Y 0.001 0.0885917
+} -returnCodes error -match glob -result {*gives Y of mfab_inv_1 a max_capacitance of '0.0885918', outside the search's 0.001 to 0.0885917 pF}
+
+test given-zero {a figure of zero fails} -body {
+    set path [ss_library_with "max_capacitance : 0.0885918;" "max_capacitance : 0;"]
+    given_capacitance [limits -max-capacitance $path] mfab_inv_1 Y 0.001 0.1
+} -returnCodes error -match glob -result {*gives Y of mfab_inv_1 a max_capacitance of '0'*}
+
+test given-garbled {a max_capacitance that is no number fails} -body {
+    set path [ss_library_with "max_capacitance : 0.0885918;" "max_capacitance : 0.08x;"]
+    given_capacitance [limits -max-capacitance $path] mfab_inv_1 Y 0.001 0.1
+} -returnCodes error -match glob -result {*gives Y of mfab_inv_1 a max_capacitance of '0.08x'*}
+
+test given-at-ss {a characterisation at the search corner takes no library, even a cell without outputs} -body {
+    limits_library [limits -corner ss -cell mfab_tap -max-capacitance [file join $root lib mfab_ss.lib]]
+} -returnCodes error -result {the load search runs at ss, so a characterisation there takes no -max-capacitance}
+
+test given-wrong-corner {a library at another supply fails} -body {
+    limits_library [limits -max-capacitance [file join $root lib mfab_tt.lib]]
+} -returnCodes error -match glob -result {*mfab_tt.lib is no library at ss (nom_voltage 1.2)}
+
+test given-wrong-temperature {a library at the search supply and another temperature fails} -body {
+    limits_library [limits -max-capacitance [ss_library_with "nom_temperature : 125;" "nom_temperature : 25;"]]
+} -returnCodes error -match glob -result {*is no library at ss (nom_temperature 25)}
+
+test given-missing {a library that does not exist fails} -body {
+    limits_library [limits -max-capacitance [file join $scratch none.lib]]
+} -returnCodes error -match glob -result {there is no Liberty file *none.lib}
+
+test given-no-cell {a library without the cell fails} -body {
+    limits_library [limits -cell mfab_none -max-capacitance [file join $root lib mfab_ss.lib]]
+} -returnCodes error -match glob -result {*mfab_none*}
+
+test given-no-pin {a library without the output fails} -body {
+    given_capacitance [limits -max-capacitance [file join $root lib mfab_ss.lib]] mfab_inv_1 Z 0.001 0.1
+} -returnCodes error -match glob -result {*Z*}
+
+# WORKERS
+set resistor_capacitor [list "* resistor and capacitor" "vA A 0 pwl(0 0 1 0)" "r1 A Y 1k" "cload_Y Y 0 1f"]
+
+test workers-kept {a second table on the same fixture runs on the same workers} -body {
+    set before [dict get $run_count processes]
+    set first [run_batches [file join $scratch kept first] $resistor_capacitor \
+        [list [batch_run a 1e-9 1e-11] [batch_run b 2e-9 1e-11]] 2]
+    set second [run_batches [file join $scratch kept second] $resistor_capacitor \
+        [list [batch_run c 1e-9 1e-11] [batch_run d 2e-9 1e-11]] 2]
+    list [expr {[dict get $run_count processes] - $before}] \
+        [lmap path [concat [dict values $first] [dict values $second]] {file exists $path}]
+} -result {2 {1 1 1 1}}
+
+test workers-settings {a worker's deck sets each of its options on a line of its own} -body {
+    set record [worker $resistor_capacitor 0 [file join $scratch kept first]]
+    lrange [split [string trim [read_text [file join [dict get $record home] deck.sp]]] \n] end-6 end
+} -result {.control {set num_threads=1} {set wr_singlescale} {set wr_vecnames} {set noaskquit} .endc .end}
+
+test settings-source {a run that leaves a source of its fixture unset fails} -body {
+    set run [batch_run unset 1e-9 1e-11]
+    dict set run sources {}
+    run_batches [file join $scratch unset_source] $resistor_capacitor [list $run] 1
+} -returnCodes error -result {run unset leaves vA of its fixture unset}
+
+test settings-load {a run that leaves a load of its fixture unset fails} -body {
+    set run [batch_run unset 1e-9 1e-11]
+    dict set run values {}
+    run_batches [file join $scratch unset_load] $resistor_capacitor [list $run] 1
+} -returnCodes error -result {run unset leaves cload_Y of its fixture unset}
+
+test settings-parameter {a run that leaves a parameter that earlier runs set unset fails} -body {
+    set fixture [concat $resistor_capacitor {".param start=0"}]
+    run_batches [file join $scratch set_parameter] $fixture [list [batch_run set 1e-9 1e-11 {start 0}]] 1
+    run_batches [file join $scratch unset_parameter] $fixture [list [batch_run unset 1e-9 1e-11]] 1
+} -returnCodes error -result {run unset leaves start of its fixture unset}
+
+test workers-no-ngspice {a worker whose ngspice does not start fails and leaves the working folder as it was} -body {
+    set here [pwd]
+    set path $::env(PATH)
+    set ::env(PATH) ""
+    set failed [catch {worker [concat $resistor_capacitor {"* no ngspice"}] 0 [file join $scratch none batch0]} message]
+    set ::env(PATH) $path
+    list $failed [string match "ngspice did not start in *" $message] [expr {[pwd] eq $here}]
+} -result {1 1 1}
+
+test workers-ended {a worker that ends before its batch's marker fails the batch} -body {
+    set deck [file join $scratch ended batch0]
+    file mkdir $deck
+    run_on_workers [list [list $deck [worker [concat $resistor_capacitor {"* ended"}] 0 $deck] {quit}]]
+} -returnCodes error -match glob -result {ngspice failed in *ended*batch0: it ended before its batch was done}
+
+test workers-error {an error in a batch's output fails the batch} -body {
+    set deck [file join $scratch error batch0]
+    file mkdir $deck
+    run_on_workers [list [list $deck [worker $resistor_capacitor 0 $deck] {{alter @vnothing[pwl] = [ 0 0 ]}}]]
+} -returnCodes error -match glob -result {ngspice: *(in *error*batch0)}
+
+test workers-closed {closing waits for every worker, and the next table starts new ones} -body {
+    close_workers
+    set before [dict get $run_count processes]
+    run_batches [file join $scratch reopened] $resistor_capacitor [list [batch_run e 1e-9 1e-11]] 1
+    close_workers
+    expr {[dict get $run_count processes] - $before}
+} -result 1
 
 test processor-time {the processor time of this process is a positive number of seconds} -body {
     set seconds [processor_time]
@@ -433,6 +640,10 @@ test log-clean {a clean transient log passes} -body {
 test log-error {an unknown subcircuit fails} -body {
     measure::check_log [read_text [case unknown_subckt.log]]
 } -returnCodes error -match glob -result {ngspice: Error: unknown subckt*}
+
+test log-unknown-command {a command that ngspice does not know fails} -body {
+    measure::check_log "ngspice 12 -> noaskquit\nnoaskquit: no such command available in ngspice"
+} -returnCodes error -result {ngspice: noaskquit: no such command available in ngspice}
 
 test log-timestep {a transient that gives up fails} -body {
     measure::check_log [read_text [case timestep.log]]

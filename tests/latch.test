@@ -9,11 +9,13 @@ file delete -force $scratch
 file mkdir $scratch
 
 # WAVEFORMS
-# G falls at the constraint runs' t2, 4 ns as the waves below are written
-# and moved by at. Each wave is a list of {time volts} corners per vector,
-# sampled every 5 ps into a file as ngspice's wrdata writes it.
-proc at {time} {
-    expr {$time + [latch::t2] - 4e-9}
+# G falls at the constraint run's t2, 4 ns as the waves below are written
+# and moved by at to the t2 of the setup or hold search below. Each wave is
+# a list of {time volts} corners per vector, sampled every 5 ps into a file
+# as ngspice's wrdata writes it.
+proc at {time {kind hold}} {
+    set search [expr {$kind eq "setup" ? [setup_search ""] : [hold_search]}]
+    expr {$time + [latch::t2 $search] - 4e-9}
 }
 
 proc corners_at {corners time} {
@@ -52,12 +54,12 @@ proc wave_file {name vectors} {
 # A setup run whose D rises at 3.5 ns, whose Q crosses half way late_ps
 # after D's own half-way point, and whose QN falls 80 ps after D.
 proc setup_wave {name late_ps} {
-    set crossing [at [expr {3.5e-9 + $late_ps * 1e-12}]]
+    set crossing [at [expr {3.5e-9 + $late_ps * 1e-12}] setup]
     wave_file $name [dict create \
-        v(g) [list {0 1.2} [list [at 3.995e-9] 1.2] [list [at 4.005e-9] 0] {1 0}] \
-        v(d) [list {0 0} [list [at 3.49e-9] 0] [list [at 3.51e-9] 1.2] {1 1.2}] \
+        v(g) [list {0 1.2} [list [at 3.995e-9 setup] 1.2] [list [at 4.005e-9 setup] 0] {1 0}] \
+        v(d) [list {0 0} [list [at 3.49e-9 setup] 0] [list [at 3.51e-9 setup] 1.2] {1 1.2}] \
         v(q_dut) [list {0 0} [list [expr {$crossing - 10e-12}] 0] [list [expr {$crossing + 10e-12}] 1.2] {1 1.2}] \
-        v(qn_dut) [list {0 1.2} [list [at 3.57e-9] 1.2] [list [at 3.59e-9] 0] {1 0}]]
+        v(qn_dut) [list {0 1.2} [list [at 3.57e-9 setup] 1.2] [list [at 3.59e-9 setup] 0] {1 0}]]
 }
 
 # A hold run: Q stands high and QN low, D falls at 4.1 ns, and Q and QN

@@ -92,11 +92,11 @@ test far-inside {a hold 0.11 ns short of the far data is taken} -body {
 
 test far-outside {a hold 0.09 ns short of the far data is refused} -body {
     sequential::constraint_value [dict create kind hold pass 1.51e-9]
-} -returnCodes error -match glob -result {a hold change at 1.51e-09 s lies near*}
+} -returnCodes error -match glob -result {a hold change at 1.51e-09 s lies within 1e-10 s of data far from the edge*}
 
 test far-setup {a setup as far before the edge is refused too} -body {
     sequential::constraint_value [dict create kind setup pass -1.51e-9]
-} -returnCodes error -match glob -result {a setup change at -1.51e-09 s lies near*}
+} -returnCodes error -match glob -result {a setup change at -1.51e-09 s lies within 1e-10 s of data far from the edge*}
 
 # MARGINS AND PROBES
 test margin-late {a CLK-to-Q 5.1% late has a margin of 0.1%, 4.9% late one of -0.1%} -body {
@@ -236,24 +236,142 @@ test fixture-start {every flip-flop starts its storage node at a parameter} -bod
     lsearch -all -inline [sequential::fixture x tt [file join $cases none.spice] $netlist_ports {a b}] .ic*
 } -result {{.ic v(xa.store)={start_a}} {.ic v(xb.store)={start_b}}}
 
+# CONSTRAINT RUN TIMING
+# Lead 0.2 ns: neither CLK nor D moves before it, and t2 follows the larger
+# of the two without a jump where they cross.
+test capture-setup-lead {data far before the edge starts its ramp at the lead} -body {
+    set t2 [sequential::capture_time 0.03e-9 0.5e-9 -1.6e-9]
+    format %.3e [expr {$t2 - 1.6e-9 - 0.25e-9}]
+} -result 2.000e-10
+
+test capture-hold-lead {data after the edge leaves CLK to start its ramp at the lead} -body {
+    set t2 [sequential::capture_time 0.4e-9 0.03e-9 0.1e-9]
+    format %.3e [expr {$t2 - 0.2e-9}]
+} -result 2.000e-10
+
+test capture-continuous {t2 has no jump where the clock and data terms cross} -body {
+    set cross [expr {(0.5e-9 - 0.3e-9) / 2}]
+    set before [sequential::capture_time 0.3e-9 0.5e-9 [expr {$cross - 1e-15}]]
+    set after [sequential::capture_time 0.3e-9 0.5e-9 [expr {$cross + 1e-15}]]
+    expr {abs($after - $before) <= 2e-15}
+} -result 1
+
+# REFERENCES
+proc search_of {kind data clock_slew {modes {a {MA 0 MB 1}}}} {
+    dict create kind $kind edge rise data $data slews [list 0.2 $clock_slew] modes $modes offset 0.0
+}
+
+test reference-shared {setup of a rising D shares its reference with hold of a falling D} -body {
+    expr {[sequential::reference_key [search_of setup rise 0.2]] eq [sequential::reference_key [search_of hold fall 0.2]]}
+} -result 1
+
+test reference-apart {another clock slew, mode or level takes a reference of its own} -body {
+    set key [sequential::reference_key [search_of setup rise 0.2]]
+    list [expr {$key eq [sequential::reference_key [search_of setup rise 0.6]]}] \
+        [expr {$key eq [sequential::reference_key [search_of setup rise 0.2 {a {MA 0 MB 0}}]]}] \
+        [expr {$key eq [sequential::reference_key [search_of setup fall 0.2]]}]
+} -result {0 0 0}
+
+test reference-step {at the fastest clock slew the data slew sets the largest step, and with it the key} -body {
+    set fast [dict create kind setup edge rise data rise slews {0.02 0.02} modes {a {MA 0 MB 1}} offset 0.0]
+    set middle [dict replace $fast slews {0.2 0.02}]
+    set slow [dict replace $fast slews {0.6 0.02}]
+    list [expr {[sequential::reference_key $fast] eq [sequential::reference_key $middle]}] \
+        [expr {[sequential::reference_key $middle] eq [sequential::reference_key $slow]}]
+} -result {0 1}
+
+test reference-run {the reference run holds D at the level the edge takes and Q at the other} -body {
+    set run [sequential::search_run [search_of hold fall 0.2] r 1.2]
+    list [dict get $run sources vD] [dict get $run parameters start_a] \
+        [format %.3e [expr {[sequential::search_edge [search_of hold fall 0.2]] - 0.2e-9}]]
+} -result {{0 1.2} 0 1.667e-10}
+
+# A stub namespace whose searches pass where the offset lies before their
+# boundary, run on a resistor and capacitor.
+namespace eval stub {}
+# In mode 00 the boundary lies 5 ps earlier. The stub counts its reference
+# runs.
+set stub::reference_runs 0
+proc stub::reference_key {search} {
+    list [dict get $search key] [dict get $search modes]
+}
+proc stub::search_run {search name vdd} {
+    if {![dict exists $search started]} {
+        incr stub::reference_runs
+    }
+    dict create name $name sources {vA {0 0}} values {cload_Y 1e-15} stop 1e-10 step 1e-11 vectors {v(A) v(Y)}
+}
+proc stub::boundary {search} {
+    expr {[dict get $search boundary] - ([dict get $search modes] eq {a {MA 0 MB 0}} ? 5e-12 : 0)}
+}
+proc stub::search_result {search path vdd} {
+    measure::read_wave $path
+    set offset [dict get $search offset]
+    set boundary [boundary $search]
+    list [expr {$offset <= $boundary}] [expr {($offset - $boundary) / 100e-12 + 1e-6}] {}
+}
+proc stub::reference {search passed result} {
+    return {a 3e-10}
+}
+
+set stub_fixture [list "* resistor and capacitor" "vA A 0 pwl(0 0 1 0)" "r1 A Y 1k" "cload_Y Y 0 1f"]
+
+test searches-shared {searches of one key share a reference run and each closes on its boundary} -body {
+    kit_environment
+    set searches [dict create]
+    foreach {name key boundary} {one k1 -20.3e-12 two k1 -30.6e-12 three k2 -25.2e-12} {
+        dict set searches $name [dict create kind setup key $key boundary $boundary offset -1.6e-9 seed 0.0 \
+            modes {a {MA 0 MB 1}}]
+    }
+    set folder [file join $root build tests sequential searches]
+    file delete -force $folder
+    set searches [sequential::run_searches $searches $folder $stub_fixture 1.2 2 stub]
+    set references [llength [lsearch -all -inline -not [glob -directory [file join $folder 0] */*.txt] */runs.txt]]
+    list $references [lmap name {one two three} {
+        set search [dict get $searches $name]
+        expr {[dict exists $search done] && [dict get $search pass] <= [dict get $search boundary]
+            && [dict get $search fail] > [dict get $search boundary]
+            && abs([dict get $search fail] - [dict get $search pass]) <= 1e-12}
+    }]
+} -result {2 {1 1 1}}
+
+test searches-staged {references cached in one round serve the mode 00 stage of searches that reach it later} -body {
+    kit_environment
+    set stub::reference_runs 0
+    set searches [dict create]
+    foreach {name key boundary} {one k1 -20.3e-12 two k1 -60.6e-12 three k2 -25.2e-12} {
+        dict set searches $name [dict create kind setup key $key boundary $boundary offset -1.6e-9 seed 0.0 \
+            modes {a {MA 0 MB 1}} stages {{a {MA 0 MB 0}}}]
+    }
+    set folder [file join $root build tests sequential staged]
+    file delete -force $folder
+    set searches [sequential::run_searches $searches $folder $stub_fixture 1.2 2 stub]
+    list $stub::reference_runs [lmap name {one two three} {
+        set search [dict get $searches $name]
+        set boundary [expr {[dict get $search boundary] - 5e-12}]
+        expr {[dict exists $search done] && [dict get $search pass] <= $boundary && [dict get $search fail] > $boundary
+            && abs([dict get $search fail] - [dict get $search pass]) <= 1e-12}
+    }]
+} -result {4 {1 1 1}}
+
 # SEEDS
 test seed-beside {a point before the middle starts from the middle} -body {
-    set found [dict create setup_rise_rise_11 {pass -1e-10}]
+    set found [dict create setup_rise_rise_11 {found -1e-10}]
     sequential::seed $found setup_rise_rise_ 10
 } -result -1e-10
 
 test seed-after {a point after the middle starts on the line through the point opposite} -body {
-    set found [dict create t11 {pass -1e-10} t01 {pass -0.5e-10} t10 {pass -2e-10}]
+    set found [dict create t11 {found -1e-10} t01 {found -0.5e-10} t10 {found -2e-10}]
     list [format %.2e [sequential::seed $found t 21]] [format %.2e [sequential::seed $found t 12]]
 } -result {-1.50e-10 0.00e+00}
 
 test seed-corner {a corner starts from its row and column less the middle} -body {
-    set found [dict create t11 {pass -1e-10} t01 {pass -3e-10} t10 {pass -0.5e-10}]
+    set found [dict create t11 {found -1e-10} t01 {found -3e-10} t10 {found -0.5e-10}]
     format %.2e [sequential::seed $found t 00]
 } -result -2.50e-10
 
 test seed-missing {a corner before its neighbours fails} -body {
-    sequential::seed [dict create t11 {pass 0}] t 22
+    sequential::seed [dict create t11 {found 0}] t 22
 } -returnCodes error -match glob -result {key "t21" not known*}
 
 test needs {each point waits for the points its seed is made from} -body {
@@ -261,17 +379,82 @@ test needs {each point waits for the points its seed is made from} -body {
 } -result {11 11 {11 01} {11 10} {11 01 10} {11 21 12} {11 01 12} {11 21 10}}
 
 test release-waits {a point waits while a point it needs is not found} -body {
-    set searches [dict create t11 {pass -1e-10 done 1} t01 {pass -3e-10} \
+    set searches [dict create t11 {found -1e-10} t01 {pass -3e-10} \
         t21 {table t point 21 waiting 1 offset 0.0}]
     dict exists [sequential::release $searches] t21 waiting
 } -result 1
 
 test release-seeds {a point whose points are found takes its seed and the finer step} -body {
-    set searches [dict create t11 {pass -1e-10 done 1} t01 {pass -3e-10 done 1} \
+    set searches [dict create t11 {found -1e-10} t01 {found -3e-10} \
         t21 {table t point 21 waiting 1 offset 0.0}]
     set search [dict get [sequential::release $searches] t21]
     list [dict exists $search waiting] [format %.2e [dict get $search offset]] [dict get $search first_step]
 } -result {0 1.00e-10 5e-12}
+
+# STAGES
+proc staged {kind pass fail} {
+    dict create kind $kind pass $pass fail $fail done 1 started 1 reference {a 3e-10} steps 2 \
+        modes {a {MA 0 MB 1}} stages {{a {MA 0 MB 0}}}
+}
+
+test stage-next {a finished first stage runs again in mode 00 from its passing end} -body {
+    set s [sequential::next_stage [staged setup -20e-12 -19e-12]]
+    list [dict get $s found] [dict get $s modes] [dict get $s stages] [format %.1e [dict get $s offset]] \
+        [dict get $s seed] [dict get $s fail] [dict exists $s done] [dict exists $s pass] [dict exists $s reference]
+} -result {-20e-12 {a {MA 0 MB 0}} {} -2.0e-11 -20e-12 -19e-12 0 0 0}
+
+
+test stage-passes {mode 00 passing at the first stage's passing end closes the search there} -body {
+    set s [sequential::next_stage [staged setup -20e-12 -19e-12]]
+    dict set s offset [dict get $s seed]
+    set s [sequential::advance $s 1 -0.01]
+    list [dict exists $s done] [dict get $s pass] [dict get $s fail]
+} -result {1 -20e-12 -19e-12}
+
+test stage-fails {mode 00 failing there steps out to earlier data with the finer step} -body {
+    set s [sequential::next_stage [staged setup -20e-12 -19e-12]]
+    dict set s offset [dict get $s seed]
+    set s [sequential::advance $s 0 0.01]
+    list [dict exists $s done] [dict get $s fail] [format %.1e [dict get $s offset]]
+} -result {0 -20e-12 -2.5e-11}
+
+# A linear margin through a boundary, for a search run to its end.
+proc linear_setup {offset boundary} {
+    set margin [expr {($offset - $boundary) / 100e-12 + 1e-6}]
+    list [expr {$offset <= $boundary}] $margin
+}
+
+proc run_stage {s boundary} {
+    for {set k 0} {$k < 40 && ![dict exists $s done]} {incr k} {
+        set s [sequential::advance $s {*}[linear_setup [dict get $s offset] $boundary]]
+    }
+    return $s
+}
+
+test stage-worse-end-to-end {mode 00 failing at the first stage's passing end closes on its own 1 ps bracket} -body {
+    # single-edge boundary -20.3 ps, mode 00 boundary 7.2 ps earlier
+    set s [run_stage [dict create kind setup offset 0.0 first_step 20e-12 stages {{a {MA 0 MB 0}}}] -20.3e-12]
+    set first [dict get $s pass]
+    set s [sequential::next_stage $s]
+    dict set s offset [dict get $s seed]
+    set s [run_stage $s -27.5e-12]
+    list [format %.1e $first] [expr {[dict get $s found] == $first}] \
+        [expr {[dict get $s pass] <= -27.5e-12 && [dict get $s fail] > -27.5e-12}] \
+        [expr {abs([dict get $s fail] - [dict get $s pass]) <= 1e-12}]
+} -result {-2.1e-11 1 1 1}
+
+test stage-last {a search with no stage left keeps its result and records it as found} -body {
+    set s [sequential::next_stage [dict create kind setup pass -20e-12 fail -19e-12 done 1 stages {}]]
+    list [dict get $s found] [dict exists $s done] [dict get $s pass]
+} -result {-20e-12 1 -20e-12}
+
+test stage-found-kept {the second stage's end leaves the first stage's result as found} -body {
+    set s [sequential::next_stage [staged setup -20e-12 -19e-12]]
+    dict set s pass -26e-12
+    dict set s done 1
+    set s [sequential::next_stage $s]
+    list [dict get $s found] [dict get $s pass]
+} -result {-20e-12 -26e-12}
 
 # SLOWER MODE
 test greater-either-order {an entry keeps the greater of two modes in either order} -body {

@@ -20,8 +20,8 @@ module mfab_cfglat_1 (D, G, Q, QN);
     (posedge G => (Q : D)) = (0.251836, 0.21971);
     (D => QN) = (0.155059, 0.159115);
     (posedge G => (QN : D)) = (0.173738, 0.200106);
-    $setuphold(negedge G, posedge D, 0.205345, -0.083125);
-    $setuphold(negedge G, negedge D, 0.267439, -0.17375);
+    $setuphold(negedge G, posedge D, 0.205424, -0.083125);
+    $setuphold(negedge G, negedge D, 0.267413, -0.174375);
     $width(posedge G, 0.114325);
   endspecify
 endmodule

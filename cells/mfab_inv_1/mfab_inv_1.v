@@ -9,7 +9,7 @@ module mfab_inv_1 (A, Y);
 
   // middle entries of cell_rise and cell_fall, at slew 0.12 ns and load 0.015 pF
   specify
-    (A => Y) = (0.104467, 0.0968612);
+    (A => Y) = (0.104468, 0.0968839);
   endspecify
 endmodule
 `endcelldefine

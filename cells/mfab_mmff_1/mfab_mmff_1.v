@@ -18,10 +18,10 @@ module mfab_mmff_1 (D, CLK, MA, MB, Q);
   specify
     if (!MA) (posedge CLK => (Q : D)) = (0.379992, 0.359372);
     if (!MB) (negedge CLK => (Q : D)) = (0.524363, 0.505425);
-    $setuphold(posedge CLK &&& ~MA, posedge D, -0.123043, 0.399819);
-    $setuphold(posedge CLK &&& ~MA, negedge D, -0.0494646, 0.416824);
-    $setuphold(negedge CLK &&& ~MB, posedge D, -0.3, 0.554737);
-    $setuphold(negedge CLK &&& ~MB, negedge D, -0.225132, 0.571719);
+    $setuphold(posedge CLK &&& ~MA, posedge D, -0.122771, 0.399833);
+    $setuphold(posedge CLK &&& ~MA, negedge D, -0.0495593, 0.416838);
+    $setuphold(negedge CLK &&& ~MB, posedge D, -0.300532, 0.55456);
+    $setuphold(negedge CLK &&& ~MB, negedge D, -0.224782, 0.571874);
     $width(posedge CLK, 0.245756);
     $width(negedge CLK, 0.291168);
   endspecify

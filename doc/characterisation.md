@@ -4,17 +4,17 @@ We write the library's Liberty from our own ngspice runs on the netlists that `s
 
 ## Runs
 
-Reading the kit's models costs an ngspice process about 0.25 s before its first time step, as much as a short transient. The characterisers therefore run many transients in one process. Each cell has a fixture, a deck that holds the cell with a piecewise-linear source on every input and a load behind a zero-volt sense source on every output. A run sets the sources with `alter @vX[pwl]` and the loads with `alter`, runs `tran`, writes its waveform and frees it. The runs of a table are spread over at most twice as many decks as there are workers, at least four runs a deck but never fewer decks than workers, longest first onto the lightest deck, and each deck is one ngspice process with one thread in a folder of its own under build/char/run/. A run that ngspice cannot finish fails the whole deck.
+Reading the kit's models costs an ngspice process about 0.3 s of processor time before its first time step (mfab_rmux4_1's fixture with an operating point only, on 2026-12-21), more than one transient of the mux. The characterisers therefore run many transients in one process. Each cell has a fixture, a deck that holds the cell with a piecewise-linear source on every input and a load behind a zero-volt sense source on every output. A run sets the sources with `alter @vX[pwl]` and the loads with `alter`, runs `tran`, writes its waveform and frees it. A worker is one interactive ngspice process with one thread in a folder of its own under build/char/run/CORNER/CELL/workers. It reads its fixture once and then runs batch after batch of runs sent to its input, each batch ended by a marker that it echoes, so a fixture is read once a worker for the whole characterisation of a cell and corner. The runs of a table, or of one round of the constraint searches, are spread over one batch a worker, longest first onto the lightest batch, and each batch writes its waveforms and its share of the worker's output into a folder of its own. A worker keeps whatever the last run set, so a run must set every piecewise-linear source and load of its fixture and the parameters that the fixture's first run set, or the batch is refused. A batch fails where its output shows an error or a command that ngspice does not know, or where the worker ends before the marker. The leakage and pin capacitance decks still run as ngspice batch jobs of their own.
 
 The flip-flop's runs start with its storage node at a set level (`.ic` on the extracted node `store`, set per run with `alterparam` and `reset`) instead of spending two clock edges on a first capture. A Q that does not stand at that level before the timed edge fails the run, so a renamed node cannot pass unseen.
 
-Each characteriser prints its count of ngspice processes and transients and its processor time, the user and system time of tclsh and of every ngspice process it waited for, from /proc/self/stat. CI prints them for every cell and corner with their total.
+Each characteriser prints its count of ngspice processes and transients and its processor time, the user and system time of tclsh and of every ngspice process it waited for, from /proc/self/stat. Every worker quits and is waited for before that figure is read. CI prints them for every cell and corner with their total.
 
 ## Tables
 
 Delay, slew and energy tables are 7 by 7, as in the kit's own Liberty. Slews are the 20% to 80% time as measured, with `slew_derate_from_library : 1`, so our cells and the kit's time together in one OpenSTA run. An input ramp is a straight line whose 20% to 80% time is the index value.
 
-Each edge of a combinational run gets six time constants of a 10 kOhm drive on its load and 5 fF, about twelve of the mux's and the inverter's own at ss, so the output settles and the supply current falls to leakage before the next edge. The measurement refuses an edge that does not settle. Six instead of ten constants moved no delay, slew or energy of mfab_rmux4_1 (tt and ss) or mfab_inv_1 (ss) by more than 0.2% at seven grid points in a probe run of char/char.tcl on 2026-12-21, whose decks are not committed. The largest step is a fiftieth of the input ramp or a tenth of that time constant, whichever is longer. The ramp term keeps the crowbar energy of a slow edge. The fall energy of mfab_inv_1 at 0.6 ns and 7 fF, 0.146 fJ with steps of a fiftieth of the ramp, came out 11% higher with a tenth in a probe run on 2026-12-21. The error control of the simulator sets the steps on the edges, with signoff's tolerances. A truncation error tolerance (trtol) of 1 instead of 0.15 would save about a third of the time steps, but in a full `make -j2 lib CHAR_JOBS=3` on 2026-12-21 with that tolerance it moved 244 slew entries at ss past 1%, by up to 2.8%, so the delay, slew and energy runs keep 0.15.
+Each edge of a combinational run gets six time constants of a 10 kOhm drive on its load and 5 fF, about twelve of the mux's and the inverter's own at ss, so the output settles and the supply current falls to leakage before the next edge. The measurement refuses an edge that does not settle. Six instead of ten constants moved no delay, slew or energy of mfab_rmux4_1 (tt and ss) or mfab_inv_1 (ss) by more than 0.2% at seven grid points in a probe run of char/char.tcl on 2026-12-21, whose decks are not committed. The largest step is a fiftieth of the input ramp where that is at least a tenth of that time constant, that is where the ramp is at least five constants, and otherwise the whole time constant. At drive 1 that keeps the fiftieth at eight of the 49 points, 0.22 ns at 1 fF, 0.38 ns up to 7 fF and 0.6 ns up to 15 fF, a tie at the last compared as the deck writes both terms. The ramp term keeps the crowbar energy of a slow edge: the fall energy of mfab_inv_1 at 0.6 ns and 7 fF, 0.146 fJ with steps of a fiftieth of the ramp, came out 11% higher with a tenth in a probe run on 2026-12-21. On a fast edge the error control of the simulator, with signoff's tolerances, sets the steps. In probe runs of char/char.tcl on 2026-12-21, whose decks are not committed, a largest step of a tenth, a quarter, a half and the whole time constant on every edge took the accepted time steps of mfab_rmux4_1 at tt from 513,390 to 436,248, 408,701 and 395,827. The whole constant moved no delay, slew or energy of mfab_rmux4_1 (tt and ss) by more than 0.78%, but the fall energy of mfab_inv_1 at 0.6 ns and 7 fF by 7%, so slow edges keep the fiftieth of their ramp. A truncation error tolerance (trtol) of 1 instead of 0.15 would save about a third of the time steps, but in a full `make -j2 lib CHAR_JOBS=3` on 2026-12-21 with that tolerance it moved 244 slew entries at ss past 1%, by up to 2.8%, so the delay, slew and energy runs keep 0.15.
 
 | grid | values |
 |---|---|
@@ -23,11 +23,11 @@ Each edge of a combinational run gets six time constants of a 10 kOhm drive on i
 | load of mfab_mmff_1 Q (pF) | 0.0005, 0.002, 0.005, 0.01, 0.02, 0.035, 0.06 |
 | constraint slews, data and clock or G (ns) | 0.02, 0.2, 0.6 |
 
-Every input's max_transition is the top slew, 0.6 ns. Each output's max_capacitance is the load at which its slowest slew at ss reaches 0.6 ns, found by a search over load at ss, and the same figure goes into both libraries. mfab_inv_1 gets 88.6 fF and Q of mfab_mmff_1 37.7 fF. Between grid points the tables of mfab_inv_1 stay within 3.0% of ngspice at both corners (tests/interpolation.test in the two-core CI named under Budget).
+Every input's max_transition is the top slew, 0.6 ns. Each output's max_capacitance is the load at which its slowest slew at ss reaches 0.6 ns, found by a search over load in the ss characterisation, and the same figure goes into both libraries: make runs each cell at ss first, and the tt characterisation takes the figure from the cell's ss library (`-max-capacitance`), which it checks before any run for its supply, temperature and cell, and each figure for lying inside the search's range. mfab_inv_1 gets 88.6 fF and Q of mfab_mmff_1 37.7 fF. Between grid points the tables of mfab_inv_1 stay within 3.0% of ngspice at both corners (tests/interpolation.test in the two-core CI named under Budget).
 
 ## mfab_rmux4_1
 
-The mux's selects are one-hot, which the cell row of char/cells.tcl states as a legal expression, the same set of states that signoff/mfab.toml declares for signoff (tests/char.test compares the two). A data input moves Y only under its own select. A select cannot move alone without leaving the legal states, so it moves together with a partner, the select that was high, which falls as it rises. Y then goes from one data input to another, so the select arcs are non_unate. Each table entry is the slowest over the moves. A pin that Y reads at neither end of a move (the two data inputs behind closed gates) is held low, and that move stands for the ones with the pin high, so a data arc has one side state and a select arc six (three partners, and the two data inputs in either order). Leakage is averaged over the 64 legal states only.
+The mux's selects are one-hot, which the cell row of char/cells.tcl states as a legal expression, the same set of states that signoff/mfab.toml declares for signoff (tests/char.test compares the two). A data input moves Y only under its own select. A select cannot move alone without leaving the legal states, so it moves together with a partner, the select that was high, which falls as it rises. Y then goes from one data input to another, so the select arcs are non_unate. Each table entry is the slowest over the moves. A pin that Y reads at neither end of a move (the two data inputs behind closed gates) is held low, and that move stands for the ones with the pin high, so a data arc has one side state and a select arc six (three partners, and the two data inputs in either order). A select's move with a partner is the partner's move seen the other way round, with the same data inputs: the select's rising edge is the partner's falling one. One run serves both, read falling first for the second, so the 24 select moves take 12 runs a grid point. Against runs of their own, this moved no entry of mfab_rmux4_1 by more than 0.14% at tt or ss in a probe run of char/char.tcl on 2026-12-21. Leakage is averaged over the 64 legal states only.
 
 ## mfab_cfglat_1
 
@@ -43,17 +43,17 @@ Setup and hold follow the definition of the flip-flop, applied to both outputs, 
 | mfab_cfglat_1, mean leakage (pW) | 190 | 1051 |
 | mfab_rmux4_1, mean leakage over the legal states (pW) | 236 | 1475 |
 
-max_capacitance is 89.3 fF on Q and 89.1 fF on QN of mfab_cfglat_1, and 88.0 fF on Y of mfab_rmux4_1. The mux's load search first runs every move at the grid's top slew and load at ss and then searches on the slowest one alone, since the output stage sets the slew there. The latch's constraint runs hold G high from the start, so the latch takes D at the operating point and G falls 1.6 ns after data far from the edge plus the slowest ramp. The figures of this note come from the run named under Budget.
+max_capacitance is 89.3 fF on Q and 89.1 fF on QN of mfab_cfglat_1, and 88.0 fF on Y of mfab_rmux4_1. The mux's load search first runs every move at the grid's top slew and load at ss and then searches on the slowest one alone, since the output stage sets the slew there. The latch's constraint runs hold G high from the start, so the latch takes D at the operating point, and G falls 0.2 ns after the start of the run or of a data change that comes before the edge. The figures of this note come from the run named under Budget.
 
 ## mfab_mmff_1
 
 The cell's function is a statetable whose rows take D on a rising edge of CLK when MA is low and on a falling edge when MB is low, and hold otherwise. Q has a rising_edge arc under `when : "!MA"` and a falling_edge arc under `when : "!MB"`. Each delay, slew and energy entry is the slower of the two modes that its when allows, because every clock run holds a flip-flop in the single-edge mode and one in mode 00 on the same clock. A run starts with Q low and D high, captures at t2 and t3 with the other edge half way between, and D falls half a span before t3. Each edge's energy window ends half a ramp before the next clock edge starts, so no part of that edge is counted.
 
-Setup and hold of D follow one definition. A data change counts as captured when Q ends within 10% of its new rail, a Q that should stand still strays less than half the swing, and the last 50% crossing of Q comes within 5% of the CLK-to-Q delay with the data far from the edge. Setup is the latest captured change before the edge, negative where it lies after the edge, and hold is the earliest change after the edge that leaves the stored value on time. Every constraint run holds a flip-flop in the mode that enables its edge alone and one in mode 00, on the same CLK and D, and passes only when both do, so each entry is the worse of the two modes. Q starts at its old level (or, for hold, at the level that D leaves 1.6 ns before the edge), and CLK stands still until the timed edge, so no other edge captures in mode 00.
+Setup and hold of D follow one definition. A data change counts as captured when Q ends within 10% of its new rail, a Q that should stand still strays less than half the swing, and the last 50% crossing of Q comes within 5% of the CLK-to-Q delay with the data far from the edge. Setup is the latest captured change before the edge, negative where it lies after the edge, and hold is the earliest change after the edge that leaves the stored value on time. Each point is searched first on a flip-flop in the mode that enables its edge alone and then in mode 00, so each entry is the worse of the two modes. The mode 00 stage runs its own reference and then the passing end of the first bracket: where mode 00 passes there, the search ends with that bracket, and otherwise it steps out to the good side with a 5 ps step, the failing end kept. Q starts at its old level, or for hold at the new level so that the edge must take the old one, and D at the level it leaves, both from the operating point, so data far before the edge is data from the start of the run. CLK stands still until the timed edge, 0.2 ns after the start of the run or of a data change that comes before the edge, so no other edge captures in mode 00.
 
 The constraint and pulse width runs take a truncation error tolerance (trtol) of 0.5 where the delay runs keep signoff's 0.15. In two runs of char/sequential.tcl at ss on 2026-12-21, side by side on three workers each, it moved no setup, hold or pulse width entry by more than 0.72 ps against the tolerance of 0.15 and took 606 s of processor time against 683 s. A tolerance of 1 saved more but moved entries by up to 1.8 ps. Signoff does not simulate this cell's constraints, and our constraint test checks them 2 ps to the safe side.
 
-Each point first runs with data 1.6 ns from the edge, which gives each flip-flop's reference CLK-to-Q, and a constraint within 0.1 ns of that is refused. It then steps out from a seed, doubling a first step until the result turns. Where two runs on one side have margins that moved, the margin being how far CLK-to-Q lies past its 5% bound, the step goes to the boundary that their secant predicts. Inside the bracket a secant step between the margins of its ends (halving the margin of an end that stands twice) estimates the boundary, and the next run goes half a picosecond from it towards the farther end, so two runs that land as expected close the bracket to 1 ps. Bisection takes over where an end has no margin, where the bracket is within 2 ps, or where three runs did not halve it. The middle point of each table starts at the edge with a 20 ps step, or for hold at its reference CLK-to-Q, the points before it start from its result, the points after it on the line through the middle and the point opposite, and the corners from their row and column neighbours less the middle, each with a 5 ps step and each as soon as the points it needs are found. A bracket may take twice its count of halvings plus two, since a secant run can land short. The setups come out negative, because the latch opens after the edge.
+Each stage first takes the flip-flop's reference CLK-to-Q in its mode from a run in which D stands from the start at the level the edge takes, as data far from the edge. That run depends only on the edge, that level, the clock slew, the mode and the largest step, which the slower of the clock and data ramps sets, so setup of one data edge shares it with hold of the other, and the 144 searches of a corner take 32 reference runs. A constraint within 0.1 ns of 1.6 ns is refused. It then steps out from a seed, doubling a first step until the result turns. Where two runs on one side have margins that moved, the margin being how far CLK-to-Q lies past its 5% bound, the step goes to the boundary that their secant predicts. Inside the bracket a secant step between the margins of its ends (halving the margin of an end that stands twice) estimates the boundary, and the next run goes half a picosecond from it towards the farther end, so two runs that land as expected close the bracket to 1 ps. Bisection takes over where an end has no margin, where the bracket is within 2 ps, or where three runs did not halve it. The middle point of each table starts at the edge with a 20 ps step, or for hold at its reference CLK-to-Q, the points before it start from its result, the points after it on the line through the middle and the point opposite, and the corners from their row and column neighbours less the middle, each with a 5 ps step and each as soon as the points it needs are found in the first stage. A bracket may take twice its count of halvings plus two, since a secant run can land short. The setups come out negative, because the latch opens after the edge.
 
 The minimum pulse width of CLK is the wider of two cases for each polarity: the pulse that follows a capture edge, which must last until the latch has taken the data, and the pulse that leads into a capture edge, during which the clock chain must recover. Leakage is given per input state from an operating point, whose latch settles into a stored value of its own choosing.
 
@@ -71,48 +71,50 @@ The comparison with the kit's flop (`make comparison`) reads both Liberty files 
 
 ## Budget
 
-The table gives the cost of each characterisation in the run that wrote the committed libraries, `taskset -c 0,1 make lib verilog CHAR_JOBS=2` with the code of commit 145da74 on this eight-core machine pinned to two cores, 19 minutes of wall time. The runs before this change are those of the earlier notes, one ngspice process each.
+The table gives the cost of each characterisation in the run that wrote the committed libraries, `taskset -c 0,1 make lib verilog CHAR_JOBS=2` on 2026-12-21 with the code committed beside them, on this eight-core machine pinned to two cores and with nothing else running: 546 s of wall time and 949 s of processor time. The two columns before are the run of commit 145da74 that the first round of this work committed, and the one-process-a-run figures of the earlier notes. The tt characterisation takes its max_capacitance from the ss library, so its transients are fewer by the load search.
 
-| cell | corner | ngspice processes | transients | processor time (s) | ngspice runs before |
-|---|---|---|---|---|---|
-| mfab_inv_1 | tt, ss | 20, 20 | 64, 64 | 4.8, 6.6 | |
-| mfab_tap, mfab_fill_1 | tt, ss | 1 each | 0 | 0.1 to 0.3 | |
-| mfab_mmff_1 | tt, ss | 142, 147 | 730, 745 | 522.4, 595.8 | 887, 904 |
-| mfab_cfglat_1 | tt, ss | 120, 114 | 495, 500 | 158.2, 150.5 | 563, 568 |
-| mfab_rmux4_1 | tt, ss | 23, 23 | 1414, 1414 | 215.6, 211.5 | 1415, 1415 |
-| all six | both | 613 | 5426 | 1866 | |
+| cell | corner | ngspice processes | transients | processor time (s) | processor time at 145da74 (s) | ngspice runs before 145da74 |
+|---|---|---|---|---|---|---|
+| mfab_inv_1 | tt, ss | 3, 4 | 49, 64 | 1.4, 1.8 | 4.8, 6.6 | |
+| mfab_tap, mfab_fill_1 | tt, ss | 1 each | 0 | 0.1 to 0.3 | 0.1 to 0.3 | |
+| mfab_mmff_1 | tt, ss | 6, 7 | 797, 820 | 302.8, 259.3 | 522.4, 595.8 | 887, 904 |
+| mfab_cfglat_1 | tt, ss | 6, 8 | 440, 507 | 72.7, 88.0 | 158.2, 150.5 | 563, 568 |
+| mfab_rmux4_1 | tt, ss | 3, 5 | 784, 826 | 112.9, 108.9 | 215.6, 211.5 | 1415, 1415 |
+| all six | both | 47 | 4287 | 949 | 1866 | |
 
-The total is 31 minutes of processor time, down from roughly 80, against the plan's 20.
+Processor time moves between runs of the same code on this machine by up to a third. Two runs of the same ten clock runs of mfab_mmff_1 on an idle core took 17.3 s and 19.4 s of user time half an hour apart, and the flip-flop at ss took 358 s and 447 s in two library runs of one code state, one of them beside other jobs. The transients and the time steps are the steadier measure. At tt the flip-flop's constraint searches went from 574 transients and 151,553 accepted time steps on two flip-flops at 145da74 to 659 transients and 136,211 time steps on one, and the mux's runs from 1,372 transients and 513,390 time steps to 784 and 234,305.
 
-CI on a clean clone of commit e3d4797 pinned to two cores (`taskset -c 0,1 bash .ci/run`, nothing else running) ended in 1,703 s with 571 passed and 0 failed, and `signoff run` ended SIGNOFF OPEN, with arcs re-simulating all 223 items of the new libraries within its tolerance. Characterisation took 1,039 s of it and 1,816 s of processor time, own tests 239 s and `signoff run` 375 s. So CI now fits the plan's 30 minutes on two cores, and the pending row ci:two_cores is gone, but the characterisation budget of 20 minutes of processor time is not met and stays a pending row of its own.
+Where the time went, in the order the changes came:
 
-| cell | corner | ngspice processes | transients | processor time (s) |
-|---|---|---|---|---|
-| mfab_inv_1 | tt, ss | 20, 20 | 64, 64 | 7.1, 6.6 |
-| mfab_mmff_1 | tt, ss | 158, 162 | 730, 745 | 515.5, 553.1 |
-| mfab_cfglat_1 | tt, ss | 167, 160 | 495, 500 | 132.0, 153.2 |
-| mfab_rmux4_1 | tt, ss | 23, 23 | 1414, 1414 | 234.9, 213.0 |
+- Constraint searches of mfab_mmff_1 on one flip-flop in two stages, from the operating point: before the references were shared, 768 transients on one flip-flop at tt against 574 on two, so about half the work.
+- One batch a worker and persistent workers: 123 to 160 ngspice processes a corner for the flip-flop and the latch became 6 to 8, about 0.3 s of processor time each.
+- Mirrored select moves of mfab_rmux4_1: 16 runs a grid point instead of 28.
+- The whole time constant as the largest step on fast edges of the combinational runs: 20% fewer time steps for the mux.
+- Shared reference runs: 32 a corner instead of 144 for the flip-flop.
+- The load search at ss only: 56 transients of the latch, 18 of the flip-flop and 42 of the mux fewer at tt.
+- The latch's constraint runs from the operating point: 30% fewer time steps in them.
 
-Processor time moves between runs of the same characterisation on this machine with the load of other jobs. mfab_rmux4_1 at tt took 215.6 s, 305.5 s and 234.9 s in the three runs named here. A two-core CI of commit 145da74 made while other characterisations ran on the remaining cores took 1,949 s, 2,045 s of it processor time in characterisation. In mfab_mmff_1 the constraint searches take about 60% of the time steps and the clock runs 30%. A constraint point takes 8 transients on average, a hold point more than a setup point, because a failing hold run leaves no margin for the secant step and bisection takes over. The mux's 1414 transients are 28 moves at 49 points, each about 0.15 s.
+In mfab_mmff_1 the clock runs now take about half the time steps, counted on both flip-flops of each run, and the constraint searches the other half. A constraint point takes about 9 transients on one flip-flop over both stages, its share of the reference runs included.
 
 ## Liberty before and after
 
-char/compare_liberty.tcl compared the rebuilt libraries with those of commit a16bec5, the last before this change, entry by entry with bounds of 1% or 1 ps, whichever is larger, for delay, slew and constraint entries, and 2% for energy, capacitance and leakage. Each corner has 5,366 entries.
+char/compare_liberty.tcl compared the rebuilt libraries entry by entry with those of commit a16bec5, the last before this work, and with those of commit 74e7ca2, the first round's, with bounds of 1% or 1 ps, whichever is larger, for delay, slew and constraint entries, and 2% for energy, capacitance and leakage. Each corner has 5,366 entries. The rebuilt libraries are the committed ones of the run named under Budget.
 
-| kind | entries | past the bound, tt | past the bound, ss | largest difference within the bound |
-|---|---|---|---|---|
-| delay | 1470 | 0 | 0 | 0.27% |
-| slew | 1470 | 0 | 0 | 0.73% |
-| constraint | 111 | 6 | 3 | 4.2 ps (0.9%) |
-| energy | 1274 | 160 | 158 | |
-| capacitance | 50 | 0 | 0 | 0.70% |
-| leakage | 92 | 0 | 0 | 0% |
+| kind | entries | past the bound against a16bec5, tt and ss | largest difference within the bound | past the bound against 74e7ca2, tt and ss | largest difference against 74e7ca2 |
+|---|---|---|---|---|---|
+| delay | 1470 | 0, 0 | 0.28% | 0, 0 | 0.12% |
+| slew | 1470 | 0, 0 | 0.71% | 0, 0 | 0.35% |
+| constraint | 111 | 6, 3 | | 0, 0 | 0.33 ps (1.4% of a -23 ps hold) |
+| energy | 1274 | 160, 157 | | 0, 1 | 1.07% within the bound |
+| capacitance | 50 | 0, 0 | 0.76% | 0, 0 | 0.06% |
+| leakage | 92 | 0, 0 | 0% | 0, 0 | 0% |
 
-Every entry past its bound has one of four causes.
+Against a16bec5 every entry past its bound has one of four causes, the same entries as after the first round.
 
-- Mode 00 hold of mfab_mmff_1 on the falling edge (5 entries at tt, 3 at ss), the change this work was asked for. The row at the fastest data slew grows by 5.1 to 11.0 ps at tt and 16.0 to 16.8 ps at ss, because mode 00 samples later than mode 10.
-- Minimum CLK high of mfab_mmff_1 at tt, 2.6 ps wider, because the pulse width runs now start from the storage level (see above).
-- Clock energy of mfab_mmff_1 (157 entries at each corner). The earlier runs ended each energy window at 0.95 of a span while the next clock edge began half a ramp before the span's end, so at the slowest three clock slews the window took part of that edge and its current was taken as leakage. The old tables show it as a dip at slow slews (0.0212 pJ against 0.0421 pJ at the fastest slew for the rising edge at 60 fF, tt), where the new ones are flat (0.0424 and 0.0432 pJ). At every slew the rise energy also grew by 2.7% at the lightest load and up to 9.5% at the heaviest, and the fall energy at the two heaviest loads by 3 to 8%, so that both now change little with load, as an internal energy should. Their cause inside the cell was not traced. The earlier runs followed a capture and a return edge a few nanoseconds before, where the new ones start from the operating point, and the cell's floating stack nodes take tens of nanoseconds to settle.
-- Fall energy of mfab_inv_1 at the slowest slew and the three heaviest loads at tt and the heaviest at ss, values of -0.3 to -0.5 fJ, the difference of two small charges, which moved by 0.008 to 0.015 fJ with the wider step on the load's time constant.
+- Mode 00 hold of mfab_mmff_1 on the falling edge (5 entries at tt, 3 at ss), the change this work was asked for. The row at the fastest data slew grows by 4.7 to 10.9 ps at tt and 15.4 to 16.8 ps at ss, because mode 00 samples later than mode 10.
+- Minimum CLK high of mfab_mmff_1 at tt, 2.6 ps wider, because the pulse width runs start from the storage level (see above).
+- Clock energy of mfab_mmff_1 (156 entries at each corner, 98 rise and 58 fall). The earlier runs ended each energy window at 0.95 of a span while the next clock edge began half a ramp before the span's end, so at the slowest three clock slews the window took part of that edge and its current was taken as leakage. The old tables show it as a dip at slow slews (0.0212 pJ against 0.0421 pJ at the fastest slew for the rising edge at 60 fF, tt), where the new ones are flat (0.0424 and 0.0432 pJ). At every slew the rise energy also grew by 2.7% at the lightest load and up to 9.5% at the heaviest, and the fall energy at the two heaviest loads by 3 to 8%, so that both now change little with load, as an internal energy should. Their cause inside the cell was not traced. The earlier runs followed a capture and a return edge a few nanoseconds before, where the rise captures now start from the operating point, and the cell's floating stack nodes take tens of nanoseconds to settle. A probe in this work that started the fall captures from the operating point as well, with four flip-flops and one edge a run, raised every fall energy by a further 4.7 to 17% (char/sequential.tcl at tt on 2026-12-21, decks not committed), so the clock runs keep their two captures a run.
+- Fall energy of mfab_inv_1 at the slowest slews and heaviest loads (4 entries at tt, 1 at ss), values of -0.3 to -0.6 fJ, the difference of two small charges, which moved by 0.009 to 0.015 fJ with the wider steps on the load's time constant.
 
-signoff's arcs check re-simulated the new libraries within its tolerance in the CI run named under Budget.
+Against 74e7ca2 only the fall energy of mfab_inv_1 at 0.6 ns and 55 fF at ss moved past its bound, by 2.004% of -0.44 fJ, with the whole time constant as the largest step on that fast-against-its-load edge.
+
