@@ -102,7 +102,7 @@ build/verilog/%.v: build/lib/mfab_tt.lib char/verilog.tcl
 	tclsh char/verilog.tcl -liberty $< -cell $* -out $@
 
 # BLOCKS
-build/block/%.odb: block/$$(notdir $$*).v block/$$(notdir $$*).tcl block/flow.tcl $(LEF) build/lib/mfab_tt.lib \
+build/block/%.odb: block/$$(notdir $$*).v block/$$(notdir $$*).tcl block/flow.tcl block/settings.tcl $(LEF) build/lib/mfab_tt.lib \
   template/template.tcl template/make_tracks.tcl template/mfab_site.lef
 	@mkdir -p $(@D)
 	ROOT=$(CURDIR) FLOW_HOME=$(FLOW_HOME) BLOCK_CONFIG=block/$(notdir $*).tcl OUT=$(@D) \

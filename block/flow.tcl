@@ -1,4 +1,5 @@
 source [file join $::env(ROOT) template template.tcl]
+source [file join $::env(ROOT) block settings.tcl]
 source [file join $::env(ROOT) $::env(BLOCK_CONFIG)]
 set kit [file join $::env(PDK_ROOT) $::env(PDK)]
 set platform [file join $::env(FLOW_HOME) platforms ihp-sg13g2]
@@ -8,6 +9,10 @@ file mkdir $out
 proc fail {message} {
     puts stderr "flow: $message"
     exit 1
+}
+
+if {[catch {check_block_settings $::env(BLOCK_CONFIG) [array get block]} message]} {
+    fail $message
 }
 
 # Every error stops the run, so a half-built block is never written.

@@ -370,3 +370,21 @@ The first round left the characterisation at 1,816 s of processor time against t
      - serious
      - Not taken: the clock runs keep their two captures. The rise energies still come from a capture at the operating point, as they did before this work; the cause of the difference was not traced.
      - The probe run of char/sequential.tcl at tt on 2026-12-21 named in the characterisation note.
+
+Mutation draw of the characterisers
+-----------------------------------
+
+The issue *Review repairs: block flow knobs checked, two error paths under test, bench reasons in engineering terms* reports a random draw of eight mutants (seed 20261221) over the changed characterisers and two other files: one survivor and two mutants that only the build stopped. The draw was not repeated here; it is a score, not a gate. The row below gives its findings as the issue reports them, the fix and the tests that now cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 33 24
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - A placement density of 1.2 in block/mfab_chain.tcl passed every test and ``signoff run``, OpenROAD placed and routed the chain, and its STA period moved from 1.621 to 1.656 ns at tt. Negating the catch condition in ``latch::output_slew`` or in ``run_searches`` passed tests/latch.test and tests/sequential.test and was stopped only by ``make lib``.
+     - serious
+     - block/flow.tcl refuses, before any OpenROAD step, a density or utilisation outside (0, 1], an aspect ratio or margin that is not a number above 0, a row or site count that is not a whole number above 0, a missing setting and a setting it does not know, naming the block, the setting and its range (block/settings.tcl). Each error path has a test of its own.
+     - tests/block_settings.test (blocks-legal, each limit, garbled and misspelt), tests/latch.test (output-slew, output-slew-ngspice-fails), tests/sequential.test (searches-shared, searches-ngspice-fails, searches-garbled-wave). The three mutants, applied to a copy on 2026-12-21, failed 11, 1 and 3 tests.

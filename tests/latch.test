@@ -178,6 +178,21 @@ test wave-missing {a run folder without a waveform fails} -body {
     latch::search_result [hold_search] [file join $scratch empty wave.txt] 1.2
 } -returnCodes error -result {no waveform file wave.txt}
 
+# LOAD SEARCH PROBE
+test output-slew {the load search's probe at one load on the extracted latch gives a slew} -body {
+    kit_environment
+    set netlist [file join $root build extracted mfab_cfglat_1.spice]
+    set slew [latch::output_slew $netlist [subcircuit_ports $netlist mfab_cfglat_1] Q \
+        [file join $scratch output_slew] 2 0.03]
+    expr {$slew > 0.05 && $slew < 0.6}
+} -result 1
+
+test output-slew-ngspice-fails {a latch whose models no kit holds fails in the probe with ngspice's message} -body {
+    kit_environment
+    set netlist [file join $root tests cases latch nokit_latch.spice]
+    latch::output_slew $netlist [subcircuit_ports $netlist mfab_cfglat_1] Q [file join $scratch output_slew_nokit] 1 0.03
+} -returnCodes error -match glob -result {ngspice: Error: unknown subckt*nokit_nmos*}
+
 # VERILOG MODEL
 # The writer's own procedures are read into a namespace of their own, since
 # both scripts define main and read_options.

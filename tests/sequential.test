@@ -354,6 +354,25 @@ test searches-staged {references cached in one round serve the mode 00 stage of 
     }]
 } -result {4 {1 1 1}}
 
+test searches-ngspice-fails {a search whose runs ngspice cannot build fails with ngspice's message} -body {
+    kit_environment
+    set searches [dict create one [dict create kind setup key k1 boundary -20e-12 offset -1.6e-9 seed 0.0 \
+        modes {a {MA 0 MB 1}}]]
+    set fixture [concat $stub_fixture {"xbroken A Y nowhere"}]
+    sequential::run_searches $searches [file join $root build tests sequential broken] $fixture 1.2 1 stub
+} -returnCodes error -match glob -result {ngspice: *nowhere*}
+
+test searches-garbled-wave {a search whose waveform cannot be read fails with its name and folder} -body {
+    kit_environment
+    namespace eval garbled {}
+    proc garbled::reference_key {search} {return ""}
+    proc garbled::search_run {search name vdd} {stub::search_run $search $name $vdd}
+    proc garbled::search_result {search path vdd} {measure::read_wave [file join [file dirname $path] runs.txt]}
+    proc garbled::reference {search passed result} {return {a 3e-10}}
+    set searches [dict create one [dict create kind setup boundary -20e-12 offset -1.6e-9 seed 0.0 modes {a {MA 0 MB 1}}]]
+    sequential::run_searches $searches [file join $root build tests sequential garbled] $stub_fixture 1.2 1 garbled
+} -returnCodes error -match glob -result {one: * (in *garbled*0*batch0*one.txt)}
+
 # SEEDS
 test seed-beside {a point before the middle starts from the middle} -body {
     set found [dict create setup_rise_rise_11 {found -1e-10}]

@@ -47,7 +47,7 @@ Xschem 3.4.7, the 3.4 release installed here, stands for the requested 3.4. The 
 | magic/ | Magic Tcl that writes LEF from the layout |
 | char/ | the characterisers, which write Liberty (char/sequential.tcl for mfab_mmff_1, char/latch.tcl for mfab_cfglat_1), the library joiner, the Verilog writer, our constraint test and char/compare_liberty.tcl, which compares a rebuilt library with the committed one entry by entry |
 | check/ | our own checks, such as the pin landing check and the row end check of a block |
-| block/ | the OpenROAD flow, the Magic merge, the OpenSTA script and the block netlists |
+| block/ | the OpenROAD flow, the check of each block's floorplan settings, the Magic merge, the OpenSTA script and the block netlists |
 | benches/ | ngspice benches that `signoff run` simulates |
 | lib/ | Liberty, one library per corner |
 | signoff/ | mfab.toml, the locked limits mfab.limits.toml and the pending list |

@@ -1,6 +1,6 @@
 # Block flow
 
-We place and route blocks of mfab cells with OpenROAD, driven by block/flow.tcl, so that every cell is judged in a real routed block by signoff's routed check. A block is a structural Verilog netlist (block/NAME.v) with a short floorplan file (block/NAME.tcl) that gives its rows, width in sites and placement density. `make block` builds every block into build/block/NAME/.
+We place and route blocks of mfab cells with OpenROAD, driven by block/flow.tcl, so that every cell is judged in a real routed block by signoff's routed check. A block is a structural Verilog netlist (block/NAME.v) with a short floorplan file (block/NAME.tcl) that gives its rows, width in sites and placement density. The flow refuses, before any OpenROAD step, a floorplan setting that it does not know, one that is missing, and one outside its range as block/settings.tcl gives it: a density or utilisation in (0, 1], rows and sites as whole numbers above 0, an aspect ratio or margin above 0. `make block` builds every block into build/block/NAME/.
 
 ## Flow
 
