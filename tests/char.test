@@ -491,10 +491,10 @@ proc limits {args} {
 }
 
 proc ss_library_with {from to} {
-    global root scratch
+    global scratch
     set path [file join $scratch changed_ss.lib]
     set channel [open $path w]
-    puts $channel [string map [list $from $to] [read_text [file join $root lib mfab_ss.lib]]]
+    puts $channel [string map [list $from $to] [read_text [case limits_ss.lib]]]
     close $channel
     return $path
 }
@@ -504,11 +504,11 @@ test given-none {without a library the load search runs} -body {
 } -result {}
 
 test given-ss {the ss library gives its figure to tt} -body {
-    given_capacitance [limits -max-capacitance [file join $root lib mfab_ss.lib]] mfab_inv_1 Y 0.001 0.1
+    given_capacitance [limits -max-capacitance [case limits_ss.lib]] mfab_inv_1 Y 0.001 0.1
 } -result 0.0885918
 
 test given-above-range {a figure just past the search's top load fails} -body {
-    given_capacitance [limits -max-capacitance [file join $root lib mfab_ss.lib]] mfab_inv_1 Y 0.001 0.0885917
+    given_capacitance [limits -max-capacitance [case limits_ss.lib]] mfab_inv_1 Y 0.001 0.0885917
 } -returnCodes error -match glob -result {*gives Y of mfab_inv_1 a max_capacitance of '0.0885918', outside the search's 0.001 to 0.0885917 pF}
 
 test given-zero {a figure of zero fails} -body {
@@ -522,12 +522,12 @@ test given-garbled {a max_capacitance that is no number fails} -body {
 } -returnCodes error -match glob -result {*gives Y of mfab_inv_1 a max_capacitance of '0.08x'*}
 
 test given-at-ss {a characterisation at the search corner takes no library, even a cell without outputs} -body {
-    limits_library [limits -corner ss -cell mfab_tap -max-capacitance [file join $root lib mfab_ss.lib]]
+    limits_library [limits -corner ss -cell mfab_tap -max-capacitance [case limits_ss.lib]]
 } -returnCodes error -result {the load search runs at ss, so a characterisation there takes no -max-capacitance}
 
 test given-wrong-corner {a library at another supply fails} -body {
-    limits_library [limits -max-capacitance [file join $root lib mfab_tt.lib]]
-} -returnCodes error -match glob -result {*mfab_tt.lib is no library at ss (nom_voltage 1.2)}
+    limits_library [limits -max-capacitance [case limits_tt.lib]]
+} -returnCodes error -match glob -result {*limits_tt.lib is no library at ss (nom_voltage 1.2)}
 
 test given-wrong-temperature {a library at the search supply and another temperature fails} -body {
     limits_library [limits -max-capacitance [ss_library_with "nom_temperature : 125;" "nom_temperature : 25;"]]
@@ -538,11 +538,11 @@ test given-missing {a library that does not exist fails} -body {
 } -returnCodes error -match glob -result {there is no Liberty file *none.lib}
 
 test given-no-cell {a library without the cell fails} -body {
-    limits_library [limits -cell mfab_none -max-capacitance [file join $root lib mfab_ss.lib]]
+    limits_library [limits -cell mfab_none -max-capacitance [case limits_ss.lib]]
 } -returnCodes error -match glob -result {*mfab_none*}
 
 test given-no-pin {a library without the output fails} -body {
-    given_capacitance [limits -max-capacitance [file join $root lib mfab_ss.lib]] mfab_inv_1 Z 0.001 0.1
+    given_capacitance [limits -max-capacitance [case limits_ss.lib]] mfab_inv_1 Z 0.001 0.1
 } -returnCodes error -match glob -result {*Z*}
 
 # WORKERS
