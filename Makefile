@@ -25,7 +25,7 @@ TECH_LEF := $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 BLOCK_VIEWS := $(foreach block,$(BLOCKS),build/block/$(block)/$(block).gds build/block/$(block)/rows.rpt \
   $(CORNERS:%=build/block/$(block)/%.sta))
 
-.PHONY: all cdl gds lef extract lib verilog block views comparison test clean
+.PHONY: all cdl gds lef extract lib verilog block views comparison slice kit-block test clean
 .SECONDARY:
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
@@ -102,16 +102,24 @@ build/verilog/%.v: build/lib/mfab_tt.lib char/verilog.tcl
 	tclsh char/verilog.tcl -liberty $< -cell $* -out $@
 
 # BLOCKS
-build/block/%.odb: block/$$(notdir $$*).v block/$$(notdir $$*).tcl block/flow.tcl block/settings.tcl $(LEF) build/lib/mfab_tt.lib \
+# A block is its floorplan file, block/NAME.tcl, which names its netlist and
+# top module, so one netlist can run at several settings. Its views take
+# the floorplan file's name.
+block_setting = $(shell sed -n 's/^set block($(2)) *//p' block/$(1).tcl)
+
+build/block/%.odb: $$(call block_setting,$$(notdir $$*),netlist) block/$$(notdir $$*).tcl block/flow.tcl \
+  block/settings.tcl block/overflow.tcl $(LEF) build/lib/mfab_tt.lib \
   template/template.tcl template/make_tracks.tcl template/mfab_site.lef
 	@mkdir -p $(@D)
 	ROOT=$(CURDIR) FLOW_HOME=$(FLOW_HOME) BLOCK_CONFIG=block/$(notdir $*).tcl OUT=$(@D) \
 	  CELL_LEFS="$(LEF)" LIBERTY=build/lib/mfab_tt.lib \
 	  openroad -exit -no_init block/flow.tcl > $(@D)/flow.log 2>&1 || { tail -n 20 $(@D)/flow.log; exit 1; }
+	@grep '^flow: .* core of ' $(@D)/flow.log
+	@tclsh block/overflow.tcl $(@D)/flow.log || { rm -f $@; exit 1; }
 
 # Magic reports a DEF it cannot read and goes on, so its log is searched.
 build/block/%.gds: build/block/%.odb $(GDS) block/merge.tcl
-	cd $(@D) && TECH_LEF=$(TECH_LEF) TOP=$(notdir $*) DEF=$(notdir $*).def GDS=$(notdir $*).gds \
+	cd $(@D) && TECH_LEF=$(TECH_LEF) TOP=$(call block_setting,$(notdir $*),top) DEF=$(notdir $*).def GDS=$(notdir $*).gds \
 	  CELL_GDS="$(GDS:%=$(CURDIR)/%)" magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/block/merge.tcl \
 	  < /dev/null > merge.log 2>&1 || { tail -n 20 merge.log; exit 1; }
 	@if grep -n 'Error' $(@D)/merge.log; then echo "merge: Magic could not read all of $*.def"; rm -f $@; exit 1; fi
@@ -131,8 +139,33 @@ CLOCK_mfab_reg := clk
 MODES_mfab_reg := {00 {ma 0 mb 0}} {01 {ma 0 mb 1}} {10 {ma 1 mb 0}}
 
 build/block/%.sta: build/block/$$(*D)/$$(*D).odb build/lib/mfab_$$(*F).lib block/sta.tcl
-	NETLIST=build/block/$(*D)/$(*D).v TOP=$(*D) LIBERTY=build/lib/mfab_$(*F).lib SPEF=build/block/$(*D)/$(*D).spef \
+	NETLIST=build/block/$(*D)/$(*D).v TOP=$(call block_setting,$(*D),top) LIBERTY=build/lib/mfab_$(*F).lib \
+	  SPEF=build/block/$(*D)/$(*D).spef \
 	  CLOCK='$(CLOCK_$(*D))' MODES='$(MODES_$(*D))' REPORT=$@ sta -no_init -exit block/sta.tcl
+
+# ROUTING SLICE AGAINST THE KIT, outside CI
+# Our slice runs through block/flow.tcl at three utilisations and signoff's
+# routed check at 70%; the kit's runs through ORFS with its work folders
+# under build/kit_block/.
+SLICES := mfab_slice_60 mfab_slice_70 mfab_slice_74
+KIT_SLICES := 60/0.7 65/0.75 68/0.78 70/0.8 71/0.81
+
+block/mfab_slice.v block/kit_slice.v: block/write_slice.tcl
+	tclsh block/write_slice.tcl
+
+slice: $(foreach slice,$(SLICES),build/block/$(slice)/$(slice).gds build/block/$(slice)/rows.rpt)
+	signoff run $(CONFIG) --only routed -D routed=mfab_slice_70
+
+kit-block: block/kit_slice.v block/kit/config.mk block/kit/pdn.tcl block/kit/kit_slice.sdc
+	@mkdir -p build/kit_block
+	for setting in $(KIT_SLICES); do \
+	  $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/kit/config.mk ROOT=$(CURDIR) \
+	    WORK_HOME=$(CURDIR)/build/kit_block FLOW_VARIANT=u$${setting%/*} \
+	    CORE_UTILIZATION=$${setting%/*} PLACE_DENSITY=$${setting#*/} > build/kit_block/u$${setting%/*}.log 2>&1 \
+	    || { tail -n 20 build/kit_block/u$${setting%/*}.log; exit 1; }; \
+	done
+	tclsh block/compare_slice.tcl ours mfab_slice_60 60% ours mfab_slice_70 70% ours mfab_slice_74 74% \
+	  kit u60 60% kit u65 65% kit u68 68% kit u70 70% kit u71 71%
 
 # COMPARISON WITH THE KIT
 KIT_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib
@@ -146,6 +179,9 @@ comparison: lib extract
 	tclsh char/compare_cells.tcl -jobs $(CHAR_JOBS) -cell mfab_cfglat_1 -netlist build/extracted/mfab_cfglat_1.spice \
 	  -kit_netlist build/extracted/sg13g2_dlhq_1.spice -slew 0.06 -load 0.007 \
 	  -note doc/cells/notes/mfab_cfglat_1.md -out doc/cells/mfab_cfglat_1.md
+	for corner in tt ss; do for cell in mfab_rmux4_1 sg13g2_mux4_1; do \
+	  tclsh char/mux_chain.tcl -cell $$cell -netlist build/extracted/$$cell.spice -corner $$corner -slew 0.06 \
+	    -work build/mux_chain/$$cell/$$corner || exit 1; done; done
 	tclsh char/compare_cells.tcl -jobs $(CHAR_JOBS) -cell mfab_rmux4_1 -netlist build/extracted/mfab_rmux4_1.spice \
 	  -kit_netlist build/extracted/sg13g2_mux4_1.spice -slew 0.06 -load 0.007 \
 	  -note doc/cells/notes/mfab_rmux4_1.md -out doc/cells/mfab_rmux4_1.md

@@ -1,9 +1,10 @@
 * mfab_cfglat_1 holding a select of mfab_rmux4_1 while the selected input toggles
-* The latch's Q drives S0 and its QN drives S1, so the selects stay one-hot.
-* It stores 1 (A0 selected) and then 0 (A1 selected), and each time the
-* selected input toggles 100 times. The half period is the shortest in 10 ps
-* steps in which Y still settles within 10% of its rail at ss (0.85 of the
-* supply at 260 ps), which the bench prints as y_level. Y carries the routed
+* The latch's QN drives S0 and its Q drives S1, so the selects stay one-hot
+* and a cleared latch selects A0. It stores 0 (A0 selected) and then 1 (A1
+* selected), and each time the selected input toggles 100 times. The half
+* period is the shortest in 10 ps steps in which Y still settled within 10%
+* of its rail at ss (0.85 of the supply at 260 ps) when the latch's Q drove
+* S0, which the bench prints as y_level. Y carries the routed
 * d3 of mfab_reg, 1.22 fF of wire in its SPEF, and the 1.94 fF D pin of
 * mfab_mmff_1.
 .param slew = 50p
@@ -21,7 +22,7 @@ Vsupply vdd 0 {vdd}
 * WRITES
 Vg g 0 pwl(0 {vdd} 1n {vdd} {1n + slew} 0 {second - 1n} 0 {second - 1n + slew} {vdd}
 + {second - 0.5n} {vdd} {second - 0.5n + slew} 0)
-Vd d 0 pwl(0 {vdd} 1.5n {vdd} {1.5n + slew} 0)
+Vd d 0 pwl(0 0 1.5n 0 {1.5n + slew} {vdd})
 
 * SELECTED INPUTS
 Va0 a0 0 pulse(0 {vdd} {first} {slew} {slew} {half - slew} {2 * half} {toggles / 2})
@@ -31,7 +32,7 @@ Va3 a3 0 0
 Vs2 s2 0 0
 Vs3 s3 0 0
 
-Xlatch d g s0 s1 vdd 0 mfab_cfglat_1
+Xlatch d g s1 s0 vdd 0 mfab_cfglat_1
 Xmux a0 a1 a2 a3 s0 s1 s2 s3 y vdd 0 mfab_rmux4_1
 Cy y 0 {y_load}
 
@@ -46,8 +47,8 @@ let last_from = first_end - 4 * half
 let last_from_2 = second_end - 4 * half
 
 * STORED NODE
-meas tran low_one min v(xlatch.store) from=$&first to=$&first_end
-meas tran high_zero max v(xlatch.store) from=$&second to=$&second_end
+meas tran high_zero max v(xlatch.store) from=$&first to=$&first_end
+meas tran low_one min v(xlatch.store) from=$&second to=$&second_end
 let flips = 0
 if low_one lt supply / 2
   let flips = flips + 1

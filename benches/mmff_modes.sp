@@ -1,4 +1,4 @@
-* mfab_mmff_1 capture in the four modes, mode pins driven by mfab_cfglat_1 through 10 fF
+* mfab_mmff_1 capture in the four modes, mode pins driven by the QN of mfab_cfglat_1 through 10 fF
 * Edge k of CLK comes at 2k ns, rising for odd k. D changes half way between
 * edges, so edge k sees the k-th value of the pattern below. The period is long
 * enough for the slow corner's pulse of about 0.45 ns, as the bench checks
@@ -12,24 +12,25 @@ Vd d 0 pwl(0 {vdd} 2.9n {vdd} 3.1n 0 4.9n 0 5.1n {vdd} 6.9n {vdd} 7.1n 0
 + 30.9n 0 31.1n {vdd})
 
 * MODE DRIVERS
-* Each mode pin comes from the Q of a configuration latch, written while G is
-* high in the first nanosecond. Mode 11 runs as 00 for edges 1 and 10 only,
-* to load a 1 and then a 0, so its latches are written again after edges 1,
-* 9 and 10.
+* Each mode pin comes from the QN of a configuration latch, so a latch
+* storing 0 sets its pin to 1 and a cleared pair sets mode 11. The latches
+* are written while G is high in the first nanosecond. Mode 11 runs as 00
+* for edges 1 and 10 only, to load a 1 and then a 0, so its latches are
+* written again after edges 1, 9 and 10.
 Vmode_g mode_g 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 Vzero zero 0 0
 Vone one 0 {vdd}
-Vmode11 mode11 0 pwl(0 0 2.9n 0 3n {vdd} 18.9n {vdd} 19n 0 20.9n 0 21n {vdd})
+Vmode11 mode11 0 pwl(0 {vdd} 2.9n {vdd} 3n 0 18.9n 0 19n {vdd} 20.9n {vdd} 21n 0)
 Vmode11_g mode11_g 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 3.05n 0 3.1n {vdd} 3.35n {vdd} 3.4n 0
 + 19.05n 0 19.1n {vdd} 19.35n {vdd} 19.4n 0 21.05n 0 21.1n {vdd} 21.35n {vdd} 21.4n 0)
-Xma00 zero mode_g ma00 ma00_n vdd 0 mfab_cfglat_1
-Xmb00 zero mode_g mb00 mb00_n vdd 0 mfab_cfglat_1
-Xma01 zero mode_g ma01 ma01_n vdd 0 mfab_cfglat_1
-Xmb01 one mode_g mb01 mb01_n vdd 0 mfab_cfglat_1
-Xma10 one mode_g ma10 ma10_n vdd 0 mfab_cfglat_1
-Xmb10 zero mode_g mb10 mb10_n vdd 0 mfab_cfglat_1
-Xma11 mode11 mode11_g ma11 ma11_n vdd 0 mfab_cfglat_1
-Xmb11 mode11 mode11_g mb11 mb11_n vdd 0 mfab_cfglat_1
+Xma00 one mode_g ma00_q ma00 vdd 0 mfab_cfglat_1
+Xmb00 one mode_g mb00_q mb00 vdd 0 mfab_cfglat_1
+Xma01 one mode_g ma01_q ma01 vdd 0 mfab_cfglat_1
+Xmb01 zero mode_g mb01_q mb01 vdd 0 mfab_cfglat_1
+Xma10 zero mode_g ma10_q ma10 vdd 0 mfab_cfglat_1
+Xmb10 one mode_g mb10_q mb10 vdd 0 mfab_cfglat_1
+Xma11 mode11 mode11_g ma11_q ma11 vdd 0 mfab_cfglat_1
+Xmb11 mode11 mode11_g mb11_q mb11 vdd 0 mfab_cfglat_1
 Cma00 ma00 0 10f
 Cmb00 mb00 0 10f
 Cma01 ma01 0 10f

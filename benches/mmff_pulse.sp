@@ -1,15 +1,16 @@
 * mfab_mmff_1 pulse depth on each clock edge in mode 00
-* One flip-flop has its mode pins driven by mfab_cfglat_1 through 10 fF, and
+* One flip-flop has its mode pins driven by the QN of mfab_cfglat_1 through 10 fF, and
 * a second one has them on ideal sources for comparison. D toggles so that the latch switches on every pulse.
 .param slew = 50p
 Vsupply vdd 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} {2n - slew / 2} {slew} {slew} {2n - slew} 4n)
 Vd d 0 pulse(0 {vdd} {3n - slew / 2} {slew} {slew} {2n - slew} 4n)
-* both latches are written low in the first nanosecond
+* both latches are written high in the first nanosecond, and their QN sets
+* MA and MB low
 Vmode_g mode_g 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
-Vzero zero 0 0
-Xma zero mode_g ma ma_n vdd 0 mfab_cfglat_1
-Xmb zero mode_g mb mb_n vdd 0 mfab_cfglat_1
+Vone one 0 {vdd}
+Xma one mode_g ma_q ma vdd 0 mfab_cfglat_1
+Xmb one mode_g mb_q mb vdd 0 mfab_cfglat_1
 Cma ma 0 10f
 Cmb mb 0 10f
 Xff d clk ma mb q vdd 0 mfab_mmff_1

@@ -1,4 +1,4 @@
-* four mfab_mmff_1 whose MA and MB each come from one mfab_cfglat_1 through 10 fF a cell
+* four mfab_mmff_1 whose MA and MB each come from the QN of one mfab_cfglat_1 through 10 fF a cell
 * Edge k of CLK comes at 2k ns, rising for odd k. The modes run 00, 01, 10
 * and 11 for four edges each, written into the latches between D's change
 * and the next edge. D changes 1 ns after each edge.
@@ -10,12 +10,13 @@ Vd d 0 pwl(0 {vdd} 2.9n {vdd} 3.1n 0 4.9n 0 5.1n {vdd} 6.9n {vdd} 7.1n 0
 + 24.9n 0 25.1n {vdd} 26.9n {vdd} 27.1n 0 28.9n 0 29.1n {vdd} 30.9n {vdd} 31.1n 0)
 * The latches are written in the first nanosecond and again by a G pulse
 * 0.2 ns after D's change.
-Vma_d ma_d 0 pwl(0 0 17.15n 0 17.25n {vdd})
-Vmb_d mb_d 0 pwl(0 0 9.15n 0 9.25n {vdd} 17.15n {vdd} 17.25n 0 25.15n 0 25.25n {vdd})
+* Each mode pin is its latch's QN, so D carries the inverse of the mode.
+Vma_d ma_d 0 pwl(0 {vdd} 17.15n {vdd} 17.25n 0)
+Vmb_d mb_d 0 pwl(0 {vdd} 9.15n {vdd} 9.25n 0 17.15n 0 17.25n {vdd} 25.15n {vdd} 25.25n 0)
 Vmode_g mode_g 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 9.25n 0 9.3n {vdd} 9.55n {vdd} 9.6n 0
 + 17.25n 0 17.3n {vdd} 17.55n {vdd} 17.6n 0 25.25n 0 25.3n {vdd} 25.55n {vdd} 25.6n 0)
-Xma ma_d mode_g ma ma_n vdd 0 mfab_cfglat_1
-Xmb mb_d mode_g mb mb_n vdd 0 mfab_cfglat_1
+Xma ma_d mode_g ma_q ma vdd 0 mfab_cfglat_1
+Xmb mb_d mode_g mb_q mb vdd 0 mfab_cfglat_1
 Cma ma 0 40f
 Cmb mb 0 40f
 Xff0 d clk ma mb q0 vdd 0 mfab_mmff_1

@@ -1,5 +1,6 @@
 source [file join $::env(ROOT) template template.tcl]
 source [file join $::env(ROOT) block settings.tcl]
+set template_values [array get template]
 source [file join $::env(ROOT) $::env(BLOCK_CONFIG)]
 set kit [file join $::env(PDK_ROOT) $::env(PDK)]
 set platform [file join $::env(FLOW_HOME) platforms ihp-sg13g2]
@@ -11,16 +12,27 @@ proc fail {message} {
     exit 1
 }
 
-if {[catch {check_block_settings $::env(BLOCK_CONFIG) [array get block]} message]} {
+if {[catch {check_block_settings $::env(BLOCK_CONFIG) [array get block] [array names template]} message]} {
     fail $message
 }
+foreach {key value} [array get template] {
+    if {![dict exists $template_values $key] || [dict get $template_values $key] ne $value} {
+        fail "$::env(BLOCK_CONFIG): the row template's $key holds for every block and cannot be set per block"
+    }
+}
+# Outputs take the floorplan file's name, so one netlist can run at several
+# settings.
+set name [file rootname [file tail $::env(BLOCK_CONFIG)]]
 
-# Every error stops the run, so a half-built block is never written.
+# Every error stops the run, so a half-built block is never written. Each
+# step prints its time.
 proc step {label args} {
     puts "flow: $label"
+    set start [clock milliseconds]
     if {[catch {uplevel 1 $args} result]} {
         fail "$label: $result"
     }
+    puts [format "flow: %s took %.1f s" $label [expr {([clock milliseconds] - $start) / 1000.0}]]
     return $result
 }
 
@@ -36,11 +48,30 @@ step "link" link_design $block(top)
 
 # FLOORPLAN
 # The core starts on a whole site and a whole row, so every cell pin lands
-# on the crossing of the Metal1 and Metal2 tracks.
+# on the crossing of the Metal1 and Metal2 tracks. A block given by
+# utilisation and aspect ratio takes the cell area over the utilisation,
+# rounded up to whole rows and sites, before taps.
+set cell_area 0.0
+foreach inst [[ord::get_db_block] getInsts] {
+    set master [$inst getMaster]
+    set cell_area [expr {$cell_area + [ord::dbu_to_microns [$master getWidth]] * [ord::dbu_to_microns [$master getHeight]]}]
+}
+if {[info exists block(utilisation)]} {
+    set core_area [expr {$cell_area / $block(utilisation)}]
+    set block(rows) [expr {max(1, int(ceil(sqrt($core_area * $block(aspect_ratio)) / $template(height))))}]
+    set block(sites) [expr {int(ceil($core_area / ($block(rows) * $template(height)) / $template(site_width)))}]
+}
 set margin_x [expr {6 * $template(site_width)}]
 set margin_y $template(height)
+if {[info exists block(margin)]} {
+    set margin_x [expr {ceil($block(margin) / $template(site_width) - 1e-9) * $template(site_width)}]
+    set margin_y [expr {ceil($block(margin) / $template(height) - 1e-9) * $template(height)}]
+}
 set core_width [expr {$block(sites) * $template(site_width)}]
 set core_height [expr {$block(rows) * $template(height)}]
+set utilisation [expr {$cell_area / ($core_width * $core_height)}]
+puts [format "flow: %s core of %d rows of %d sites, %.1f um2 of cells, utilisation %.3f before taps, density %s" \
+    $name $block(rows) $block(sites) $cell_area $utilisation $block(density)]
 set die [list 0 0 [expr {$core_width + 2 * $margin_x}] [expr {$core_height + 2 * $margin_y}]]
 set core [list $margin_x $margin_y [expr {$margin_x + $core_width}] [expr {$margin_y + $core_height}]]
 step "floorplan" initialize_floorplan -die_area $die -core_area $core -site $template(site)
@@ -68,14 +99,24 @@ step "supply nets" eval {
 }
 
 # PLACEMENT
-step "global placement" global_placement -density $block(density) -skip_io
-step "detailed placement" detailed_placement
+set placed_area 0.0
+foreach inst [[ord::get_db_block] getInsts] {
+    set master [$inst getMaster]
+    set placed_area [expr {$placed_area + [ord::dbu_to_microns [$master getWidth]] * [ord::dbu_to_microns [$master getHeight]]}]
+}
+set at [format "at utilisation %.3f before taps and %.3f with them, and density %s" \
+    $utilisation [expr {$placed_area / ($core_width * $core_height)}] $block(density)]
+puts [format "flow: %s places %.1f um2 of cells and taps" $name $placed_area]
+step "global placement $at" global_placement -density $block(density) -skip_io
+step "detailed placement $at" detailed_placement
 step "placement check" check_placement -verbose
 
 # ROUTING
 source [file join $platform setRC.tcl]
 step "routing layers" set_routing_layers -signal Metal2-Metal5
-step "global route" global_route
+# The verbose report ends with the overflow, which block/overflow.tcl reads
+# from the log.
+step "global route" global_route -verbose
 step "detailed route" detailed_route -or_seed 1 -output_drc [file join $out route_drc.rpt]
 set violations [detailed_route_num_drvs]
 if {$violations != 0} {
@@ -87,15 +128,15 @@ step "fill" filler_placement $template(fill_cells)
 step "fill check" check_placement -verbose
 
 # VIEWS
-step "database" write_db [file join $out $block(top).odb]
-step "DEF" write_def [file join $out $block(top).def]
+step "database" write_db [file join $out $name.odb]
+step "DEF" write_def [file join $out $name.def]
 step "netlist" write_verilog -remove_cells [list $template(tap_cell) {*}$template(fill_cells)] \
-    [file join $out $block(top).v]
+    [file join $out $name.v]
 
 # PARASITICS
 step "extraction" eval {
     define_process_corner -ext_model_index 0 X
     extract_parasitics -ext_model_file [file join $platform rcx_patterns.rules]
 }
-step "SPEF" write_spef [file join $out $block(top).spef]
-puts "flow: $block(top) placed and routed in [file normalize $out]"
+step "SPEF" write_spef [file join $out $name.spef]
+puts "flow: $name ($block(top)) placed and routed in [file normalize $out]"

@@ -6,10 +6,11 @@ module mfab_reg (d, clk, cfg_write, cfg_ma, cfg_mb, cfg_s0, cfg_s1, cfg_s2, cfg_
   wire ma, mb, sel0, sel1, sel2, sel3;
   wire q0, q1, q2, q3, q4, d1, d2, d3, d4, d5, late1, late2, late4, late5;
 
-  // configuration, written while cfg_write is high
-  mfab_cfglat_1 mode_a (.D(cfg_ma), .G(cfg_write), .Q(ma), .QN());
-  mfab_cfglat_1 mode_b (.D(cfg_mb), .G(cfg_write), .Q(mb), .QN());
-  mfab_cfglat_1 select0 (.D(cfg_s0), .G(cfg_write), .Q(sel0), .QN());
+  // configuration, written while cfg_write is high; MA, MB and S0 take QN, so
+  // a cleared configuration selects A0 and sets mode 11
+  mfab_cfglat_1 mode_a (.D(cfg_ma), .G(cfg_write), .Q(), .QN(ma));
+  mfab_cfglat_1 mode_b (.D(cfg_mb), .G(cfg_write), .Q(), .QN(mb));
+  mfab_cfglat_1 select0 (.D(cfg_s0), .G(cfg_write), .Q(), .QN(sel0));
   mfab_cfglat_1 select1 (.D(cfg_s1), .G(cfg_write), .Q(sel1), .QN());
   mfab_cfglat_1 select2 (.D(cfg_s2), .G(cfg_write), .Q(sel2), .QN());
   mfab_cfglat_1 select3 (.D(cfg_s3), .G(cfg_write), .Q(sel3), .QN());

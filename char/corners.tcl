@@ -1,6 +1,8 @@
 # CORNER TABLE
 # Model sections, seed, temperature and supply as signoff writes them into
-# its own decks for the corners of the specification.
+# its own decks for the corners of the specification, tt and ss. ff is the
+# plan's hold corner, for studies outside signoff until it joins the
+# characterisation, with the same resistor, capacitor and bipolar sections.
 set corner_table {
     tt {
         vdd 1.20 temp 25
@@ -22,6 +24,17 @@ set corner_table {
             cornerCAP.lib   cap_typ
             cornerHBT.lib   hbt_typ
             cornerDIO.lib   dio_ss
+        }
+    }
+    ff {
+        vdd 1.32 temp -40
+        sections {
+            cornerMOSlv.lib mos_ff
+            cornerMOShv.lib mos_ff
+            cornerRES.lib   res_typ
+            cornerCAP.lib   cap_typ
+            cornerHBT.lib   hbt_typ
+            cornerDIO.lib   dio_ff
         }
     }
 }

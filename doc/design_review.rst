@@ -388,3 +388,49 @@ The issue *Review repairs: block flow knobs checked, two error paths under test,
      - serious
      - block/flow.tcl refuses, before any OpenROAD step, a density or utilisation outside (0, 1], an aspect ratio or margin that is not a number above 0, a row or site count that is not a whole number above 0, a missing setting and a setting it does not know, naming the block, the setting and its range (block/settings.tcl). Each error path has a test of its own.
      - tests/block_settings.test (blocks-legal, each limit, garbled and misspelt), tests/latch.test (output-slew, output-slew-ngspice-fails), tests/sequential.test (searches-shared, searches-ngspice-fails, searches-garbled-wave). The three mutants, applied to a copy on 2026-12-21, failed 11, 1 and 3 tests.
+
+Review of the configuration clear and the routing slice
+-------------------------------------------------------
+
+The plan's sections 4 and 7 set a polarity for the configuration (S0 of every mux and MA and MB of every flip-flop from their latches' QN, S1 to S3 from Q), a clear of every latch in one G pulse before any clock runs, and a routing slice compared with the same function in the kit's cells. One reviewer read the changes and ran the bench with wrong polarities planted in copies of its deck, the flow with a template value set in a floorplan file, and the unit tests; the rows below are its findings and this work's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 33 24
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - With MA on its latch's Q the cleared flip-flop sat in mode 01 and the first cfg_clear still printed ff_holds = 1: its one flip-flop started at 0 from the operating point and every rising edge saw D low (reviewer).
+     - blocking
+     - Two flip-flops a copy, one set to store 0 and one 1 by ``.ic``, each with D at the other level at every edge and toggling between edges, so a capture on any edge moves Q.
+     - tests/cfg_clear.test (as-written, ma-on-q, mb-on-q, s0-on-q, s1-on-qn), each a wrong polarity planted at ss in a copy of the deck.
+   * - Under trapezoidal integration the mux's supply rang for microseconds after A0's pulse and read about 1 uA 1 us after the clear, over the 10 nA row, where gear integration and a 100 ns average both read 0.8 nA.
+     - serious
+     - The bench integrates with gear and says why.
+     - ``signoff sim signoff/mfab.toml cfg_clear`` at tt and ss on 2026-12-21: 0.64 and 4.6 nA.
+   * - A mux node left floating by a wrong select polarity drifts over 4 to 450 us, so 1 us after the clear the row cfg_clear_mux can miss it at tt.
+     - serious
+     - Our own row cfg_clear_a0: Y must follow A0 through a low pulse, which a floating node does not.
+     - tests/cfg_clear.test (s0-on-q, s1-on-qn).
+   * - ORFS added 50 port buffers, four repair buffers, seven more tie cells and timing-driven placement to the kit's slice, which our flow does not, so its cells grew by 25% over the netlist's and the comparison flattered ours (reviewer).
+     - serious
+     - ORFS runs with no port buffers, no tie fanout, no timing repair and placement neither timing nor routability driven; the table gives the netlist's cell area, the placed cells without fill, cells over core and whether the route is clean. repair_design and the clock tree stay, and are named.
+     - ``make kit-block`` and block/compare_slice.tcl, with tests/compare_slice.test (kit-violations and the figures of each flow).
+   * - A floorplan file could set ``template(...)`` itself, and the flow went on with the value silently dropped by the track script or, for the row height, skewing the core (reviewer).
+     - minor
+     - The flow compares the row template before and after the floorplan file and fails on any change.
+     - tests/block_flow.test (template-set), tests/block_settings.test (template-value).
+   * - A placement failure named the utilisation before taps only, about 7% below what the placer saw (reviewer).
+     - minor
+     - It names both, before taps and with them.
+     - tests/block_flow.test (placement-failure).
+   * - The densest utilisation at which our slice routes moves with the netlist and the flow's seeds: before the clock inverters it routed at 78% and failed at 74 and 76%, after them the reverse.
+     - minor
+     - None; doc/block.md gives every setting tried in each flow and which passed.
+     - The runs named in doc/block.md.
+   * - The two flows count utilisation differently, so runs at one setting differ in cells over core.
+     - minor
+     - The table sets the flows side by side by cells over core, measured from each run.
+     - block/compare_slice.tcl.

@@ -209,8 +209,8 @@ test compare-absent-net {a SPEF without a net of the chain fails the comparison}
 } -returnCodes error -match glob -result {*absent_net.spef has no \*D_NET for net n1 of the chain}
 
 test compare-corner {a corner that the corner table lacks fails the comparison} -body {
-    block_delay ff [case report.sta] [case two.v] [case two.spef] $netlist_path [file join $scratch inputs]
-} -returnCodes error -result {no corner ff in the corner table}
+    block_delay hot [case report.sta] [case two.v] [case two.spef] $netlist_path [file join $scratch inputs]
+} -returnCodes error -result {no corner hot in the corner table}
 
 # BLOCK
 foreach corner {tt ss} {

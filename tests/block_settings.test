@@ -63,8 +63,8 @@ test aspect-zero {an aspect ratio of 0 fails} -body {
     check_block_settings chain [chain_with aspect_ratio 0]
 } -returnCodes error -result {chain: aspect_ratio '0' must be a number above 0}
 
-test aspect-legal {a positive aspect ratio and margin are legal} -body {
-    check_block_settings chain [dict replace [chain_with aspect_ratio 0.5] margin 3.36]
+test margin-legal {a positive margin is legal} -body {
+    check_block_settings chain [chain_with margin 3.36]
 } -result {}
 
 test rows-fraction {a row count that is no whole number fails} -body {
@@ -91,5 +91,44 @@ test setting-missing {a block without a density fails} -body {
 test top-empty {an empty top fails} -body {
     check_block_settings chain [chain_with top ""]
 } -returnCodes error -result {chain: top '' must be one word}
+
+# CORE FROM UTILISATION
+proc by_utilisation {args} {
+    dict merge [dict remove [chain_with density 0.6] rows sites] [dict create utilisation 0.7 aspect_ratio 0.2] $args
+}
+
+test utilisation-legal {a utilisation and an aspect ratio in place of rows and sites are legal} -body {
+    check_block_settings chain [by_utilisation]
+} -result {}
+
+test utilisation-just-one {a utilisation of exactly 1 is legal, one just past it fails} -body {
+    list [check_block_settings chain [by_utilisation utilisation 1]] \
+        [catch {check_block_settings chain [by_utilisation utilisation 1.0001]}]
+} -result {{} 1}
+
+test aspect-garbled {an aspect ratio that is no number fails} -body {
+    check_block_settings chain [by_utilisation aspect_ratio 0.2x]
+} -returnCodes error -result {chain: aspect_ratio '0.2x' must be a number above 0}
+
+test margin-garbled {a margin that is no number fails} -body {
+    check_block_settings chain [by_utilisation margin 3,36]
+} -returnCodes error -result {chain: margin '3,36' must be a number above 0 um}
+
+test core-mixed {rows and sites beside a utilisation and aspect ratio fail} -body {
+    check_block_settings chain [dict merge [by_utilisation] {rows 4 sites 100}]
+} -returnCodes error -result {chain: the core comes from rows and sites or from utilisation and aspect_ratio, and it gives rows and sites and utilisation and aspect_ratio}
+
+test core-half-pair {a utilisation without an aspect ratio fails} -body {
+    check_block_settings chain [dict remove [by_utilisation] aspect_ratio]
+} -returnCodes error -result {chain: utilisation needs aspect_ratio}
+
+test core-none {a block with neither pair fails} -body {
+    check_block_settings chain [dict remove [by_utilisation] utilisation aspect_ratio]
+} -returnCodes error -result {chain: the core comes from rows and sites or from utilisation and aspect_ratio, and it gives neither}
+
+# TEMPLATE VALUES
+test template-value {a block that sets a value of the row template fails, saying it cannot} -body {
+    check_block_settings chain [chain_with tap_distance 36] {height site_width tap_distance}
+} -returnCodes error -result {chain: the row template's tap_distance holds for every block and cannot be set per block}
 
 cleanupTests

@@ -29,6 +29,9 @@ proc bench_run {corner} {
             lappend lines "set wr_singlescale" "set wr_vecnames" "wrdata wave.txt v(xlatch.store) v(y) v(vdd)"
         }
         lappend lines $line
+        if {[string trim $line] eq ".control"} {
+            lappend lines "set num_threads=1"
+        }
     }
     write_deck $folder $lines
     run_folders [list $folder] 1
@@ -59,10 +62,10 @@ proc figures_from_wave {folder} {
     set toggles [bench_parameter toggles]
     set first [bench_parameter first]
     set second [expr {$first + $toggles * $half + 2e-9}]
-    # store holds 1 over the first window and 0 over the second
+    # store holds 0 over the first window and 1 over the second
     set worst 0.0
     set flips 0
-    foreach {from level} [list $first 1 $second 0] {
+    foreach {from level} [list $first 0 $second 1] {
         set to [expr {$from + $toggles * $half}]
         set far 0.0
         foreach time $times value $store {

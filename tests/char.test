@@ -819,9 +819,9 @@ test char-port {a netlist port that the cell table lacks fails} -body {
 } -result {1 {char: mfab_inv_1 at tt: port VNW of the netlist is not a pin of the cell table}}
 
 test char-corner {a corner that the table lacks fails} -body {
-    run_script char.tcl -corner ff -cell mfab_inv_1 -netlist [case nokit_inverter.spice] \
-        -out [file join $scratch char ff mfab_inv_1.lib]
-} -result {1 {char: mfab_inv_1 at ff: no corner ff in the corner table}}
+    run_script char.tcl -corner hot -cell mfab_inv_1 -netlist [case nokit_inverter.spice] \
+        -out [file join $scratch char hot mfab_inv_1.lib]
+} -result {1 {char: mfab_inv_1 at hot: no corner hot in the corner table}}
 
 # LEGAL INPUTS
 # The characteriser and signoff each hold the mux's one-hot rule, so the two

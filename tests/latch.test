@@ -296,4 +296,14 @@ test arc-energy-negative {a supply that gives less than the load took fails} -bo
     latch::arc_result [file join $folder wave.txt] 1.2 through 0.006 0.001
 } -returnCodes error -result {the internal energy of Q's rise edge after D is negative (-2.4e-15 J)}
 
+# CLEAR BENCH
+test clear-width {the cfg_clear bench pulses G for the Liberty's min_pulse_width at tt and ss} -body {
+    set text [tcltest::viewFile [file join $root benches cfg_clear.sp]]
+    if {![regexp -line {^\.param g_width = \{vdd > 1\.14 \? (\S+)p : (\S+)p\}$} $text -> tt ss]} {
+        error "benches/cfg_clear.sp has no g_width line for tt and ss"
+    }
+    list [expr {abs($tt * 1e-12 - [liberty_width [file join $root lib mfab_tt.lib]]) < 1e-15}] \
+        [expr {abs($ss * 1e-12 - [liberty_width [file join $root lib mfab_ss.lib]]) < 1e-15}]
+} -result {1 1}
+
 cleanupTests

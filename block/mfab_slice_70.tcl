@@ -1,0 +1,6 @@
+# FLOORPLAN OF MFAB_SLICE AT 70% UTILISATION
+set block(top)          mfab_slice
+set block(netlist)      block/mfab_slice.v
+set block(utilisation)  0.70
+set block(aspect_ratio) 1.0
+set block(density)      0.8

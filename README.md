@@ -45,7 +45,7 @@ Xschem 3.4.7, the 3.4 release installed here, stands for the requested 3.4. The 
 | template/ | the row template numbers for the layout scripts and the flow, the site LEF and the track script |
 | layout/ | code common to the layout scripts (CDL reader, drawing, diffusion strip placer) |
 | magic/ | Magic Tcl that writes LEF from the layout |
-| char/ | the characterisers, which write Liberty (char/sequential.tcl for mfab_mmff_1, char/latch.tcl for mfab_cfglat_1), the library joiner, the Verilog writer, our constraint test and char/compare_liberty.tcl, which compares a rebuilt library with the committed one entry by entry |
+| char/ | the characterisers, which write Liberty (char/sequential.tcl for mfab_mmff_1, char/latch.tcl for mfab_cfglat_1), the library joiner, the Verilog writer, our constraint test, char/compare_liberty.tcl, which compares a rebuilt library with the committed one entry by entry, and two studies of the mux: char/mux_fight.tcl (the current with several selects high) and char/mux_chain.tcl (delay and energy in a chain of muxes) |
 | check/ | our own checks, such as the pin landing check and the row end check of a block |
 | block/ | the OpenROAD flow, the check of each block's floorplan settings, the Magic merge, the OpenSTA script and the block netlists |
 | benches/ | ngspice benches that `signoff run` simulates |
@@ -61,7 +61,7 @@ Xschem 3.4.7, the 3.4 release installed here, stands for the requested 3.4. The 
 
 ## Blocks
 
-block/flow.tcl places and routes each block in OpenROAD from its structural Verilog netlist (block/NAME.v) and floorplan (block/NAME.tcl), with the built cell LEFs and the typical Liberty. It writes ODB, DEF, the routed netlist and OpenRCX parasitics into build/block/NAME/. block/merge.tcl writes the block GDS in Magic, check/row_ends.tcl checks that every row starts and ends with mfab_tap, and block/sta.tcl times the block in OpenSTA at each corner. mfab_chain, a chain of 64 mfab_inv_1 on four rows, is timed. mfab_reg, six mfab_mmff_1 whose modes come from configuration latches, with a routing mux between two of them whose selects come from four more, uses every row cell and is the block that signoff's routed check judges. doc/block.md gives the flow's settings and results.
+block/flow.tcl places and routes each block in OpenROAD from its structural Verilog netlist (block/NAME.v) and floorplan (block/NAME.tcl), with the built cell LEFs and the typical Liberty. It writes ODB, DEF, the routed netlist and OpenRCX parasitics into build/block/NAME/. block/merge.tcl writes the block GDS in Magic, check/row_ends.tcl checks that every row starts and ends with mfab_tap, and block/sta.tcl times the block in OpenSTA at each corner. mfab_chain, a chain of 64 mfab_inv_1 on four rows, is timed. mfab_reg, six mfab_mmff_1 whose modes come from configuration latches, with a routing mux between two of them whose selects come from four more, uses every row cell and is the block that signoff's routed check judges. doc/block.md gives the flow's settings and results. Outside CI, `make slice` runs a routing slice of our cells at three utilisations with signoff's routed check, and `make kit-block` runs the same slice in the kit's cells through ORFS and prints the comparison that doc/block.md holds.
 
 ## Views
 

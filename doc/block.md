@@ -6,15 +6,17 @@ We place and route blocks of mfab cells with OpenROAD, driven by block/flow.tcl,
 
 | step | command | setting |
 |---|---|---|
-| floorplan | `initialize_floorplan` | core on whole sites and rows, 6 sites and 1 row of margin to the die edge, so every cell pin lands on a track crossing |
+| floorplan | `initialize_floorplan` | core on whole sites and rows, from the floorplan file's rows and sites or from its utilisation and aspect ratio (cell area over utilisation, rounded up to whole rows and sites, before taps); 6 sites and 1 row of margin to the die edge, or the file's margin rounded up to whole sites and rows, so every cell pin lands on a track crossing |
 | tracks | template/make_tracks.tcl | as in the row template note |
 | I/O pins | `place_pins` | Metal3 horizontal, Metal2 vertical |
 | taps | `tapcell -tapcell_master mfab_tap -endcap_master mfab_tap -distance 18` | a tap at both ends of every row, interior taps staggered between rows |
 | supply | `pdngen` | Metal1 followpin rails 0.30 wide, Metal4 straps 0.84 wide and 0.84 apart at a 20.16 pitch, via stacks from Metal4 to the rails |
 | placement | `global_placement -skip_io`, `detailed_placement` | density from the floorplan file |
-| routing | `global_route`, `detailed_route -or_seed 1` | Metal2 to Metal5 for signals, the run fails on any remaining violation |
+| routing | `global_route -verbose`, `detailed_route -or_seed 1` | Metal2 to Metal5 for signals, the run fails on any remaining violation; block/overflow.tcl prints the global route's total overflow from the log and fails where the report is missing |
 | fill | `filler_placement mfab_fill_1` | |
 | parasitics | OpenRCX with the ORFS platform's rcx_patterns.rules | one model, used for both corners |
+
+The flow prints each step's time and the core it built, with the utilisation before taps; a placement that fails names the utilisation and density it ran with. A block's views take the floorplan file's name, so one netlist can run at several settings; a floorplan file cannot set a value of the row template (tests/block_settings.test, tests/block_flow.test).
 
 Straps stay off Metal2 and Metal3, because a strap over a small cell can cover the only Metal2 landing column of its pin (see the row template note). Magic writes the block GDS (block/merge.tcl) after `gds readonly true`, so the cell layers stay exactly as the layout scripts drew them. Magic reports a DEF it cannot read and carries on, so the Makefile fails the merge when its log holds an error.
 
@@ -44,7 +46,7 @@ Signoff does not time the block, so tests/block_delay.test simulates the same ch
 
 ## mfab_reg
 
-mfab_reg is the block that signoff's routed check judges, because it uses every row cell. It is a chain of six mfab_mmff_1 from port `d` to port `q`, clocked from port `clk`. Their MA and MB come from two mfab_cfglat_1, and between stage2 and stage3 an mfab_rmux4_1 chooses stage2's Q (A0), the port `d` (A1), stage4's Q (A2) or stage0's Q (A3), with its one-hot selects from four more mfab_cfglat_1. All six latches are written from their own ports `cfg_ma`, `cfg_mb` and `cfg_s0` to `cfg_s3` while `cfg_write` is high, and their QN pins are left open. The other stages have two mfab_inv_1 between Q and the next D, because the cell holds its data longer than its own CLK-to-Q delay, and the mux path, at 120 to 135 ps, is longer than the two inverters. It has four rows of 120 sites at a placement density of 0.7, and the same flow settings as mfab_chain.
+mfab_reg is the block that signoff's routed check judges, because it uses every row cell. It is a chain of six mfab_mmff_1 from port `d` to port `q`, clocked from port `clk`. Their MA and MB come from two mfab_cfglat_1, and between stage2 and stage3 an mfab_rmux4_1 chooses stage2's Q (A0), the port `d` (A1), stage4's Q (A2) or stage0's Q (A3), with its one-hot selects from four more mfab_cfglat_1. All six latches are written from their own ports `cfg_ma`, `cfg_mb` and `cfg_s0` to `cfg_s3` while `cfg_write` is high. MA, MB and S0 take their latches' QN and S1 to S3 take Q, so a configuration cleared to all zeros selects A0 and sets mode 11 (the power-up convention of the latch's note); the other output of each latch is left open. The other stages have two mfab_inv_1 between Q and the next D, because the cell holds its data longer than its own CLK-to-Q delay, and the mux path, at 120 to 135 ps, is longer than the two inverters. It has four rows of 120 sites at a placement density of 0.7, and the same flow settings as mfab_chain.
 
 block/sta.tcl times it in each capturing mode, set by case analysis on the latch outputs `ma` and `mb`, with a propagated clock on `clk`. The selects are left free, so every route through the mux is timed in each mode, and the configuration ports have no clock, so the latches start no timed path. The period is the shortest at which neither setup slack nor the pulse width slack of the clock pins is negative, and hold is then checked. An output pin left open, such as an unused QN, has no net in the SPEF and needs none.
 
@@ -62,3 +64,24 @@ block/sta.tcl times it in each capturing mode, set by case analysis on the latch
 | 10, falling edge | 0.583 ns | 61 ps | 0.944 ns | 111 ps |
 
 The figures come from the block STA of a CI run on a clean clone of commit 145da74 pinned to two cores, on 2026-12-21, with the Liberty whose setup and hold entries are the worse of mode 00 and the single-edge mode. The falling edge's hold slack fell by 10 ps at tt and 16 ps at ss with it. In the single-edge modes the period is set by the minimum pulse width of CLK, 0.291 ns low at tt and 0.472 ns at ss, and not by a path. In mode 00 a half period carries a path from one edge to the other, and the worst one now runs from stage4 on a falling edge through the mux's A2 to stage3 on the next rising edge (0.49 ns CLK-to-Q and 0.17 ns through the mux at tt). In an earlier `make block` run the same day, with case analysis holding the selects on the A0 route, the period at tt was 1.066 ns. Without the two inverters between stages a Q wired straight to the next D races through mfab_mmff_1 at every corner (*Design review*, section Review of the mfab_mmff_1 changes), and the STA fails on the negative hold slack.
+
+## Routing slice against the kit
+
+mfab_slice is a routing slice as an eFPGA switch box uses it: 16 one-hot mfab_rmux4_1, each with four mfab_cfglat_1 written frame by frame (four shared data lines and one strobe a mux), the outputs of the first eight muxes feeding the second eight and eight mfab_mmff_1, whose outputs feed back into the muxes, one shared pair of mode latches, and two mfab_inv_1 on the flip-flops' clock. kit_slice is the same function in the kit's cells: sg13g2_mux4_1 with binary selects from two sg13g2_dlhq_1, sg13g2_dfrbp_1 never reset, sg13g2_inv_1 on the clock. block/write_slice.tcl writes both netlists. Ours runs through block/flow.tcl. The kit's runs through ORFS on its ihp-sg13g2 platform (`make kit-block`, outside CI, work folders under build/kit_block/) with our power plan of Metal1 rails and Metal4 straps, Metal2 to Metal5 for signals and a square core, and with the steps that our flow lacks turned off where ORFS allows it: no port buffers, no tie fanout, no timing repair, placement neither timing nor routability driven. ORFS still runs repair_design after placement and builds a clock tree, which added three clock buffers. `make slice` runs ours at each setting and signoff's routed check on the slice at 70%, which passed all 8 of its items (`signoff run signoff/mfab.toml --only routed -D routed=mfab_slice_70` on 2026-12-21).
+
+The table comes from `tclsh block/compare_slice.tcl` on runs of 2026-12-21 with the settings that `make slice` and `make kit-block` hold, each flow pinned to three cores beside other jobs, so run times are rough. The two flows count utilisation differently, so the column of cells over core, the netlist's cell area over the core area, sets them side by side. Placed cells are ours with their taps and the kit's with what ORFS added, both without fill. Run time is the sum of our flow's steps and of ORFS's stages from synthesis to the report. Both routes ended with no violation.
+
+| flow | utilisation set | core area (um2) | netlist cell area (um2) | cells over core | placed cells without fill (um2) | routed wire (um) | run time (s) |
+|---|---|---|---|---|---|---|---|
+| block/flow.tcl, mfab_slice_60 | 60% | 3262.7 | 1954.7 | 0.599 | 2154.7 | 4742 | 37 |
+| block/flow.tcl, mfab_slice_70 | 70% | 2812.7 | 1954.7 | 0.695 | 2116.0 | 4608 | 127 |
+| block/flow.tcl, mfab_slice_74 | 74% | 2657.9 | 1954.7 | 0.735 | 2116.0 | 4664 | 49 |
+| ORFS, u60 | 60% | 3265.9 | 2035.8 | 0.623 | 2101.1 | 3362 | 72 |
+| ORFS, u65 | 65% | 2946.6 | 2035.8 | 0.691 | 2101.1 | 3301 | 62 |
+| ORFS, u68 | 68% | 2870.4 | 2035.8 | 0.709 | 2101.1 | 3369 | 75 |
+| ORFS, u70 | 70% | 2618.2 | 2035.8 | 0.778 | 2101.1 | 3380 | 70 |
+| ORFS, u71 | 71% | 2618.2 | 2035.8 | 0.778 | 2101.1 | 3456 | 84 |
+
+The densest that routes with no violation was 74% for ours, of 60, 70, 72, 74, 75, 76 and 77% (from 75% on, detailed placement failed on a mux or a flip-flop between taps), and 71% for the kit's, of 60, 65, 68, 70, 71 and 72% (72% failed detailed placement). There the kit's slice takes 2618.2 um2 of core against our 2657.9 um2, 1.5% less. At about 0.69 cells over core ours takes 2812.7 um2 against 2946.6 um2, 4.5% less, and at the same 60% setting the cores are equal. Our netlist's cells are 4.0% smaller, but our taps add 161 um2, so the placed cells come out even, and our slice uses 37 to 43% more wire: a one-hot mux has four select nets where the kit's has two, and our taps stand every 18 um. So cells that are each smaller than the kit's do not yet make a smaller routing slice, as the plan found (*mfab cell library and sizing loop*, section 7). Earlier in the same session, before the clock inverters were added, our slice routed at 78% and failed at 74% and 76%, so the densest point moves by a few percent with the netlist and the flow's seeds.
+
+One mux with its configuration is 25.80 + 4 x 17.74 = 96.77 um2 in our cells and 38.10 + 2 x 30.84 = 99.79 um2 in the kit's, 3% less. The flip-flop with its share of the mode latches is 45.16 + 2 x 17.74 / 8 = 49.60 um2 against 52.62 um2 for sg13g2_dfrbp_1.

@@ -29,16 +29,22 @@ The cell is 11 sites (5.28 um, 17.74 um2), under the specification's limit of 14
 
 G's two Metal1 pieces are joined through the gate poly of MN_GN and MP_GN. `store`, `g_n` and `store_n` cross other wires on Metal2 jumpers, which are OBS in the LEF, and Q's jumper is part of its pin.
 
+## Power-up
+
+The latch powers up storing either value. The fabric is cleared before any clock runs: every strobe G goes high with every data line low, so every latch clears at once in one G pulse of the Liberty's min_pulse_width. What the cleared state means is set by which output drives which pin. S0 of every mfab_rmux4_1 takes its latch's QN and S1 to S3 take Q, so a cleared mux selects A0; MA and MB of every mfab_mmff_1 take their latches' QN, so a cleared flip-flop is in mode 11 and makes no pulses. mfab_reg and every bench that drives these pins from latches follow this.
+
+The bench `cfg_clear` starts six latches from 0 and six from 1, each set driving the selects of one mux and the mode pins of one flip-flop, and clears them with one G pulse of 0.114 ns at tt and 0.189 ns at ss, 50% to 50%. In `signoff sim signoff/mfab.toml cfg_clear` on 2026-12-21 every latch cleared at both corners, each mux then followed A0 and drew 0.64 nA at tt and 4.6 nA at ss from its supply and data drivers, and each flip-flop held Q through four clock edges.
+
 ## Benches
 
-The bench `cfg_hold` writes 1 and then 0 into the latch, whose Q and QN drive S0 and S1 of mfab_rmux4_1, and toggles the selected input 100 times each time at the mux's highest rate, with the routed load of mfab_reg on Y. Every mfab_mmff_1 bench drives MA and MB from this latch through 10 fF (*mfab_mmff_1*, section Benches).
+The bench `cfg_hold` writes 0 and then 1 into the latch, whose QN and Q drive S0 and S1 of mfab_rmux4_1, and toggles the selected input 100 times each time at the mux's highest rate, with the routed load of mfab_reg on Y. Every mfab_mmff_1 bench drives MA and MB from this latch's QN through 10 fF (*mfab_mmff_1*, section Benches).
 
 | figure | tt | ss | limit |
 |---|---|---|---|
 | flips | 0 | 0 | at most 0 |
-| disturb, largest excursion of `store` over VDD | 0.0023 | 0.0030 | |
+| disturb, largest excursion of `store` over VDD | 0.0022 | 0.0030 | |
 | y_level, worst level of Y at the end of a half period over VDD | 1.000 | 0.907 | at least 0.9 |
 
-The figures come from `signoff run signoff/mfab.toml` on the extracted cells, run on 2026-12-20. Q drives the select through its own inverter, so the data toggling on the mux's gate couples into `store` only through two gates, and the stored node moves by 0.3% of the supply at ss. tests/cfg_hold.test reads flips, disturb and y_level again from the waveforms of the same deck at ss.
+The figures come from `signoff sim signoff/mfab.toml cfg_hold` on the extracted cells, run on 2026-12-21 with QN on S0. Each output has its own inverter, so the data toggling on the mux's gate couples into `store` only through two gates, and the stored node moves by 0.3% of the supply at ss. tests/cfg_hold.test reads flips, disturb and y_level again from the waveforms of the same deck at ss.
 
 The Liberty, its characterisation and the comparison with sg13g2_dlhq_1 are in the characterisation note and doc/cells/mfab_cfglat_1.md.

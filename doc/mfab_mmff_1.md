@@ -45,9 +45,13 @@ Wiring uses five horizontal Metal1 levels on Metal1 tracks 2 to 6 between the di
 
 The pins are Metal1 with a Via1 landing on tracks 3 or 4: MA at (0.72, 1.68), CLK at (2.64, 1.26), MB at (7.44, 1.26), D at (9.84, 1.68) and Q at (12.72, 1.68). A router's Metal2 wire along each of these tracks keeps M2.b (0.21) from the cell's Metal2, which the landing check tests, and the jumper of mb_n stands 0.02 um right of its node to make room for MB. `pulse_n` is labelled in the top cell, so the benches can probe it under a layout fault.
 
+## Power-up
+
+MA and MB take their configuration latches' QN, so a configuration cleared to zeros puts the flip-flop in mode 11, where it makes no pulses and holds Q. A cleared mode 00 would cost about 84 fJ a flip-flop a cycle while the fabric is unconfigured (*mfab cell library and sizing loop*, section 4). The fabric is cleared before any clock runs: every configuration strobe G goes high with every data line low, so every latch clears in one G pulse (*mfab_cfglat_1*, section Power-up). The bench `cfg_clear` clears the mode latches from either stored value with one pulse of the Liberty's minimum G width and checks that the flip-flop then holds Q through four clock edges with D changing, at tt and ss.
+
 ## Benches
 
-Both benches drive MA and MB from the Q of an extracted mfab_cfglat_1 through 10 fF, written while its G is high at the start of the run (and again where mode 11 changes), as a configuration latch drives them in use. mmff_shared_mode drives the mode pins of four cells from one latch each through 40 fF.
+Both benches drive MA and MB from the QN of an extracted mfab_cfglat_1 through 10 fF, written while its G is high at the start of the run (and again where mode 11 changes), as a configuration latch drives them in use. mmff_shared_mode drives the mode pins of four cells from one latch each through 40 fF.
 
 - mmff_modes runs four flip-flops, one per mode, through 16 clock edges 2 ns apart with data changing between edges. Each figure is 1 when Q is within 10% of the expected rail before every edge. Mode 11 loads a 1 and later a 0 in mode 00 and then holds each through edges with the other value on D. The 2 ns spacing leaves room for the pulse at ss, which is about 0.45 ns wide in the waveform of the mmff_modes run at ss. The toggle rate is measured by its own bench, not here.
 - mmff_pulse prints the lowest `pulse_n` over VDD after three rising and three falling edges in mode 00, the shallowest of each, for the latch drive and for a copy with MA and MB on ground.
@@ -60,7 +64,7 @@ Both benches drive MA and MB from the Q of an extracted mfab_cfglat_1 through 10
 | depth_rise, ideal drive | 0.102 | 0.101 | |
 | depth_fall, ideal drive | 0.111 | 0.114 | |
 
-The figures come from `signoff run signoff/mfab.toml` on the extracted netlists, run on 2026-12-20 with the latch drive (the depths are those of the earlier inverter drive to 0.0001 of VDD). The latch drive and the ideal drive agree to 0.0001 of VDD, because the mode pins carry no pulse current.
+The figures come from `signoff run signoff/mfab.toml` on the extracted netlists, run on 2026-12-20 with the latch's Q as the drive (the depths are those of the earlier inverter drive to 0.0001 of VDD). The latch drive and the ideal drive agree to 0.0001 of VDD, because the mode pins carry no pulse current. With the latch's QN as the drive, `signoff sim signoff/mfab.toml` of mmff_modes, mmff_pulse and mmff_shared_mode on 2026-12-21 gave the same captures and depths of 0.102 and 0.111 at tt and 0.101 and 0.114 at ss.
 
 ## Open points
 

@@ -18,18 +18,18 @@ Both cells are simulated in ngspice from the netlists that `signoff extract` wri
 | **delay (ps)** | | |
 | data, output rising | 147 | 183 |
 | data, output falling | 143 | 210 |
-| select, output rising | 178 | 160 |
+| select, output rising | 178 | 161 |
 | select, output falling | 162 | 249 |
 | **energy per output transition (fJ)** | | |
-| data, output rising | 1.91 | 12.84 |
-| data, output falling | 10.77 | 12.01 |
-| select, output rising | 6.41 | 10.48 |
-| select, output falling | 14.49 | 12.61 |
+| data, output rising | 1.90 | 12.81 |
+| data, output falling | 10.77 | 11.99 |
+| select, output rising | 6.40 | 10.45 |
+| select, output falling | 14.48 | 12.56 |
 | **input capacitance (fF)** | | |
-| A0 | 8.83 | 2.67 |
+| A0 | 8.82 | 2.67 |
 | A1 | 8.08 | 2.93 |
-| A2 | 9.13 | 2.78 |
-| A3 | 8.83 | 3.00 |
+| A2 | 9.12 | 2.77 |
+| A3 | 8.82 | 2.99 |
 | S0 | 2.78 | 8.01 |
 | S1 | 3.65 | 5.02 |
 | S2 | 3.37 | no pin |
@@ -44,21 +44,21 @@ Both cells are simulated in ngspice from the netlists that `signoff extract` wri
 | | mfab_rmux4_1 | sg13g2_mux4_1 |
 |---|--:|--:|
 | **delay (ps)** | | |
-| data, output rising | 229 | 291 |
+| data, output rising | 229 | 292 |
 | data, output falling | 219 | 328 |
-| select, output rising | 279 | 253 |
+| select, output rising | 279 | 254 |
 | select, output falling | 248 | 389 |
 | **energy per output transition (fJ)** | | |
-| data, output rising | 1.48 | 10.54 |
-| data, output falling | 8.86 | 9.63 |
-| select, output rising | 5.20 | 8.83 |
-| select, output falling | 11.85 | 10.30 |
+| data, output rising | 1.48 | 10.51 |
+| data, output falling | 8.86 | 9.58 |
+| select, output rising | 5.20 | 8.79 |
+| select, output falling | 11.84 | 10.20 |
 | **input capacitance (fF)** | | |
-| A0 | 8.88 | 2.56 |
-| A1 | 8.14 | 2.82 |
-| A2 | 9.18 | 2.67 |
-| A3 | 8.88 | 2.89 |
-| S0 | 2.70 | 7.75 |
+| A0 | 8.87 | 2.55 |
+| A1 | 8.13 | 2.81 |
+| A2 | 9.17 | 2.66 |
+| A3 | 8.87 | 2.88 |
+| S0 | 2.69 | 7.75 |
 | S1 | 3.56 | 4.86 |
 | S2 | 3.28 | no pin |
 | S3 | 2.47 | no pin |
@@ -114,3 +114,16 @@ The four QN pins, which drive nothing in the drawn form, would then carry four m
 A select change in the QN form moves four pins at once (S_i, S_i_N, S_j and S_j_N). signoff's logic check moves at most two pins at once, as section 4 of the plan notes (its arcs decks for this mux move a select and its partner, and no more), so it would never exercise a select change. That form would need its own bench driving all four pins together, and a legal expression that pairs each select with its complement. This comparison can move any number of pins in one step, but signoff's logic check would not cover the change.
 
 The saving of 3 sites in 60 does not pay for four more pins to route in the tile and a select change that signoff does not check, so the mux keeps its complements inside.
+
+## In a chain
+
+A data input of mfab_rmux4_1 carries 8.8 fF against about 3 fF on sg13g2_mux4_1, so the fixed 7 fF load above flatters our mux. In a routing path each mux drives the next one's data input, so we also time each cell in a chain of five, each passing A0 and driving the next one's A0 plus 5 fF of wire, with a 0.06 ns ramp into the first. The figures are the mean over the middle three stages, each on a supply of its own: the delay from its input's to its output's half-way crossing, and the energy its supply delivers over a transition less its leakage. The rising transition's energy holds the charge of the next stage's input and the wire.
+
+| corner | cell | delay per stage, output rising (ps) | output falling (ps) | energy per stage, rising (fJ) | falling (fJ) |
+|---|---|--:|--:|--:|--:|
+| tt | mfab_rmux4_1 | 179.9 | 163.1 | 21.79 | 10.75 |
+| tt | sg13g2_mux4_1 | 184.6 | 210.1 | 23.95 | 12.00 |
+| ss | mfab_rmux4_1 | 297.2 | 270.0 | 17.60 | 8.80 |
+| ss | sg13g2_mux4_1 | 306.8 | 340.8 | 19.39 | 9.57 |
+
+At tt our mux takes 0.97 of the kit's delay per stage with the output rising and 0.78 with it falling, and 0.90 of its energy over a rise and a fall. The figures come from `tclsh char/mux_chain.tcl -cell CELL -netlist build/extracted/CELL.spice -corner CORNER -slew 0.06 -work build/mux_chain/CELL/CORNER` for each cell and corner on 2026-12-21. As a second reading, our tt Liberty at 0.06 ns and the chain's load of 13.8 fF (A0's 8.82 fF and the wire), interpolated between 7 and 15 fF, gives 167.5 ps rising and 160.8 ps falling, within 7% of the chain, and internal energies of 1.98 fJ rising and 10.81 fJ falling; with 19.87 fJ for charging 13.8 fF to 1.2 V the rise comes to 21.85 fJ, against 21.79 fJ and 10.75 fJ in the chain.
