@@ -49,7 +49,7 @@ proc ours {log} {
 
 # A number under a key of an ORFS metrics file.
 proc metric {path key} {
-    if {![regexp "\"[string map {: \\:} $key]\": (\[-0-9.e+\]+)," [read_text $path] -> value]} {
+    if {![regexp "\"[string map {: \\:} $key]\": (\[-0-9.e+\]+)\\s*\[,\}\]" [read_text $path] -> value]} {
         error "$path has no $key"
     }
     return $value

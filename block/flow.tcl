@@ -15,14 +15,25 @@ proc fail {message} {
 if {[catch {check_block_settings $::env(BLOCK_CONFIG) [array get block] [array names template]} message]} {
     fail $message
 }
-foreach {key value} [array get template] {
-    if {![dict exists $template_values $key] || [dict get $template_values $key] ne $value} {
+foreach key [lsort -unique [concat [array names template] [dict keys $template_values]]] {
+    if {![info exists template($key)] || ![dict exists $template_values $key]
+            || [dict get $template_values $key] ne $template($key)} {
         fail "$::env(BLOCK_CONFIG): the row template's $key holds for every block and cannot be set per block"
     }
 }
 # Outputs take the floorplan file's name, so one netlist can run at several
 # settings.
 set name [file rootname [file tail $::env(BLOCK_CONFIG)]]
+
+# Area in um2 of every instance in the block.
+proc instance_area {} {
+    set area 0.0
+    foreach inst [[ord::get_db_block] getInsts] {
+        set master [$inst getMaster]
+        set area [expr {$area + [ord::dbu_to_microns [$master getWidth]] * [ord::dbu_to_microns [$master getHeight]]}]
+    }
+    return $area
+}
 
 # Every error stops the run, so a half-built block is never written. Each
 # step prints its time.
@@ -51,11 +62,7 @@ step "link" link_design $block(top)
 # on the crossing of the Metal1 and Metal2 tracks. A block given by
 # utilisation and aspect ratio takes the cell area over the utilisation,
 # rounded up to whole rows and sites, before taps.
-set cell_area 0.0
-foreach inst [[ord::get_db_block] getInsts] {
-    set master [$inst getMaster]
-    set cell_area [expr {$cell_area + [ord::dbu_to_microns [$master getWidth]] * [ord::dbu_to_microns [$master getHeight]]}]
-}
+set cell_area [instance_area]
 if {[info exists block(utilisation)]} {
     set core_area [expr {$cell_area / $block(utilisation)}]
     set block(rows) [expr {max(1, int(ceil(sqrt($core_area * $block(aspect_ratio)) / $template(height))))}]
@@ -99,11 +106,7 @@ step "supply nets" eval {
 }
 
 # PLACEMENT
-set placed_area 0.0
-foreach inst [[ord::get_db_block] getInsts] {
-    set master [$inst getMaster]
-    set placed_area [expr {$placed_area + [ord::dbu_to_microns [$master getWidth]] * [ord::dbu_to_microns [$master getHeight]]}]
-}
+set placed_area [instance_area]
 set at [format "at utilisation %.3f before taps and %.3f with them, and density %s" \
     $utilisation [expr {$placed_area / ($core_width * $core_height)}] $block(density)]
 puts [format "flow: %s places %.1f um2 of cells and taps" $name $placed_area]

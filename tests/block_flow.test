@@ -40,4 +40,9 @@ test template-set {a floorplan file that sets a value of the row template fails,
     list $failed [regexp {chain_template.tcl: the row template's rail_width holds for every block and cannot be set per block} $output]
 } -result {1 1}
 
+test template-unset {a floorplan file that removes a value of the row template fails} -body {
+    lassign [flow chain_template_unset] failed output
+    list $failed [regexp {chain_template_unset.tcl: the row template's tap_distance holds for every block} $output]
+} -result {1 1}
+
 cleanupTests

@@ -38,6 +38,14 @@ test kit-violations {a route that ends with violations fails} -body {
     kit [file join $cases kit_violations]
 } -returnCodes error -match glob -result {the route in *kit_violations ends with 3 violations}
 
+test metric-last-key {a metric that closes its object is read} -body {
+    metric [file join $cases metrics last_key.json] detailedroute__route__drc_errors
+} -result 0
+
+test metric-garbled {a metric that is no number fails} -body {
+    metric [file join $cases metrics garbled.json] detailedroute__route__drc_errors
+} -returnCodes error -match glob -result {*garbled.json has no detailedroute__route__drc_errors}
+
 test row-ratio {a row gives cells over core} -body {
     row flow 70% [dict create core 40.0 cells 30.0 placed 35.0 wire 110 seconds 63.5]
 } -result {| flow | 70% | 40.0 | 30.0 | 0.750 | 35.0 | 110 | 64 |}
