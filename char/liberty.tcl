@@ -304,12 +304,23 @@ proc liberty::library {name corner vdd temp templates cells} {
 
 # Templates of a drive's grid, named after it.
 proc liberty::templates {drive slews loads} {
-    set variables [list \
-        [attribute variable_1 input_net_transition] \
-        [attribute variable_2 total_output_net_capacitance] \
-        [complex index_1 [list [number_list $slews]]] \
-        [complex index_2 [list [number_list $loads]]]]
-    return [list \
-        [group lu_table_template [list delay_x$drive] $variables] \
-        [group power_lut_template [list energy_x$drive] $variables]]
+    return [list [template lu_table_template delay_x$drive $slews $loads] \
+        [template power_lut_template energy_x$drive $slews $loads]]
+}
+
+# A table template over slews and, where given, loads. OpenSTA takes a
+# power table's slew only as input_transition_time and stops at
+# report_power on input_net_transition, the name of a delay table's slew.
+proc liberty::template {kind name slews {loads {}}} {
+    set axes {lu_table_template input_net_transition power_lut_template input_transition_time}
+    if {![dict exists $axes $kind]} {
+        error "no slew axis for a $kind"
+    }
+    set variables [list [attribute variable_1 [dict get $axes $kind]]]
+    set indices [list [complex index_1 [list [number_list $slews]]]]
+    if {[llength $loads]} {
+        lappend variables [attribute variable_2 total_output_net_capacitance]
+        lappend indices [complex index_2 [list [number_list $loads]]]
+    }
+    return [group $kind [list $name] [concat $variables $indices]]
 }

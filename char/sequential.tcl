@@ -64,6 +64,22 @@ namespace eval sequential {
     # set level instead of spending two clock edges on a first capture. A Q
     # that is not at that level before the timed edge fails the run.
     variable storage_node store
+
+    # CLOCK PIN ENERGY
+    # Flip-flops of the clock pin runs, each with its mode and whether Q
+    # starts at D's level or apart from it
+    variable pin_flops {
+        m00 {mode {MA 0 MB 0} apart 0}
+        m01 {mode {MA 0 MB 1} apart 0}
+        m10 {mode {MA 1 MB 0} apart 0}
+        m11 {mode {MA 1 MB 1} apart 0}
+        m11x {mode {MA 1 MB 1} apart 1}
+    }
+
+    # A change of D draws current from the supply for about 0.3 ns, so an
+    # edge's window starts this long after it, and a span is this much
+    # longer than a clock run's.
+    variable pin_quiet 0.5e-9
 }
 
 # FIXTURE
@@ -793,6 +809,145 @@ proc sequential::clock_result {path vdd edge slew load} {
     return $results
 }
 
+# CLOCK PIN ENERGY
+# The energy of a clock edge that leaves Q where it is: an edge that the
+# mode disables, and an enabled edge with D at Q's level. Q's arcs carry the
+# edges that move Q. Each run holds the flip-flops of pin_flops with D at
+# one level. CLK rises once to settle the cells from their operating point,
+# then falls at t1 and rises at t2 with D standing. D then leaves its level
+# before the fall at t3, which mode 01 ignores, and comes back before the
+# rise at t4, which mode 10 ignores after capturing at t3. Every edge of
+# every flip-flop is read at t1 to t4, and its state from the waveform.
+proc sequential::pin_times {slew} {
+    variable q_loads
+    variable pin_quiet
+    lassign [clock_times $slew [lindex $q_loads 0]] t2 t3 span ramp settle
+    set span [expr {$span + $pin_quiet}]
+    return [list [lmap k {1 2 3 4} {expr {($k + 0.5) * $span}}] $span $ramp $settle]
+}
+
+# An edge moves Q where its mode enables it and D stands apart from Q.
+proc sequential::moves_q {edge state} {
+    set enable [expr {$edge eq "rise" ? "MA" : "MB"}]
+    return [expr {![dict get $state $enable] && [dict get $state D] != [dict get $state Q]}]
+}
+
+proc sequential::pin_run {name vdd slew level} {
+    global settle_constants
+    variable pin_flops
+    variable q_loads
+    lassign [pin_times $slew] times span ramp settle
+    lassign $times t1 t2 t3 t4
+    set clock [list 0 [expr {$span / 2 - $ramp / 2}] 1 $ramp]
+    foreach time $times new {0 1 0 1} {
+        lappend clock [expr {$time - $ramp / 2}] $new $ramp
+    }
+    set data [list $level [expr {$t2 + $span / 2}] [expr {1 - $level}] 50e-12 \
+        [expr {$t3 + $span / 2}] $level 50e-12]
+    set modes [dict map {flop row} $pin_flops {dict get $row mode}]
+    set vectors {v(CLK) v(D)}
+    foreach flop [dict keys $pin_flops] {
+        lappend vectors v(q_$flop) i(vvdd_$flop)
+    }
+    set run [run $name $vdd $clock $data $modes [expr {[lindex $q_loads 0] * 1e-12}] $level \
+        [expr {$t4 + $span / 2}] [expr {max($ramp / 10, $settle / $settle_constants)}] $vectors]
+    dict for {flop row} $pin_flops {
+        dict set run parameters start_$flop [expr {($level != [dict get $row apart]) ? $vdd : 0}]
+    }
+    return $run
+}
+
+# Energy of each edge that leaves Q alone, keyed by edge and the state of
+# MA, MB, D and Q before it. An edge that moves Q by more than the end
+# margin where its state says it must not fails the run.
+proc sequential::pin_result {path vdd slew} {
+    variable pin_flops
+    variable pin_quiet
+    variable end_margin
+    lassign [pin_times $slew] times span
+    set wave [measure::read_wave $path]
+    set clock [measure::column $wave v(clk)]
+    set wave_times [measure::column $wave time]
+    set result {}
+    foreach time $times edge {fall rise fall rise} {
+        set from [expr {$time - $span / 2 + $pin_quiet}]
+        set to [expr {$time + $span / 2 - 50e-12}]
+        set middle [measure::crossing $wave_times $clock [expr {0.5 * $vdd}] $edge $from $to]
+        set d [expr {[measure::value_at $wave_times [measure::column $wave v(d)] $from] > 0.5 * $vdd}]
+        dict for {flop row} $pin_flops {
+            set q [measure::column $wave v(q_$flop)]
+            set before [measure::value_at $wave_times $q $from]
+            set level [expr {$before > 0.5 * $vdd}]
+            set state [dict merge [dict get $row mode] [list D $d Q $level]]
+            if {[moves_q $edge $state]} {
+                continue
+            }
+            set i [lsearch -sorted -real -bisect $wave_times $from]
+            while {[incr i] < [llength $wave_times] && [lindex $wave_times $i] <= $to} {
+                if {abs([lindex $q $i] - $level * $vdd) > $end_margin * $vdd} {
+                    error "Q of flip-flop $flop moves at the $edge edge of [format %.3g $time] s with [logic::condition $state]"
+                }
+            }
+            dict set result [list $edge [logic::condition $state]] \
+                [expr {[measure::charge $wave vvdd_$flop $from $to $middle] * $vdd}]
+        }
+    }
+    return $result
+}
+
+# Energy of each edge that leaves Q alone, keyed by edge and state, then by
+# the clock slew's index, the greater where runs give one state twice.
+proc sequential::pin_energies {run fixture vdd jobs} {
+    variable clock_slews
+    set runs {}
+    foreach slew $clock_slews s [lsearch -all $clock_slews *] {
+        foreach level {0 1} {
+            lappend runs [pin_run pin_s${s}_d$level $vdd $slew $level]
+        }
+    }
+    set waves [run_batches [file join $run pin] $fixture $runs $jobs]
+    set measured [dict create]
+    foreach slew $clock_slews s [lsearch -all $clock_slews *] {
+        foreach level {0 1} {
+            set path [dict get $waves pin_s${s}_d$level]
+            if {[catch {pin_result $path $vdd $slew} result]} {
+                error "$result (in $path)"
+            }
+            dict for {key energy} $result {
+                set measured [keep_greater $measured [list $key $s] $energy]
+            }
+        }
+    }
+    return $measured
+}
+
+# Every state of MA, MB, D and Q with the energy of each edge, a list over
+# the clock slews, or an empty list where the edge moves Q.
+proc sequential::pin_table {measured} {
+    variable clock_slews
+    set energies {}
+    foreach state [logic::states {MA MB D Q}] {
+        set row {}
+        foreach edge {rise fall} {
+            if {[moves_q $edge $state]} {
+                lappend row $edge {}
+                continue
+            }
+            set key [list $edge [logic::condition $state]]
+            set values {}
+            foreach s [lsearch -all $clock_slews *] {
+                if {![dict exists $measured $key $s]} {
+                    error "no clock pin run gave the $key edge"
+                }
+                lappend values [dict get $measured $key $s]
+            }
+            lappend row $edge $values
+        }
+        lappend energies $state $row
+    }
+    return $energies
+}
+
 # MINIMUM PULSE WIDTH
 # A clock pulse of a given width either follows a capture edge (the high
 # pulse after a rising capture) or leads into one (the low pulse before a
@@ -968,6 +1123,28 @@ proc sequential::statetable {} {
         } {, }]]]]]
 }
 
+# Internal power of CLK in each state of MA, MB, D and Q. An edge that moves
+# Q gets a zero, since Q's arcs carry it.
+proc sequential::pin_power_groups {pin_energy} {
+    variable clock_slews
+    set groups {}
+    foreach {state row} $pin_energy {
+        set tables {}
+        foreach {edge values} $row {
+            if {![llength $values]} {
+                lappend tables [liberty::group ${edge}_power scalar [list [liberty::complex values [list [liberty::quote 0]]]]]
+                continue
+            }
+            lappend tables [liberty::group ${edge}_power energy_mmff_clock [list \
+                [liberty::complex index_1 [list [liberty::number_list $clock_slews]]] \
+                [liberty::complex values [list [liberty::number_list [lmap value $values {expr {$value * 1e12}}]]]]]]
+        }
+        lappend groups [liberty::group internal_power {} [concat \
+            [list [liberty::attribute when [liberty::quote [logic::condition $state]]]] $tables]]
+    }
+    return $groups
+}
+
 # MAXIMUM LOAD
 # The load at which Q's slowest slew at ss, over both edges and every mode,
 # reaches the inputs' max_transition, by bisection on a log scale at the
@@ -1035,12 +1212,14 @@ proc sequential::characterise {options} {
     variable q_loads
     variable edges
     variable search_options
+    variable pin_flops
 
     set setup [setup $options mfab_mmff_1 {D CLK MA MB Q VDD VSS}]
     dict with setup {}
     set pair [fixture "mfab_mmff_1 at $corner" $corner $netlist $ports {a b}]
     set single [fixture "mfab_mmff_1 constraints and pulse widths at $corner" $corner $netlist $ports {a} \
         $search_options]
+    set five [fixture "mfab_mmff_1 clock pin energy at $corner" $corner $netlist $ports [dict keys $pin_flops]]
 
     # LEAKAGE AND CAPACITANCE
     # Leakage per input state from one operating point. The latch settles
@@ -1087,6 +1266,8 @@ proc sequential::characterise {options} {
             }
         }
     }
+
+    set pin_energy [pin_table [pin_energies $run $five $vdd $jobs]]
 
     # CONSTRAINTS
     # Setup and hold of D for each capture edge over data slew and clock
@@ -1136,25 +1317,22 @@ proc sequential::characterise {options} {
             }
         }
     }
-    set library [liberty_library $corner $vdd $clock $constraint_tables $widths $capacitance $states \
+    set library [liberty_library $corner $vdd $clock $pin_energy $constraint_tables $widths $capacitance $states \
         $leakages $max_load]
     liberty::write [dict get $options -out] $library \
         "mfab_mmff_1 at $corner, written by char/sequential.tcl from $netlist"
 }
 
-proc sequential::liberty_library {corner vdd clock constraints widths capacitance states leakages max_load} {
+proc sequential::liberty_library {corner vdd clock pin_energy constraints widths capacitance states leakages max_load} {
     global corner_table
     variable clock_slews
     variable q_loads
     variable constraint_slews
     variable edges
-    set variables [list [liberty::attribute variable_1 input_net_transition] \
-        [liberty::attribute variable_2 total_output_net_capacitance] \
-        [liberty::complex index_1 [list [liberty::number_list $clock_slews]]] \
-        [liberty::complex index_2 [list [liberty::number_list $q_loads]]]]
     set templates [list \
-        [liberty::group lu_table_template delay_mmff $variables] \
-        [liberty::group power_lut_template energy_mmff $variables] \
+        [liberty::template lu_table_template delay_mmff $clock_slews $q_loads] \
+        [liberty::template power_lut_template energy_mmff $clock_slews $q_loads] \
+        [liberty::template power_lut_template energy_mmff_clock $clock_slews] \
         [constraint_template]]
 
     # PINS
@@ -1168,7 +1346,7 @@ proc sequential::liberty_library {corner vdd clock constraints widths capacitanc
     foreach pin {D CLK MA MB} {
         set group [lindex [input_pin_group $pin [dict get $capacitance $pin] $max_slew] 3]
         if {$pin eq "CLK"} {
-            lappend group [liberty::attribute clock true] $width_timing
+            lappend group [liberty::attribute clock true] $width_timing {*}[pin_power_groups $pin_energy]
         }
         if {$pin eq "D"} {
             foreach {edge row} $edges {

@@ -434,3 +434,7 @@ The plan's sections 4 and 7 set a polarity for the configuration (S0 of every mu
      - minor
      - The table sets the flows side by side by cells over core, measured from each run.
      - block/compare_slice.tcl.
+   * - report_power stopped on our power tables' slew axis, and mfab_mmff_1 counted no energy for clock edges that leave Q alone.
+     - serious
+     - Axis input_transition_time; CLK power in each state of MA, MB, D and Q.
+     - tests/power.test.

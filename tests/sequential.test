@@ -486,6 +486,157 @@ test greater-garbled {an entry that is no number fails} -body {
     sequential::keep_greater {} {rise delay 0 0} nan1
 } -returnCodes error -result {'nan1' at rise delay 0 0 is not a number}
 
+# CLOCK PIN ENERGY
+# A made-up run at 1.2 V and the 0.06 ns clock slew with D starting low:
+# every flip-flop follows its mode, and its supply gives a triangle of 40 uA
+# over 0.5 ns after each clock edge, 10 fC or 12 fJ, over 1 nA of leakage.
+# A bump adds a share of VDD to one flip-flop's Q 0.3 ns after one edge. Of
+# the 20 edges read, the captures of modes 00 and 10 and the states that a
+# later edge repeats leave 14.
+proc pin_wave {path {bump {}}} {
+    set vdd 1.2
+    set slew 0.06
+    set run [sequential::pin_run r $vdd $slew 0]
+    lassign [sequential::pin_times $slew] times span ramp
+    # a source holds its last corner to the end of the run
+    set clock [concat [dict get $run sources vCLK] [dict get $run stop] [lindex [dict get $run sources vCLK] end]]
+    set data [concat [dict get $run sources vD] [dict get $run stop] [lindex [dict get $run sources vD] end]]
+    set clock_times [lmap {time volts} $clock {set time}]
+    set clock_volts [lmap {time volts} $clock {set volts}]
+    set data_times [lmap {time volts} $data {set time}]
+    set data_volts [lmap {time volts} $data {set volts}]
+    set edges [list [list [expr {$span / 2}] rise]]
+    foreach time $times edge {fall rise fall rise} {
+        lappend edges [list $time $edge]
+    }
+    set flops [dict keys $sequential::pin_flops]
+    set header {time v(clk) v(d)}
+    foreach flop $flops {
+        lappend header v(q_$flop) i(vvdd_$flop)
+    }
+    set lines [list [join $header]]
+    set stop [dict get $run stop]
+    set count [expr {int(ceil($stop / 10e-12))}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set t [expr {min($k * 10e-12, $stop)}]
+        set row [list $t [measure::value_at $clock_times $clock_volts $t] [measure::value_at $data_times $data_volts $t]]
+        foreach flop $flops {
+            set mode [dict get $sequential::pin_flops $flop mode]
+            set q [expr {[dict get $sequential::pin_flops $flop apart] ? $vdd : 0.0}]
+            set current -1e-9
+            foreach pair $edges {
+                lassign $pair time edge
+                if {$t < $time} {
+                    break
+                }
+                set d [measure::value_at $data_times $data_volts $time]
+                if {![dict get $mode [expr {$edge eq "rise" ? "MA" : "MB"}]] && $t >= $time + 0.2e-9} {
+                    set q $d
+                }
+                if {$t < $time + 0.5e-9} {
+                    set current [expr {$current - 40e-6 * (1 - abs($t - $time - 0.25e-9) / 0.25e-9)}]
+                }
+                if {[llength $bump] && [lindex $bump 0] eq $flop && $time == [lindex $bump 1]
+                        && abs($t - $time - 0.3e-9) < 5e-12} {
+                    set q [expr {$q + [lindex $bump 2] * $vdd}]
+                }
+            }
+            lappend row $q $current
+        }
+        lappend lines [join $row]
+    }
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+set pin_scratch [file join $root build tests sequential pin]
+file mkdir $pin_scratch
+
+test pin-states {each edge that leaves Q alone is read with its state, and no capture is} -body {
+    set result [sequential::pin_result [pin_wave [file join $pin_scratch good.txt]] 1.2 0.06]
+    lsort [dict keys $result]
+} -result [lsort {
+    {fall !MA&!MB&!D&!Q} {fall !MA&MB&!D&!Q} {fall MA&!MB&!D&!Q} {fall MA&MB&!D&!Q} {fall MA&MB&!D&Q}
+    {rise !MA&!MB&!D&!Q} {rise !MA&MB&!D&!Q} {rise MA&!MB&!D&!Q} {rise MA&MB&!D&!Q} {rise MA&MB&!D&Q}
+    {fall !MA&MB&D&!Q} {fall MA&MB&D&!Q} {fall MA&MB&D&Q}
+    {rise MA&!MB&!D&Q}
+}]
+
+test pin-energy-hand {a triangle of 40 uA over 0.5 ns at 1.2 V over its leakage is 12 fJ} -body {
+    set result [sequential::pin_result [file join $pin_scratch good.txt] 1.2 0.06]
+    lsort -unique [lmap energy [dict values $result] {format %.3f [expr {$energy * 1e15}]}]
+} -result 12.000
+
+test pin-q-inside {Q straying 9.9% of VDD at an edge that leaves it alone passes} -body {
+    set times [lindex [sequential::pin_times 0.06] 0]
+    dict size [sequential::pin_result [pin_wave [file join $pin_scratch inside.txt] [list m11 [lindex $times 1] 0.099]] 1.2 0.06]
+} -result 14
+
+test pin-q-outside {Q straying 10.1% of VDD at an edge that leaves it alone fails} -body {
+    set times [lindex [sequential::pin_times 0.06] 0]
+    sequential::pin_result [pin_wave [file join $pin_scratch outside.txt] [list m11 [lindex $times 1] 0.101]] 1.2 0.06
+} -returnCodes error -match glob -result {Q of flip-flop m11 moves at the rise edge of * s with MA&MB&!D&!Q}
+
+test pin-missing-supply {a wave without a flip-flop's supply current fails} -body {
+    set channel [open [file join $pin_scratch good.txt]]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set kept [lmap line $lines {join [lrange $line 0 end-1]}]
+    set channel [open [file join $pin_scratch cut.txt] w]
+    puts $channel [join $kept \n]
+    close $channel
+    sequential::pin_result [file join $pin_scratch cut.txt] 1.2 0.06
+} -returnCodes error -result {the waveform has no vector i(vvdd_m11x)}
+
+test pin-garbled {a garbled waveform fails} -body {
+    set channel [open [file join $pin_scratch garbled.txt] w]
+    puts $channel "time v(clk)\n0 0\n1e-9 x"
+    close $channel
+    sequential::pin_result [file join $pin_scratch garbled.txt] 1.2 0.06
+} -returnCodes error -result {line 3 of garbled.txt holds 'x', which is not a number}
+
+test moves-q {an enabled edge with D apart from Q moves it, and no other} -body {
+    list [sequential::moves_q rise {MA 0 MB 1 D 1 Q 0}] [sequential::moves_q fall {MA 0 MB 1 D 1 Q 0}] \
+        [sequential::moves_q rise {MA 0 MB 0 D 1 Q 1}] [sequential::moves_q fall {MA 1 MB 0 D 0 Q 1}]
+} -result {1 0 0 1}
+
+# Every edge that leaves Q alone at every slew, with energies that tell
+# state, edge and slew apart
+proc full_measured {} {
+    set measured [dict create]
+    foreach state [logic::states {MA MB D Q}] {
+        foreach edge {rise fall} {
+            if {[sequential::moves_q $edge $state]} {
+                continue
+            }
+            foreach s {0 1 2 3 4 5 6} {
+                dict set measured [list $edge [logic::condition $state]] $s [expr {$s + 1e-15}]
+            }
+        }
+    }
+    return $measured
+}
+
+test pin-table {every state has both edges, empty where the edge moves Q} -body {
+    set table [sequential::pin_table [full_measured]]
+    list [llength $table] [dict get $table {MA 0 MB 1 D 1 Q 0}] [llength [dict get $table {MA 1 MB 1 D 1 Q 0} rise]]
+} -result {32 {rise {} fall {1e-15 1.000000000000001 2.000000000000001 3.000000000000001 4.000000000000001 5.000000000000001 6.000000000000001}} 7}
+
+test pin-table-missing {a state that no run gave fails} -body {
+    set measured [full_measured]
+    dict unset measured {rise MA&MB&D&!Q} 3
+    sequential::pin_table $measured
+} -returnCodes error -result {no clock pin run gave the rise MA&MB&D&!Q edge}
+
+test pin-groups {a state where an edge moves Q gets a scalar zero for it} -body {
+    set groups [sequential::pin_power_groups [sequential::pin_table [full_measured]]]
+    set group [lindex $groups 6]
+    list [llength $groups] [liberty::value $group when] [lindex $group 3 1 1] [lindex $group 3 1 2] \
+        [lindex $group 3 1 3 0 2] [lindex $group 3 2 2]
+} -result {16 !MA&MB&D&!Q rise_power scalar {{"0"}} energy_mmff_clock}
+
 # STATETABLE
 proc captures {file} {
     global cases

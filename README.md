@@ -45,7 +45,7 @@ Xschem 3.4.7, the 3.4 release installed here, stands for the requested 3.4. The 
 | template/ | the row template numbers for the layout scripts and the flow, the site LEF and the track script |
 | layout/ | code common to the layout scripts (CDL reader, drawing, diffusion strip placer) |
 | magic/ | Magic Tcl that writes LEF from the layout |
-| char/ | the characterisers, which write Liberty (char/sequential.tcl for mfab_mmff_1, char/latch.tcl for mfab_cfglat_1), the library joiner, the Verilog writer, our constraint test, char/compare_liberty.tcl, which compares a rebuilt library with the committed one entry by entry, and two studies of the mux: char/mux_fight.tcl (the current with several selects high) and char/mux_chain.tcl (delay and energy in a chain of muxes) |
+| char/ | the characterisers, which write Liberty (char/sequential.tcl for mfab_mmff_1, char/latch.tcl for mfab_cfglat_1), the library joiner, the Verilog writer, our constraint test, char/compare_liberty.tcl, which compares a rebuilt library with the committed one entry by entry, char/power.tcl, which runs OpenSTA's report_power on each cell and compares the flip-flop's energy a clock cycle with ngspice, and two studies of the mux: char/mux_fight.tcl (the current with several selects high) and char/mux_chain.tcl (delay and energy in a chain of muxes) |
 | check/ | our own checks, such as the pin landing check and the row end check of a block |
 | block/ | the OpenROAD flow, the check of each block's floorplan settings, the Magic merge, the OpenSTA script and the block netlists |
 | benches/ | ngspice benches that `signoff run` simulates |

@@ -12,7 +12,7 @@ Each characteriser prints its count of ngspice processes and transients and its 
 
 ## Tables
 
-Delay, slew and energy tables are 7 by 7, as in the kit's own Liberty. Slews are the 20% to 80% time as measured, with `slew_derate_from_library : 1`, so our cells and the kit's time together in one OpenSTA run. An input ramp is a straight line whose 20% to 80% time is the index value.
+Delay, slew and energy tables are 7 by 7, as in the kit's own Liberty. Slews are the 20% to 80% time as measured, with `slew_derate_from_library : 1`, so our cells and the kit's time together in one OpenSTA run. An input ramp is a straight line whose 20% to 80% time is the index value. A power table's slew axis is `input_transition_time` and a delay table's `input_net_transition`, as in the kit. OpenSTA 3.1.0 reads a power table on the delay table's axis without a warning, but its report_power then stops with "unsupported table axes".
 
 Each edge of a combinational run gets six time constants of a 10 kOhm drive on its load and 5 fF, about twelve of the mux's and the inverter's own at ss, so the output settles and the supply current falls to leakage before the next edge. The measurement refuses an edge that does not settle. Six instead of ten constants moved no delay, slew or energy of mfab_rmux4_1 (tt and ss) or mfab_inv_1 (ss) by more than 0.2% at seven grid points in a probe run of char/char.tcl on 2026-12-21, whose decks are not committed. The largest step is a fiftieth of the input ramp where that is at least a tenth of that time constant, that is where the ramp is at least five constants, and otherwise the whole time constant. At drive 1 that keeps the fiftieth at eight of the 49 points, 0.22 ns at 1 fF, 0.38 ns up to 7 fF and 0.6 ns up to 15 fF, a tie at the last compared as the deck writes both terms. The ramp term keeps the crowbar energy of a slow edge: the fall energy of mfab_inv_1 at 0.6 ns and 7 fF, 0.146 fJ with steps of a fiftieth of the ramp, came out 11% higher with a tenth in a probe run on 2026-12-21. On a fast edge the error control of the simulator, with signoff's tolerances, sets the steps. In probe runs of char/char.tcl on 2026-12-21, whose decks are not committed, a largest step of a tenth, a quarter, a half and the whole time constant on every edge took the accepted time steps of mfab_rmux4_1 at tt from 513,390 to 436,248, 408,701 and 395,827. The whole constant moved no delay, slew or energy of mfab_rmux4_1 (tt and ss) by more than 0.78%, but the fall energy of mfab_inv_1 at 0.6 ns and 7 fF by 7%, so slow edges keep the fiftieth of their ramp. A truncation error tolerance (trtol) of 1 instead of 0.15 would save about a third of the time steps, but in a full `make -j2 lib CHAR_JOBS=3` on 2026-12-21 with that tolerance it moved 244 slew entries at ss past 1%, by up to 2.8%, so the delay, slew and energy runs keep 0.15.
 
@@ -49,6 +49,28 @@ max_capacitance is 89.3 fF on Q and 89.1 fF on QN of mfab_cfglat_1, and 88.0 fF 
 
 The cell's function is a statetable whose rows take D on a rising edge of CLK when MA is low and on a falling edge when MB is low, and hold otherwise. Q has a rising_edge arc under `when : "!MA"` and a falling_edge arc under `when : "!MB"`. Each delay, slew and energy entry is the slower of the two modes that its when allows, because every clock run holds a flip-flop in the single-edge mode and one in mode 00 on the same clock. A run starts with Q low and D high, captures at t2 and t3 with the other edge half way between, and D falls half a span before t3. Each edge's energy window ends half a ramp before the next clock edge starts, so no part of that edge is counted.
 
+Q's energy tables carry the clock edges that move Q. CLK carries every other edge in sixteen internal_power groups, one for each state of MA, MB, D and Q, as sg13g2_dfrbp_1 does. In a state where an edge moves Q, that edge's power is a scalar zero, so each edge is counted once. The tables run over the seven clock slews and have no load axis, because Q stands still. They come from 14 runs a corner, one for each clock slew and level of D, on five flip-flops that share CLK and D: one in each mode with Q at D's level, and a fifth in mode 11 with Q at the other level, each with 0.5 fF on Q. CLK rises once to settle the cells from their operating point and then falls and rises with D standing. D then changes before a fall that mode 01 ignores and changes back before a rise that mode 10 ignores after capturing on the fall. The state before each edge is read from the waveform, and a run fails where Q moves by more than 10% of VDD at an edge that its state says leaves Q alone. Where several edges give one state, the greater energy is kept. A change of D draws current from the supply for about 0.3 ns, so each window starts 0.5 ns after it. In mode 11 the energy of an edge changes with D and Q by less than 0.1 fJ at both corners.
+
+| CLK edge with D and Q low, 0.06 ns slew (fJ) | tt | ss |
+|---|---|---|
+| rising, mode 00 | 40.9 | 33.1 |
+| falling, mode 00 | 49.3 | 40.0 |
+| rising, mode 01 | 39.5 | 32.0 |
+| falling, mode 01 (disabled) | 17.8 | 14.2 |
+| rising, mode 10 (disabled) | 12.2 | 9.8 |
+| falling, mode 10 | 48.9 | 39.7 |
+| rising, mode 11 (disabled) | 10.8 | 8.8 |
+| falling, mode 11 (disabled) | 17.8 | 14.3 |
+
+char/power.tcl runs OpenSTA's report_power on one instance of every cell of a library, and compares OpenSTA's energy for one clock cycle of mfab_mmff_1 with ngspice on the extracted cell. The case is a 4 ns clock with 0.06 ns edges, 0.5 fF on Q, D tied low and MA and MB on the rails, with D and Q at activity 0 and duty 0 in OpenSTA. ngspice takes the cell's supply over three cycles after a first one. A ratio outside signoff's energy factor of 1.35 fails, and tests/power.test runs both at tt and ss on the built libraries. The table comes from `tclsh char/power.tcl` at each corner on the libraries of `make -j4 lib verilog CHAR_JOBS=3` on 2026-12-21, which are the committed ones.
+
+| mode | ngspice, tt (fJ a cycle) | OpenSTA, tt | ngspice, ss | OpenSTA, ss |
+|---|---|---|---|---|
+| 00 | 90.4 | 90.3 | 73.3 | 73.1 |
+| 01 | 57.4 | 57.3 | 46.4 | 46.3 |
+| 10 | 61.1 | 61.1 | 49.7 | 49.6 |
+| 11 | 28.7 | 28.7 | 23.1 | 23.1 |
+
 Setup and hold of D follow one definition. A data change counts as captured when Q ends within 10% of its new rail, a Q that should stand still strays less than half the swing, and the last 50% crossing of Q comes within 5% of the CLK-to-Q delay with the data far from the edge. Setup is the latest captured change before the edge, negative where it lies after the edge, and hold is the earliest change after the edge that leaves the stored value on time. Each point is searched first on a flip-flop in the mode that enables its edge alone and then in mode 00, so each entry is the worse of the two modes. The mode 00 stage runs its own reference and then the passing end of the first bracket: where mode 00 passes there, the search ends with that bracket, and otherwise it steps out to the good side with a 5 ps step, the failing end kept. Q starts at its old level, or for hold at the new level so that the edge must take the old one, and D at the level it leaves, both from the operating point, so data far before the edge is data from the start of the run. CLK stands still until the timed edge, 0.2 ns after the start of the run or of a data change that comes before the edge, so no other edge captures in mode 00.
 
 The constraint and pulse width runs take a truncation error tolerance (trtol) of 0.5 where the delay runs keep signoff's 0.15. In two runs of char/sequential.tcl at ss on 2026-12-21, side by side on three workers each, it moved no setup, hold or pulse width entry by more than 0.72 ps against the tolerance of 0.15 and took 606 s of processor time against 683 s. A tolerance of 1 saved more but moved entries by up to 1.8 ps. Signoff does not simulate this cell's constraints, and our constraint test checks them 2 ps to the safe side.
@@ -71,7 +93,7 @@ The comparison with the kit's flop (`make comparison`) reads both Liberty files 
 
 ## Budget
 
-The table gives the cost of each characterisation in the run that wrote the committed libraries, `taskset -c 0,1 make lib verilog CHAR_JOBS=2` on 2026-12-21 with the code committed beside them, on this eight-core machine pinned to two cores and with nothing else running: 546 s of wall time and 949 s of processor time. The two columns before are the run of commit 145da74 that the first round of this work committed, and the one-process-a-run figures of the earlier notes. The tt characterisation takes its max_capacitance from the ss library, so its transients are fewer by the load search.
+The table gives the cost of each characterisation in the run that wrote the libraries of commit 8d46911, `taskset -c 0,1 make lib verilog CHAR_JOBS=2` on 2026-12-21 with the code committed beside them, before the clock pin runs of mfab_mmff_1, on this eight-core machine pinned to two cores and with nothing else running: 546 s of wall time and 949 s of processor time. The two columns before are the run of commit 145da74 that the first round of this work committed, and the one-process-a-run figures of the earlier notes. The tt characterisation takes its max_capacitance from the ss library, so its transients are fewer by the load search.
 
 | cell | corner | ngspice processes | transients | processor time (s) | processor time at 145da74 (s) | ngspice runs before 145da74 |
 |---|---|---|---|---|---|---|
@@ -108,7 +130,7 @@ In mfab_mmff_1 the clock runs now take about half the time steps, counted on bot
 
 ## Liberty before and after
 
-char/compare_liberty.tcl compared the rebuilt libraries entry by entry with those of commit a16bec5, the last before this work, and with those of commit 74e7ca2, the first round's, with bounds of 1% or 1 ps, whichever is larger, for delay, slew and constraint entries, and 2% for energy, capacitance and leakage. Each corner has 5,366 entries. The rebuilt libraries are the committed ones of the run named under Budget.
+char/compare_liberty.tcl compared the rebuilt libraries entry by entry with those of commit a16bec5, the last before this work, and with those of commit 74e7ca2, the first round's, with bounds of 1% or 1 ps, whichever is larger, for delay, slew and constraint entries, and 2% for energy, capacitance and leakage. Each corner has 5,366 entries. The rebuilt libraries are those of commit 8d46911, from the run named under Budget. The committed libraries, from `make -j4 lib verilog CHAR_JOBS=3` on 2026-12-21, differ from them only in the power templates' slew axis and in the CLK internal_power groups of mfab_mmff_1, by `diff` of the two.
 
 | kind | entries | past the bound against a16bec5, tt and ss | largest difference within the bound | past the bound against 74e7ca2, tt and ss | largest difference against 74e7ca2 |
 |---|---|---|---|---|---|
