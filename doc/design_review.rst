@@ -438,3 +438,7 @@ The plan's sections 4 and 7 set a polarity for the configuration (S0 of every mu
      - serious
      - Axis input_transition_time; CLK power in each state of MA, MB, D and Q.
      - tests/power.test.
+   * - A clear behind sg13g2_buf_1 at exactly min_pulse_width, hold at 1.32 V and 125 C, and falling-edge capture under mismatch at ss and -40 C failed beyond what the documents claimed.
+     - minor
+     - The documents state these limits and the corners covered.
+     - None; documents only.

@@ -2,7 +2,7 @@
 
 mfab is a cell library for the fabric tile of an embedded FPGA on IHP SG13G2, together with the Tcl loop that sizes its storage element. The tile is limited by its flip-flops and routing muxes, so the library puts them on a row denser than the kit's sg13g2_stdcell. The row is 3.36 um high (eight Metal1 tracks of 0.42 um) and has its own site and tracks. The loop tunes the device widths of the multi-mode pulse-triggered flip-flop mfab_mmff_1 for the highest toggle rate after extraction, with energy per cycle and cell area as constraints. Xschem schematics are the source of every cell and layouts are drawn by scripts. The flow's scripts are Tcl, except the layout scripts, which are KLayout Ruby.
 
-The cells so far are mfab_inv_1, mfab_tap, mfab_fill_1, mfab_mmff_1, the configuration latch mfab_cfglat_1 and the one-hot routing mux mfab_rmux4_1. Everything that is not built or not met yet is a row of signoff/pending.
+The cells so far are mfab_inv_1, mfab_tap, mfab_fill_1, mfab_mmff_1, the configuration latch mfab_cfglat_1 and the one-hot routing mux mfab_rmux4_1. The libraries and benches cover tt (1.20 V, 25 C) and ss (1.08 V, 125 C), and the capture of mfab_mmff_1 is also checked at the sf and fs points of the bench mmff_cross. No wider range is claimed, and signoff/pending lists what is known to fail outside these corners. Everything that is not built or not met yet is a row of signoff/pending.
 
 ## Running
 

@@ -63,6 +63,8 @@ block/sta.tcl times it in each capturing mode, set by case analysis on the latch
 | 01, rising edge | 0.583 ns | 16 ps | 0.944 ns | 39 ps |
 | 10, falling edge | 0.583 ns | 47 ps | 0.944 ns | 90 ps |
 
+The slacks hold at tt and ss, and at 1.32 V and 125 C the two-inverter stage was seen to race in mode 01.
+
 The figures come from the block STA of the CI run on a clean clone of commit 38854d4 pinned to two cores, on 2026-12-21, after MA, MB and S0 moved to their latches' QN and the block was placed and routed again. Against the CI of commit 145da74 the periods moved by 3 ps at most and the hold slacks fell by 14 ps at tt and 21 to 22 ps at ss; we did not trace how much of that comes from the new placement and how much from the rebuilt libraries. The falling edge's hold slack had fallen by 10 ps at tt and 16 ps at ss when the Liberty's setup and hold entries became the worse of mode 00 and the single-edge mode. In the single-edge modes the period is set by the minimum pulse width of CLK, 0.291 ns low at tt and 0.472 ns at ss, and not by a path. In mode 00 a half period carries a path from one edge to the other, and the worst one now runs from stage4 on a falling edge through the mux's A2 to stage3 on the next rising edge (0.49 ns CLK-to-Q and 0.17 ns through the mux at tt). In an earlier `make block` run the same day, with case analysis holding the selects on the A0 route, the period at tt was 1.066 ns. Without the two inverters between stages a Q wired straight to the next D races through mfab_mmff_1 at every corner (*Design review*, section Review of the mfab_mmff_1 changes), and the STA fails on the negative hold slack.
 
 ## Routing slice against the kit

@@ -31,7 +31,7 @@ G's two Metal1 pieces are joined through the gate poly of MN_GN and MP_GN. `stor
 
 ## Power-up
 
-The latch powers up storing either value. The fabric is cleared before any clock runs: every strobe G goes high with every data line low, so every latch clears at once in one G pulse of the Liberty's min_pulse_width. What the cleared state means is set by which output drives which pin. S0 of every mfab_rmux4_1 takes its latch's QN and S1 to S3 take Q, so a cleared mux selects A0; MA and MB of every mfab_mmff_1 take their latches' QN, so a cleared flip-flop is in mode 11 and makes no pulses. mfab_reg and every bench that drives these pins from latches follow this.
+The latch powers up storing either value, so the fabric is cleared before any clock runs. Every strobe G goes high with every data line held low by a stiff driver, as in the bench `cfg_clear`, and every latch then clears at once in one G pulse of the Liberty's min_pulse_width. Behind a minimum kit buffer (sg13g2_buf_1) on D, a pulse of exactly this width was seen to leave a stored 1 at tt, so a clear pulse needs margin over min_pulse_width. What the cleared state means is set by which output drives which pin. S0 of every mfab_rmux4_1 takes its latch's QN and S1 to S3 take Q, so a cleared mux selects A0; MA and MB of every mfab_mmff_1 take their latches' QN, so a cleared flip-flop is in mode 11 and makes no pulses. mfab_reg and every bench that drives these pins from latches follow this.
 
 The bench `cfg_clear` starts six latches from 0 and six from 1, each set driving the selects of one mux and the mode pins of one flip-flop, and clears them with one G pulse of 0.114 ns at tt and 0.189 ns at ss, 50% to 50%. In `signoff sim signoff/mfab.toml cfg_clear` on 2026-12-21 every latch cleared at both corners, each mux then followed A0 and drew 0.64 nA at tt and 4.6 nA at ss from its supply and data drivers, and each flip-flop held Q through four clock edges.
 

@@ -70,4 +70,4 @@ The figures come from `signoff run signoff/mfab.toml` on the extracted netlists,
 
 - The pulse at ss is about 0.45 ns wide (seen in the waveform of the mmff_modes run at ss), and the cell holds its data longer than its own CLK-to-Q delay at every corner. In the review of these changes the latest change still captured came 540 ps after a rising edge at ss against a CLK-to-Q of 498 ps, and 700 ps after a falling edge against 718 ps. A Q wired straight to the D of another mfab_mmff_1 therefore races through, and such a path needs delay between the cells. The block STA fails on negative hold slack.
 - Liberty comes from char/sequential.tcl (see the characterisation note), and the Verilog model from char/verilog.tcl. doc/cells/mfab_mmff_1.md sets its timing beside sg13g2_dfrbp_1.
-- The bench `mmff_cross` (benches/mmff_cross.tcl, a command bench in signoff with corners of its own) runs the capture and hold check of mmff_modes on the extracted cells at sf and fs, each at 1.08 and 1.32 V and at -40 and 125 C. In `signoff sim signoff/mfab.toml mmff_cross` on 2026-12-21 every mode captured and mode 11 held at seven points, and mode 10 did not capture at sf, 1.08 V, -40 C, as the plan's study found (*mfab cell library and sizing loop*, section 6). The locked row mmff_capture_cross stays pending until the sizing loop fixes it; the cell is not resized before. signoff runs the command once for each of its two corners although the bench says no_corners, so the eight points run twice in CI.
+- The bench `mmff_cross` (benches/mmff_cross.tcl, a command bench in signoff with corners of its own) runs the capture and hold check of mmff_modes on the extracted cells at sf and fs, each at 1.08 and 1.32 V and at -40 and 125 C. In `signoff sim signoff/mfab.toml mmff_cross` on 2026-12-21 every mode captured and mode 11 held at seven points, and mode 10 did not capture at sf, 1.08 V, -40 C, as the plan's study found (*mfab cell library and sizing loop*, section 6). With device mismatch the falling edge was also seen to miss at ss, 1.08 V, -40 C. The locked row mmff_capture_cross stays pending until the sizing loop fixes it; the cell is not resized before. signoff runs the command once for each of its two corners although the bench says no_corners, so the eight points run twice in CI.
