@@ -104,15 +104,15 @@ The table gives the cost of each characterisation in the run that wrote the libr
 | mfab_rmux4_1 | tt, ss | 3, 5 | 784, 826 | 112.9, 108.9 | 215.6, 211.5 | 1415, 1415 |
 | all six | both | 47 | 4287 | 949 | 1866 | |
 
-CI on a clean clone of commit 8d46911 pinned to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME) spent 914.6 s of processor time and 520.8 s of wall time in characterisation, with almost nothing else running on the machine. Four tests of that commit read load-search figures from the committed library, which the rebuilt libraries had just moved, so make stopped before `signoff run`; commit f956f7f gave those tests a library of their own. CI on a clean clone of f956f7f, pinned the same way, ended in 1,364 s with 642 passed and 0 failed, and `signoff run` ended SIGNOFF OPEN with arcs re-simulating all 223 items of the new libraries within its tolerance. In that run other jobs used the remaining cores for most of the characterisation, which took 1,136.5 s of processor time. Both runs are within the plan's 1,200 s and 30 minutes, so the pending row ci:characterisation_budget is gone.
+CI on a clean clone of commit 8d46911 pinned to two cores (`taskset -c 0,1 bash .ci/run`, empty HOME) spent 914.6 s of processor time and 520.8 s of wall time in characterisation, with almost nothing else running on the machine. Four tests of that commit read load-search figures from the committed library, which the rebuilt libraries had just moved, so make stopped before `signoff run`; commit f956f7f gave those tests a library of their own. CI on a clean clone of f956f7f, pinned the same way, ended in 1,364 s with 642 passed and 0 failed, and `signoff run` ended SIGNOFF OPEN with arcs re-simulating all 223 items of the new libraries within its tolerance. In that run other jobs used the remaining cores for most of the characterisation, which took 1,136.5 s of processor time. Both runs are within the plan's 1,200 s and 30 minutes, so the pending row ci:characterisation_budget is gone. The clock pin runs of mfab_mmff_1 add 14 transients a corner, 811 at tt and 834 at ss. CI on a clean clone of commit 4ffbe17, which brought them, pinned the same way with an empty HOME, spent 874.8 s of processor time in characterisation and ended in 1,267 s with 735 passed and 0 failed and `signoff run` at SIGNOFF OPEN.
 
-| cell | corner | processor time (s), CI of 8d46911 | processor time (s), CI of f956f7f |
-|---|---|---|---|
-| mfab_inv_1 | tt, ss | 1.9, 2.6 | 1.5, 2.0 |
-| mfab_mmff_1 | tt, ss | 243.2, 301.8 | 359.7, 308.1 |
-| mfab_cfglat_1 | tt, ss | 58.5, 80.6 | 90.0, 91.3 |
-| mfab_rmux4_1 | tt, ss | 120.9, 104.1 | 159.5, 123.5 |
-| all six | both | 914.6 | 1136.5 |
+| cell | corner | processor time (s), CI of 8d46911 | processor time (s), CI of f956f7f | processor time (s), CI of 4ffbe17 |
+|---|---|---|---|---|
+| mfab_inv_1 | tt, ss | 1.9, 2.6 | 1.5, 2.0 | 0.9, 1.3 |
+| mfab_mmff_1 | tt, ss | 243.2, 301.8 | 359.7, 308.1 | 337.7, 253.4 |
+| mfab_cfglat_1 | tt, ss | 58.5, 80.6 | 90.0, 91.3 | 52.2, 59.1 |
+| mfab_rmux4_1 | tt, ss | 120.9, 104.1 | 159.5, 123.5 | 85.3, 84.5 |
+| all six | both | 914.6 | 1136.5 | 874.8 |
 
 Processor time moves between runs of the same code on this machine by up to a third. Two runs of the same ten clock runs of mfab_mmff_1 on an idle core took 17.3 s and 19.4 s of user time half an hour apart, and the flip-flop at ss took 358 s and 447 s in two library runs of one code state, one of them beside other jobs. The transients and the time steps are the steadier measure. At tt the flip-flop's constraint searches went from 574 transients and 151,553 accepted time steps on two flip-flops at 145da74 to 659 transients and 136,211 time steps on one, and the mux's runs from 1,372 transients and 513,390 time steps to 784 and 234,305.
 
