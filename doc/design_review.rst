@@ -436,9 +436,9 @@ The plan's sections 4 and 7 set a polarity for the configuration (S0 of every mu
      - block/compare_slice.tcl.
    * - report_power stopped on our power tables' slew axis, and mfab_mmff_1 counted no energy for clock edges that leave Q alone.
      - serious
-     - Axis input_transition_time; CLK power in each state of MA, MB, D and Q.
+     - Power tables on input_transition_time, and CLK power in each state of MA, MB, D and Q.
      - tests/power.test.
-   * - A clear behind sg13g2_buf_1 at exactly min_pulse_width, hold at 1.32 V and 125 C, and falling-edge capture under mismatch at ss and -40 C failed beyond what the documents claimed.
+   * - A clear behind sg13g2_buf_1 at min_pulse_width, hold at 1.32 V and 125 C, and capture under mismatch at ss and -40 C failed past the documents' claims.
      - minor
-     - The documents state these limits and the corners covered.
-     - None; documents only.
+     - The documents state these limits.
+     - None, documents only.
