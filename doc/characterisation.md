@@ -49,7 +49,7 @@ max_capacitance is 89.3 fF on Q and 89.1 fF on QN of mfab_cfglat_1, and 88.0 fF 
 
 The cell's function is a statetable whose rows take D on a rising edge of CLK when MA is low and on a falling edge when MB is low, and hold otherwise. Q has a rising_edge arc under `when : "!MA"` and a falling_edge arc under `when : "!MB"`. Each delay, slew and energy entry is the slower of the two modes that its when allows, because every clock run holds a flip-flop in the single-edge mode and one in mode 00 on the same clock. A run starts with Q low and D high, captures at t2 and t3 with the other edge half way between, and D falls half a span before t3. Each edge's energy window ends half a ramp before the next clock edge starts, so no part of that edge is counted.
 
-Q's energy tables carry the clock edges that move Q. CLK carries every other edge in sixteen internal_power groups, one for each state of MA, MB, D and Q, as sg13g2_dfrbp_1 does. In a state where an edge moves Q, that edge's power is a scalar zero, so each edge is counted once. The tables run over the seven clock slews and have no load axis, because Q stands still. They come from 14 runs a corner, one for each clock slew and level of D, on five flip-flops that share CLK and D: one in each mode with Q at D's level, and a fifth in mode 11 with Q at the other level, each with 0.5 fF on Q. CLK rises once to settle the cells from their operating point and then falls and rises with D standing. D then changes before a fall that mode 01 ignores and changes back before a rise that mode 10 ignores after capturing on the fall. The state before each edge is read from the waveform, and a run fails where Q moves by more than 10% of VDD at an edge that its state says leaves Q alone. Where several edges give one state, the greater energy is kept. A change of D draws current from the supply for about 0.3 ns, so each window starts 0.5 ns after it. In mode 11 the energy of an edge changes with D and Q by less than 0.1 fJ at both corners.
+Q's energy tables carry the clock edges that move Q. CLK carries every other edge in sixteen internal_power groups, one for each state of MA, MB, D and Q, as sg13g2_dfrbp_1 does. In a state where an edge moves Q, that edge's power is a scalar zero, so each edge is counted once. The tables run over the seven clock slews and have no load axis, because Q stands still. They come from 14 runs a corner, one for each clock slew and level of D, on five flip-flops that share CLK and D: one in each mode with Q at D's level, and a fifth in mode 11 with Q at the other level, each with 0.5 fF on Q. CLK rises once to settle the cells from their operating point and then falls and rises with D standing. D then changes before a fall that mode 01 ignores and changes back before a rise that mode 10 ignores after capturing on the fall. The state before each edge is read from the waveform, and a run fails where Q moves by more than 10% of VDD at an edge that its state says leaves Q alone. Where several edges give one state, the greater energy is kept. A change of D draws current from the supply for about 0.3 ns (a probe of these runs at tt on 2026-12-21, whose waveforms are not committed), so each window starts 0.5 ns after it. The table and the figure below it read the committed libraries, from `make -j4 lib verilog CHAR_JOBS=3` on 2026-12-21.
 
 | CLK edge with D and Q low, 0.06 ns slew (fJ) | tt | ss |
 |---|---|---|
@@ -62,7 +62,9 @@ Q's energy tables carry the clock edges that move Q. CLK carries every other edg
 | rising, mode 11 (disabled) | 10.8 | 8.8 |
 | falling, mode 11 (disabled) | 17.8 | 14.3 |
 
-char/power.tcl runs OpenSTA's report_power on one instance of every cell of a library, and compares OpenSTA's energy for one clock cycle of mfab_mmff_1 with ngspice on the extracted cell. The case is a 4 ns clock with 0.06 ns edges, 0.5 fF on Q, D tied low and MA and MB on the rails, with D and Q at activity 0 and duty 0 in OpenSTA. ngspice takes the cell's supply over three cycles after a first one. A ratio outside signoff's energy factor of 1.35 fails, and tests/power.test runs both at tt and ss on the built libraries. The table comes from `tclsh char/power.tcl` at each corner on the libraries of `make -j4 lib verilog CHAR_JOBS=3` on 2026-12-21, which are the committed ones.
+In mode 11 the energy of an edge changes with D and Q by less than 0.1 fJ at both corners.
+
+char/power.tcl runs OpenSTA's report_power on one instance of every cell of a library, and compares OpenSTA's energy for one clock cycle of mfab_mmff_1 with ngspice on the extracted cell. The case is a 4 ns clock with 0.06 ns edges, 0.5 fF on Q, D tied low and MA and MB on the rails, with D and Q at activity 0 and duty 0 in OpenSTA. ngspice takes the cell's supply over three cycles after a first one. A ratio outside signoff's energy factor of 1.35 fails, and tests/power.test runs both at tt and ss on the built libraries. The table comes from `tclsh char/power.tcl` at each corner on the same libraries.
 
 | mode | ngspice, tt (fJ a cycle) | OpenSTA, tt | ngspice, ss | OpenSTA, ss |
 |---|---|---|---|---|
