@@ -47,6 +47,9 @@ namespace eval sequential {
     variable far_margin 0.1e-9
     variable lead 0.2e-9
 
+    # Ramp of D where it changes between clock edges
+    variable data_ramp 50e-12
+
     # Largest step in the constraint and pulse width runs, and the load of Q
     # there
     variable largest_step 50e-12
@@ -757,6 +760,7 @@ proc sequential::clock_times {slew load} {
 }
 
 proc sequential::clock_run {name vdd edge slew load} {
+    variable data_ramp
     global settle_constants
     lassign [clock_times $slew $load] t2 t3 span ramp settle
     set level [expr {$edge eq "rise" ? 0 : 1}]
@@ -764,7 +768,7 @@ proc sequential::clock_run {name vdd edge slew load} {
         [expr {$t2 - $ramp / 2}] [expr {1 - $level}] $ramp \
         [expr {$t2 + $span - $ramp / 2}] $level $ramp \
         [expr {$t3 - $ramp / 2}] [expr {1 - $level}] $ramp]
-    set data [list 1 [expr {$t3 - $span / 2}] 0 50e-12]
+    set data [list 1 [expr {$t3 - $span / 2}] 0 $data_ramp]
     set step [expr {max($ramp / 10, $settle / $settle_constants)}]
     return [run $name $vdd $clock $data [edge_modes $edge] [expr {$load * 1e-12}] 0 [expr {$t3 + $span}] $step \
         {v(CLK) v(q_a) v(q_b) i(vvdd_a) i(vvdd_b) i(vsense_a) i(vsense_b)}]
@@ -836,14 +840,15 @@ proc sequential::pin_run {name vdd slew level} {
     global settle_constants
     variable pin_flops
     variable q_loads
+    variable data_ramp
     lassign [pin_times $slew] times span ramp settle
     lassign $times t1 t2 t3 t4
     set clock [list 0 [expr {$span / 2 - $ramp / 2}] 1 $ramp]
     foreach time $times new {0 1 0 1} {
         lappend clock [expr {$time - $ramp / 2}] $new $ramp
     }
-    set data [list $level [expr {$t2 + $span / 2}] [expr {1 - $level}] 50e-12 \
-        [expr {$t3 + $span / 2}] $level 50e-12]
+    set data [list $level [expr {$t2 + $span / 2}] [expr {1 - $level}] $data_ramp \
+        [expr {$t3 + $span / 2}] $level $data_ramp]
     set modes [dict map {flop row} $pin_flops {dict get $row mode}]
     set vectors {v(CLK) v(D)}
     foreach flop [dict keys $pin_flops] {
@@ -863,6 +868,7 @@ proc sequential::pin_run {name vdd slew level} {
 proc sequential::pin_result {path vdd slew} {
     variable pin_flops
     variable pin_quiet
+    variable data_ramp
     variable end_margin
     lassign [pin_times $slew] times span
     set wave [measure::read_wave $path]
@@ -871,7 +877,7 @@ proc sequential::pin_result {path vdd slew} {
     set result {}
     foreach time $times edge {fall rise fall rise} {
         set from [expr {$time - $span / 2 + $pin_quiet}]
-        set to [expr {$time + $span / 2 - 50e-12}]
+        set to [expr {$time + $span / 2 - $data_ramp}]
         set middle [measure::crossing $wave_times $clock [expr {0.5 * $vdd}] $edge $from $to]
         set d [expr {[measure::value_at $wave_times [measure::column $wave v(d)] $from] > 0.5 * $vdd}]
         dict for {flop row} $pin_flops {

@@ -91,6 +91,19 @@ test inverter-hand {an inverter toggling at 0.5 a 4 ns cycle with 1 fJ an edge t
 } -result 1
 
 # WRONG AXIS AND GARBLED LIBERTY
+test template-axes {a power template takes input_transition_time and a delay template input_net_transition} -body {
+    lmap node [liberty::templates 1 {0.01 0.1} {0.001 0.01}] {liberty::value $node variable_1}
+} -result {input_net_transition input_transition_time}
+
+test template-slews-only {a template without loads has no second axis} -body {
+    set node [liberty::template power_lut_template clock {0.01 0.1}]
+    list [liberty::value $node variable_1] [catch {liberty::value $node variable_2}]
+} -result {input_transition_time 1}
+
+test template-unknown {a template kind without a slew axis fails} -body {
+    liberty::template output_current_template current {0.01 0.1}
+} -returnCodes error -result {no slew axis for a output_current_template}
+
 test net-transition {a power table on the delay table's slew axis stops OpenSTA, and the check fails} -body {
     power::cell_power [file join $cases net_transition.lib] mfab_inv_1 [file join $scratch net_transition]
 } -returnCodes error -match glob -result {OpenSTA stopped: *unsupported table axes*}
